@@ -1,0 +1,28 @@
+PYTHON ?= python3
+BUILD := build
+CONFIG := signoff/demod.toml
+CORNER ?= tt
+
+RTL := rtl/demod_ctrl.sv rtl/demod_ctrl_cosim.sv
+
+.PHONY: all rtl test chain signoff clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/demod_ctrl.vvp
+
+$(BUILD)/rtl/demod_ctrl.vvp: $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s demod_ctrl_cosim -o $@ $(RTL)
+
+test:
+	$(PYTHON) -m pytest tests
+
+chain: rtl
+	signoff sim $(CONFIG) chain --corner $(CORNER)
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)
