@@ -19,10 +19,15 @@ test:
 	$(PYTHON) -m pytest tests
 
 chain: rtl
-	signoff sim $(CONFIG) chain --corner $(CORNER)
+	signoff sim $(CONFIG) chain --corner $(CORNER) --samples 0
 
 signoff: rtl
 	signoff run $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)
+
+.PHONY: check
+check: rtl
+	$(PYTHON) -m pytest tests
+	signoff run $(CONFIG)

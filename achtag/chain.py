@@ -24,7 +24,7 @@ EDGE_US = 0.5
 TAIL_US = 2.0
 
 # off-chip match and pad at zero carrier, as in the carrier stage
-MATCH = {"lmatch": "30n", "rmatch": "5.75", "cpad": "1p"}
+MATCH = {"cmatch": "8.7p", "lmatch": "30.4n", "rmatch": "5.83", "cpad": "1p"}
 
 # stream phases against the en edge: aligned, and a mid-bit edge 3 us before release
 PHASES_US = (0.0, 97.0)

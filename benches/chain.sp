@@ -26,6 +26,7 @@ rtin tin_source tin 1k
 
 * 50 ohm antenna port and L-match at zero carrier
 rsource rf_source 0 50
+cmatch rf_source 0 {cmatch}
 lmatch rf_source rf_lossy {lmatch}
 rmatch rf_lossy rf {rmatch}
 cpad rf 0 {cpad}

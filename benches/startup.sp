@@ -1,0 +1,98 @@
+bias start-up after enable and after a supply ramp
+
+.include ip/demod.spice
+
+* case 1: steady supply, en rises at 5 us
+vsupply1 vdd1 0 {vdd}
+ven1 en1_drive 0 pwl(0 0 5u 0 5.001u {vdd})
+xbuf_en1 en1 en1_drive vdd1 0 sg13g2_buf_1
+xbuf_settle1 settle1 vdd1 vdd1 0 sg13g2_buf_1
+xbuf_test1 test1 0 vdd1 0 sg13g2_buf_1
+rtin1 tin1 0 1k
+rsource1 rf1 0 50
+cpad1 rf1 0 1p
+xdut1 rf1 tin1 en1 settle1 test1 dout1 vdd1 0 demod
+cdout1 dout1 0 5f
+
+* case 2: en tied high, supply ramps from 0 to vdd in 20 us from 5 us
+vsupply2 vdd2 0 pwl(0 0 5u 0 25u {vdd})
+xbuf_en2 en2 vdd2 vdd2 0 sg13g2_buf_1
+xbuf_settle2 settle2 vdd2 vdd2 0 sg13g2_buf_1
+xbuf_test2 test2 0 vdd2 0 sg13g2_buf_1
+rtin2 tin2 0 1k
+rsource2 rf2 0 50
+cpad2 rf2 0 1p
+xdut2 rf2 tin2 en2 settle2 test2 dout2 vdd2 0 demod
+cdout2 dout2 0 5f
+
+* The operating point at ss_cold fails without a shunt on every node. 1 tohm adds
+* about 1 pa a node, which moves no settling time.
+.option method=gear reltol=1e-4 rshunt=1e12
+
+.control
+set num_threads=1
+save xdut1.xbias.g xdut1.vref xdut1.vmid @n.xdut1.xbias.xbd2.nsg13_lv_nmos[ids]
+save xdut2.xbias.g xdut2.vref xdut2.vmid @n.xdut2.xbias.xbd2.nsg13_lv_nmos[ids]
+save xdut1.xenv.g1 xdut1.xenv.g2 xdut1.xenv.x xdut2.xenv.g1 xdut2.xenv.g2 xdut2.xenv.x
+tran 20n 150u
+
+* the reference current is v(g) over the rhigh resistor, so v(g) gives its ratio exactly
+let late = time - 5u
+let tail = (time ge 140u) and (time le 150u)
+
+* case 1
+let ref = v(xdut1.xbias.g)
+let ibd = @n.xdut1.xbias.xbd2.nsg13_lv_nmos[ids]
+let vref = v(xdut1.vref)
+let vmid = v(xdut1.vmid)
+let ref_end = mean(ref*tail)/mean(tail)
+let ibd_end = mean(ibd*tail)/mean(tail)
+let vref_end = mean(vref*tail)/mean(tail)
+let vmid_end = mean(vmid*tail)/mean(tail)
+let t10_us = vecmax((abs(ref - ref_end) gt 0.1*ref_end)*late)*1e6
+let bad = abs(ref - ref_end) gt 0.002*ref_end
+let bad = bad or (abs(ibd - ibd_end) gt 0.002*ibd_end)
+let bad = bad or (abs(vref - vref_end) gt max(0.002*vref_end, 1e-4))
+let bad = bad or (abs(vmid - vmid_end) gt max(0.002*vmid_end, 1e-4))
+
+* doubler gate-bias replicas, taken against x
+let g1 = v(xdut1.xenv.g1) - v(xdut1.xenv.x)
+let g2 = v(xdut1.xenv.g2) - v(xdut1.xenv.x)
+let g1_end = mean(g1*tail)/mean(tail)
+let g2_end = mean(g2*tail)/mean(tail)
+let bad = bad or (abs(g1 - g1_end) gt max(0.002*abs(g1_end), 1e-4))
+let bad = bad or (abs(g2 - g2_end) gt max(0.002*abs(g2_end), 1e-4))
+
+let settle_us = vecmax(bad*late)*1e6
+echo "enable_us = $&t10_us"
+echo "settle_enable_us = $&settle_us"
+
+* case 2
+let ref = v(xdut2.xbias.g)
+let ibd = @n.xdut2.xbias.xbd2.nsg13_lv_nmos[ids]
+let vref = v(xdut2.vref)
+let vmid = v(xdut2.vmid)
+let ref_end = mean(ref*tail)/mean(tail)
+let ibd_end = mean(ibd*tail)/mean(tail)
+let vref_end = mean(vref*tail)/mean(tail)
+let vmid_end = mean(vmid*tail)/mean(tail)
+let t10_us = vecmax((abs(ref - ref_end) gt 0.1*ref_end)*late)*1e6
+let bad = abs(ref - ref_end) gt 0.002*ref_end
+let bad = bad or (abs(ibd - ibd_end) gt 0.002*ibd_end)
+let bad = bad or (abs(vref - vref_end) gt max(0.002*vref_end, 1e-4))
+let bad = bad or (abs(vmid - vmid_end) gt max(0.002*vmid_end, 1e-4))
+
+* doubler gate-bias replicas, taken against x
+let g1 = v(xdut2.xenv.g1) - v(xdut2.xenv.x)
+let g2 = v(xdut2.xenv.g2) - v(xdut2.xenv.x)
+let g1_end = mean(g1*tail)/mean(tail)
+let g2_end = mean(g2*tail)/mean(tail)
+let bad = bad or (abs(g1 - g1_end) gt max(0.002*abs(g1_end), 1e-4))
+let bad = bad or (abs(g2 - g2_end) gt max(0.002*abs(g2_end), 1e-4))
+
+let settle_us = vecmax(bad*late)*1e6
+echo "power_up_us = $&t10_us"
+echo "settle_power_up_us = $&settle_us"
+.endc
+
+.end

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had no part in it and who
+worked failing cases through it by hand. A second reading of the plan added
+cases R10 to R14. Each line gives the failing case, its severity, the fix that
+the design carries, and the bench figure or test that covers it. Figures named
+``bench.figure`` are printed by that bench at every corner of the sign-off run
+unless the line says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A single PMOS pseudo-resistor with its gate fixed against vg conducts
+       exponentially one way and saturates at picoamperes the other, so the
+       output parks near one level and wake and decode fail at ss_cold.
+     - serious
+     - Balanced, odd-symmetric pseudo-resistor with its small-signal corner
+       held between 0.8 and 3 kHz at every corner.
+     - ``chain.bit1_offset_mv`` and ``chain.bit_errors`` in both release
+       polarities; ``loop.hp_khz`` (row hp_corner)
+   * - R2
+     - Releasing settle before the bias and vref have settled lets the
+       amplifier multiply their drift by about 48 at the comparator, and an
+       unfiltered vref adds 68 uV of input-referred noise.
+     - serious
+     - vref is filtered into vmid with a settle-driven bypass, and bias, vref
+       and the doubler bias settle to 0.2% before release.
+     - ``startup.settle_enable_us`` and ``startup.settle_power_up_us`` (row
+       startup_settle); ``chain.release_offset_mv``; row amp_noise
+   * - R3
+     - A ground-referred gate bias on the doubler's series device only follows
+       the troughs of the inner node, so venv stays below zero at 150 mV peak.
+     - serious
+     - M2's bias floats on the inner node through a capacitor and a replica
+       diode fed by ibd that returns through M1. M1's bias is referred to vss.
+     - ``chain.venv_dc_mv`` and ``chain.venv_off_mv`` from the carrier stage
+   * - R4
+     - Raising test_en while receiving steps venv by about 50 mV and rails the
+       amplifier for milliseconds.
+     - minor
+     - demod_ctrl restarts settle on every change of en or test_en.
+     - logic bench case (not built yet, listed as pending)
+   * - R5
+     - The doubler's gate bias conducts 2 to 4 uS and shunts the test divider,
+       moving the transfer to -13.6 dB.
+     - minor
+     - The doubler bias is off while test_en is high.
+     - ``inject.transfer_db`` (row inject_ratio)
+   * - R6
+     - Deciding a bit at its end puts bit 1 exactly on the 200 us limit, and
+       bit 0 is only right by chance.
+     - minor
+     - Half-bit windows from 10 us after the start to 5 us before the end,
+       with the decision when the second window closes.
+     - tests ``test_wake_after_dead_start`` (195 and 295 us)
+   * - R7
+     - rhigh at ss_cold and cap_cmim spread take a 1 us envelope to 1.6 us and
+       move the low-pass between 37 and 102 kHz.
+     - minor
+     - Nominal envelope time constant 0.9 us, and each dout edge within 8 us
+       of its envelope edge.
+     - ``chain.bit_errors`` at ss_cold and ff_hot; ``loop.lp_khz``
+   * - R8
+     - Q(sqrt(SNR)) at 11 dB gives 1.9e-4, not the 1e-3 that the specification
+       ties to 11 dB.
+     - minor
+     - BER = 0.5 exp(-SNR/2), with the signal taken to the real trip point.
+     - model's BER test (model not built yet, listed as pending)
+   * - R9
+     - Each picoampere of leakage into vg at ff_hot moves vamp by about 3 mV
+       through a 3 Gohm pseudo-resistor.
+     - minor
+     - Small, long switches. No further fix.
+     - ``chain.dc_offset_mv`` at ff_hot
+   * - R10
+     - The chain holds test_en high, so the doubler's bias start-up is never
+       seen by a corner run, and a bias still 8% off at release drifts venv by
+       2 to 3 mV, about 100 mV at vamp.
+     - serious
+     - Time to 0.2% of ibd and the doubler's gate-bias replicas, with envdet
+       attached and test_en low, is a row of 50 us at every corner.
+     - ``startup.settle_enable_us`` and ``startup.settle_power_up_us`` (row
+       startup_settle)
+   * - R11
+     - A stream that starts 5 to 60 us after en pushes the first correct bit
+       to 200 to 255 us when a bit needs both halves after release.
+     - serious
+     - Each bit is decided from its second half, settle is released at 50 us,
+       and the chain runs the stream aligned with en and with a mid-bit edge
+       3 us before release, reporting the worse.
+     - ``chain.wake_us`` (row wake); test ``test_stream_phase_moves_the_grid``
+   * - R12
+     - With a 0.3 kHz high-pass corner the output recentres only 14 mV in
+       50 us after release, so a 10 mV comparator offset loses bit 1.
+     - serious
+     - The high-pass corner is held between 0.8 and 3 kHz at every corner, and
+       wake is also held over mismatch samples.
+     - ``loop.hp_khz`` (row hp_corner); ``chain.wake_us`` over mismatch (row
+       wake_mismatch)
+   * - R13
+     - Pad, ESD and package capacitance at rf, which the plan left out, lowers
+       the carrier to about 75 mV peak with a retuned match.
+     - serious
+     - The carrier stage carries 1 pF at rf, the L-match is chosen with it
+       present, and the carrier and venv budgets are taken from that stage.
+     - ``chain.rf_peak_mv``, ``chain.venv_dc_mv``, ``chain.venv_step_mv``
+   * - R14
+     - Dividing integrated output noise by the midband gain hides noise where
+       the gain rolls off, so a slower amplifier reads quieter.
+     - minor
+     - The output noise density is divided by the gain at each frequency
+       before it is integrated from 1 to 50 kHz.
+     - ``amp_noise.vn_uvrms`` (row amp_noise)

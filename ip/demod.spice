@@ -1,0 +1,7 @@
+.subckt demod rf tin en settle test_en dout vdd vss
+xenv rf venv ibd en test_en vdd vss envdet
+xinj tin venv test_en vdd vss inject
+xamp venv vamp vref vmid settle ibias_ota ipr vdd vss bbamp
+xcmp vmid vamp en ibias_cmp dout vdd vss comparator
+xbias en vref ibias_ota ibias_cmp ibd ipr vdd vss bias
+.ends demod
