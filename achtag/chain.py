@@ -54,7 +54,7 @@ def run_deck(folder, name, body, header, netlist):
         code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                               stderr=subprocess.STDOUT).returncode
     text = log.read_text()
-    if code != 0 or re.search(r"^(Error|.*simulation interrupted|.*aborted)", text, re.M | re.I):
+    if code != 0 or re.search(r"error|simulation interrupted|aborted|timestep too small", text, re.I):
         raise BenchError(f"ngspice failed on {deck}, see {log}")
     return text
 
@@ -99,6 +99,7 @@ def chain_case(folder, pattern_name, phase_us, carrier, vdd, header, netlist):
     low = carrier["venv_dc_mv"] * 1e-3
     high = low + carrier["venv_step_mv"] * 1e-3
     trace = folder / "trace.txt"
+    trace.unlink(missing_ok=True)
     body = CHAIN_DECK.read_text().format(
         control=CONTROL, stdcell=STDCELL, tin=stream_pwl(pattern, phase_us, low, high, stop_us),
         stop=f"{stop_us}u", trace=trace.name, half=vdd / 2, vdd=vdd, clock_delay=EN_EDGE_US, **MATCH)

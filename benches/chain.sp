@@ -35,6 +35,9 @@ vdd vdd 0 {vdd}
 xdut rf tin en settle test_en dout vdd 0 demod
 cdout dout 0 5f
 
+* the mos models need gear and a tight reltol to pass the edges
+.option method=gear reltol=1e-4
+
 .control
 set num_threads=1
 save v(dout) v(en) v(settle) v(xdut.vamp) v(xdut.vmid) v(xdut.venv)
