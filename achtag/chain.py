@@ -128,7 +128,7 @@ def main():
         sys.exit(f"chain: {CONTROL} is missing; run make rtl first")
 
     carrier_log = run_deck(folder / "carrier", "carrier", CARRIER_DECK.read_text(), header, netlist)
-    carrier = figures_of(carrier_log, ("venv_dc_mv", "venv_step_mv", "venv_off_mv", "rf_peak_mv"))
+    carrier = figures_of(carrier_log, ("rf_peak_mv", "venv_dc_mv", "venv_step_mv", "venv_off_mv", "env_tau_us"))
     for name, value in carrier.items():
         print(f"{name} = {value:.4g}")
 

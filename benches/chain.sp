@@ -31,7 +31,8 @@ lmatch rf_source rf_lossy {lmatch}
 rmatch rf_lossy rf {rmatch}
 cpad rf 0 {cpad}
 
-vdd vdd 0 {vdd}
+* power-up from zero, so the run starts from a state the circuit reaches by itself
+vdd vdd 0 pwl(0 0 5u {vdd})
 xdut rf tin en settle test_en dout vdd 0 demod
 cdout dout 0 5f
 
@@ -41,7 +42,7 @@ cdout dout 0 5f
 .control
 set num_threads=1
 save v(dout) v(en) v(settle) v(xdut.vamp) v(xdut.vmid) v(xdut.venv)
-tran 0.1u {stop} 0 0.25u
+tran 0.1u {stop} 0 0.25u uic
 set wr_singlescale
 set wr_vecnames
 wrdata {trace} v(dout) v(en) v(settle) v(xdut.vamp) v(xdut.vmid) v(xdut.venv)

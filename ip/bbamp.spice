@@ -58,9 +58,11 @@ xcf vg vout cap_cmim w=5.8u l=5.8u $ unit, gain 40
 xcl vout vss cap_cmim w=15u l=15u $ 0.34 pf centres the low-pass over corners with the comparator load
 
 * pseudo-resistor bias
-xmpr ipr ipr vdd vdd sg13_lv_pmos w=2u l=20u ng=4 $ 4 units of 2.5 na
-xmpn nref ipr vdd vdd sg13_lv_pmos w=0.5u l=20u ng=1 $ 1 unit: 2.5 na
-xmnn nref nref vss vss sg13_lv_nmos w=0.15u l=80u ng=1 $ l=80u keeps vgs above 4 UT at ff_hot
+* The nref diode carries four times the sink current at the sink current density. A
+* 2.5 na diode took over 80 us to charge the sink gates and left the element off at release.
+xmpr ipr ipr vdd vdd sg13_lv_pmos w=2u l=5u ng=4 $ 4 units of 2.5 na, l=5u: small gate load on ipr
+xmpn nref ipr vdd vdd sg13_lv_pmos w=2u l=5u ng=4 $ 4 units: 10 na
+xmnn nref nref vss vss sg13_lv_nmos w=0.15u l=20u ng=1 $ density of the sink stacks keeps vgs above 4 UT at ff_hot
 
 * balanced pseudo-resistor, two pairs
 * Each pair has its wells and sources on the middle node and its gates one replica
@@ -80,6 +82,20 @@ xinvn settleb settle vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, drives
 * The pmos well sits on vout, so its vg junction is unbiased and does not leak into vg at 85 C.
 xswn vg settle vout vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ short: low on-resistance for little charge
 xswp vg settleb vout vout sg13_lv_pmos w=0.5u l=0.13u ng=1 $ short: low on-resistance for little charge
+
+* middle nodes, also reset
+* Each middle node carries two wells and a follower gate. Left floating during settle,
+* it sat 200 mV low at ss_hot and its charge moved vout after release.
+xm1hn middle1 settle vout vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: small node, little charge
+xm1hp middle1 settleb vout vout sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, well on vout as xswp
+xm2hn middle2 settle vout vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: small node, little charge
+xm2hp middle2 settleb vout vout sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, well on vout as xswp
+
+* centre of the pseudo-resistor, also reset
+* Left floating during settle, the centre sat up to 180 mV off and its charge
+* moved vout by 50 mV after release at ss_hot.
+xcsn centre settle vout vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: small node, little charge
+xcsp centre settleb vout vout sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, well on vout as xswp
 
 * reference filter and bypass
 xfilter vfilter gate3 vref vref sg13_lv_pmos w=0.15u l=2u ng=1 $ l=2u: under 1 gohm, so gate leakage shifts it by under 6 mv
@@ -103,11 +119,10 @@ cwf vfilter vss 20f
 cwm vmid vss 20f
 
 * operating-point hints
-* Newton does not find the operating point of the nanoampere bias loops from zero, and
-* the transient fallback stops long before the gigaohm nodes settle. These are starting
-* values only.
-.nodeset v(vg)=0.5 v(vout)=0.5 v(vfilter)=0.5 v(vref)=0.5 v(nref)=0.2
-.nodeset v(middle1)=0.5 v(middle2)=0.5 v(centre)=0.5 v(gate1)=0.25 v(gate2)=0.25 v(gate3)=0.25
+* Starting values only. Without them Newton misses the running state of the gigaohm
+* nodes at tt. The middle, gate and nref nodes carry none, because those values are
+* wrong in power-down, where the operating point at ss_cold is already fragile.
+.nodeset v(vg)=0.5 v(vout)=0.5 v(vfilter)=0.5 v(vref)=0.5
 
 .ends bbamp_network
 
@@ -117,8 +132,19 @@ cwm vmid vss 20f
 xfollower vdd node follow vss sg13_lv_nmos w=1u l=4u ng=1 $ matched to xcopy
 xcopy copy copy follow vss sg13_lv_nmos w=1u l=4u ng=1 $ matched to xfollower
 xreplica gate gate copy copy sg13_lv_pmos w=3.75u l=1u ng=25 $ 25 fingers of the pseudo-resistor device
-xsource copy ipr vdd vdd sg13_lv_pmos w=1u l=20u ng=2 $ 2 units: 5 na
-xsinkf follow nref vss vss sg13_lv_nmos w=0.3u l=80u ng=2 $ 2 units: 5 na, l=80u for ff_hot
-xsinkg gate nref vss vss sg13_lv_nmos w=0.15u l=80u ng=1 $ 1 unit: 2.5 na through the replica
-.nodeset v(copy)=0.5
+xsource copy ipr vdd vdd sg13_lv_pmos w=1u l=5u ng=2 $ 2 units: 5 na
+
+* sinks
+* Each sink is a stack of four l=20u devices, so it shares the threshold of the l=20u
+* nref diode. Single l=80u sinks against that diode raised the high-pass corner to
+* about 20 kHz at ss_cold.
+xsinkf1 follow nref f1 vss sg13_lv_nmos w=0.3u l=20u ng=2 $ 2 units: 5 na
+xsinkf2 f1 nref f2 vss sg13_lv_nmos w=0.3u l=20u ng=2 $ stack of xsinkf1
+xsinkf3 f2 nref f3 vss sg13_lv_nmos w=0.3u l=20u ng=2 $ stack of xsinkf1
+xsinkf4 f3 nref vss vss sg13_lv_nmos w=0.3u l=20u ng=2 $ stack of xsinkf1
+xsinkg1 gate nref g1 vss sg13_lv_nmos w=0.15u l=20u ng=1 $ 1 unit: 2.5 na through the replica
+xsinkg2 g1 nref g2 vss sg13_lv_nmos w=0.15u l=20u ng=1 $ stack of xsinkg1
+xsinkg3 g2 nref g3 vss sg13_lv_nmos w=0.15u l=20u ng=1 $ stack of xsinkg1
+xsinkg4 g3 nref vss vss sg13_lv_nmos w=0.15u l=20u ng=1 $ stack of xsinkg1
+.nodeset v(copy)=0.5 v(f1)=0.1 v(f2)=0.06 v(f3)=0.03 v(g1)=0.1 v(g2)=0.06 v(g3)=0.03
 .ends pseudo_bias

@@ -29,7 +29,11 @@ xm6 f2 nl vss vss sg13_lv_nmos w=8.5u l=16u ng=17 $ 17 units of 25 na, long for 
 xm8 out nl f2 vss sg13_lv_nmos w=48u l=4u ng=12 $ w/l 23x xm6 sets the fold node, l=4u for gain
 
 * pmos cascode bias
-xmn3 vb3 nl vss vss sg13_lv_nmos w=0.5u l=16u ng=1 $ one unit of xm5: 25 na
+* Taken from its own nmos diode, not from nl. With xmn3 on nl, the cascodes and the
+* folding mirror held each other off (nl near 0, vb3 near vdd) at ss_cold.
+xmp4 nb ibias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 $ one unit: 12.5 na
+xmn4 nb nb vss vss sg13_lv_nmos w=0.3u l=20u ng=1 $ current density of xm5, so vgs stays above 4 UT at ff_hot
+xmn3 vb3 nb vss vss sg13_lv_nmos w=0.6u l=20u ng=2 $ two units of xmn4: 25 na
 xmb3 vb3 vb3 vdd vdd sg13_lv_pmos w=1u l=20u ng=1 $ weak diode leaves about 0.15 v across xm11 and xm12
 
 .ends ota
