@@ -31,3 +31,8 @@ clean:
 check: rtl
 	$(PYTHON) -m pytest tests
 	signoff run $(CONFIG)
+
+.PHONY: plots
+plots:
+	$(PYTHON) -m achtag.plot $(BUILD)/signoff/demod.sim.chain/spec/chain/tt/rise_97/trace.txt doc/chain_tt.png \
+		"chain at tt, schematic: rising preamble, bit grid 97 us after en"

@@ -64,10 +64,11 @@ echo "venv_step_mv = $&venv_step"
 echo "env_tau_us = $&env_tau"
 
 * doubler bias off by en low, which keeps ro and cg as the load on venv
+* the unbiased doubler charges slowly, so this is its level 2 us into the carrier
 alter ven dc = 0
 op
-tran 50p 3u 0 50p
-meas tran venv_unbiased avg v(xdut.venv) from=2u to=3u > /dev/null
+tran 50p 2u 0 50p
+meas tran venv_unbiased avg v(xdut.venv) from=1.5u to=2u > /dev/null
 let venv_off = 1000*venv_unbiased
 echo "venv_off_mv = $&venv_off"
 .endc

@@ -74,6 +74,65 @@ the swing. The OTA's non-inverting input is an internal node (vfilter) with
 4 pF, fed from vref through a pseudo-resistor and bypassed while settle is
 high. The comparator takes vref through a 30 kohm link (vmid).
 
+Envelope detector and test path
+-------------------------------
+
+M1 and M2 are 25/0.13 um with 50 fingers. A larger saturation current lowers
+the diodes' conversion loss but also the input resistance, and so the carrier
+that the match delivers. The best venv came at about 1.7 uA of saturation
+current per diode, 167 times the 10 nA in each replica, where the doubler's
+input resistance is about 37 kohm. The replicas stay at minimum length and set
+the ratio by width, because the lv NMOS threshold falls with longer channels.
+M1 is driven at its source and M2 at its gate through Cb, and both keep their
+bulk at vss.
+
+Cc (1.35 pF) is about ten times the capacitance of the inner node x. Cb
+(0.49 pF) is more than ten times M2's gate load, and Cg1 (0.49 pF) holds g1
+against the carrier coupled through M1's gate-drain capacitance. Ro is two rhigh
+units of 1/141 um (about 417 kohm at typical), and Rinj is four of the same
+unit, so the 1/3 ratio tracks over corners. Co of 0.18 pF with the 2 pF of Cg
+gives Ro C of about 0.94 us. The injection switch is a 2/0.5 um NMOS of about
+2 kohm, under 1% of Rinj.
+
+Carrier at rf
+~~~~~~~~~~~~~
+
+The carrier stage carries 1 pF of pad, ESD and package capacitance at rf. The
+kit's 2 kV ESD diode pair accounts for about 64 fF at zero bias, and the rest is
+left for an 80 um bond pad and a package lead. With that capacitance present a
+shunt capacitor at rf is impossible, so the match is a shunt 8.7 pF on the
+antenna side and a series 30.4 nH inductor with 5.83 ohm of loss (Q = 30) that
+resonates the pad and the chip. The inductor's loss appears at rf as
+Q/(omega C), about 4.9 kohm, which caps the carrier at about 125 mV for a
+lossless chip and about 112 mV with the doubler's 37 kohm. The carrier stage
+gives 105.6 mV at typical, so the plan's budget of 120 to 200 mV at rf and
+100 to 250 mV of venv is not reached. The doubler works in subthreshold with a
+carrier of about 4 UT, where each diode loses about
+UT ln(sqrt(2 pi A / UT)), so venv is about 0.67 A instead of 2 A.
+
+Bias
+----
+
+The core is a VGS/R reference, I = VGS(M1)/R with about 11 Mohm of rhigh and
+M1 at a W/L of 1:32, so VGS is about 0.22 V at typical. Threshold and rhigh move
+together over the corners (slow with wcs and cold, fast with bcs and hot), so
+the current moves by -17% and +27%, where a PTAT core would move by -46% and
++83%. A one-shot kick, cleared while en is low, starts it and leaves no static
+current. vref is built from five stages, each adding VSG(P) - VGS(N) with the
+PMOS wells on their own sources, so that the process shifts of the two devices
+largely cancel. Its output follower runs at 40 nA for 0.7 to 1.0 Mohm.
+
+Comparator
+----------
+
+The comparator has an NMOS input pair of 6/4 um (24 um2, 0.8 mV of threshold
+sigma per device) with cross-coupled PMOS loads. The load and cross pair add
+about 0.8 and 0.7 mV, for an estimated offset sigma of about 1.9 mV from the
+kit's Pelgrom coefficients. This is a hand estimate, and the mismatch samples of
+the chain bench show its effect. A cross-coupled to diode ratio of 1.3 gives
+about 10 mV of hysteresis. The second stage carries current only while dout is
+low, and its input rests at a rail, so it draws no crowbar current.
+
 Decoding and wake
 -----------------
 
@@ -91,3 +150,82 @@ release polarity twice: with the stream aligned to en, and with a bit starting
 3 us before en, which puts a mid-bit edge 3 us before release. The worst case
 lies near a phase of 90 us, where the bit whose second half straddles release
 is lost and the next is decided 185 us after en plus the recovery time.
+
+Design failures
+---------------
+
+Each failure below was met while the first cut was brought up, with its cause
+and the fix that the design now carries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - failure
+     - cause
+     - fix
+   * - Bias reference oscillated
+     - Positive feedback through the capacitance of the core's gate node gave
+       a right-half-plane pole.
+     - 0.6 pF MIM on d1, and the output mirrors moved off the core onto their
+       own master diode.
+   * - Bias collapsed after start-up
+     - A strong kick that ended early let M1 discharge d1, and the follower
+       cannot pull the gate node down.
+     - A long-channel kick device whose current fades as a copy of the core
+       current charges its node.
+   * - vref burst to 0.98 V at en
+     - PMOS gates floated low in power-down.
+     - d2 is pulled to vdd while en is low.
+   * - Power-down current of 143 nA at ff_hot
+     - lv NMOS gate leakage of about 4.8 nA/um2 at 1.32 V, and more channel
+       leakage in long NMOS than in minimum-length ones.
+     - Minimum-size stacked NMOS switches, series switches in the output
+       mirrors. The receiver now draws 31 nA there.
+   * - Comparator lost its latch at ff_hot
+     - NMOS loads reached only about 0.1 V of gate voltage, so their output
+       conductance broke the positive feedback.
+     - NMOS input pair with PMOS cross-coupled loads.
+   * - High-pass at 90 kHz at ff_hot
+     - NMOS diodes at 1.25 nA had a Vgs below 4 UT, so their copies ran three
+       to four times high.
+     - Diodes run at the current density of the devices they feed.
+   * - Closed-loop gain of 31.3 dB
+     - Separately biased NMOS cascodes left the folding sinks in triode.
+     - Self-cascode folding mirror with a 23:1 W/L ratio, 66 to 71 dB of OTA
+       gain.
+   * - Loop peaking at ss_hot
+     - The comparator's input pair coupled vout into vmid, which fed back
+       through the OTA's non-inverting input with a gain of 41.
+     - The OTA takes its reference from the internal filtered node vfilter,
+       and the comparator takes vref through a 30 kohm link.
+   * - Leakage into vg at 85 C
+     - Gate tunnelling of large pseudo-resistor devices and the well junction
+       of the PMOS settle switch.
+     - 0.15/1 um pseudo-resistor devices, switch wells on vout and vref.
+   * - Amplifier dead at ss_cold
+     - The PMOS cascode bias came from a device whose gate was the folding
+       node, so with that node near zero the cascodes stayed off.
+     - The cascode bias has its own NMOS diode fed by a copy of ibias_ota.
+   * - vout drifted 50 mV after release at ss_hot
+     - The pseudo-resistor's centre and middle nodes floated during settle,
+       and its gate bias took 80 us to come up through 2.5 nA sinks with
+       long gates.
+     - Centre and middle nodes are held to vout while settle is high. The
+       gate-bias reference runs at 10 nA in a short diode with stacked sinks,
+       within 0.4 mV of final at release.
+   * - Operating point failed at ss_cold in the chain
+     - Newton found no solution for the whole receiver in power-down, and the
+       transient fallback gave NaN.
+     - The chain powers up from zero (supply ramp over 5 us, uic), which is
+       also the state that a tag meets.
+   * - Carrier below the plan's budget
+     - 1 pF of pad, ESD and package capacitance at rf and the inductor's loss.
+     - None within the doubler. The chain runs on the venv that the carrier
+       stage gives at each corner.
+   * - Doubler input resistance of 3.7 kohm
+     - M1 and M2 at L = 0.25 um were biased too strongly.
+     - Minimum length, which gives about 37 kohm.
+   * - Carrier stage took 25 CPU minutes
+     - 150 PSP devices of the whole top at 48 points per carrier period.
+     - 2.5 us at each ASK level, which reads within 1% of a 20 us stage.

@@ -16,6 +16,17 @@ xmpc2 copy2 ibd vdd vdd sg13_lv_pmos w=1u l=4u $ one unit, 10 na to the m2 repli
 xms1 g1 off copy1 vdd sg13_lv_pmos w=0.3u l=0.5u $ cut switch, small: carries 10 na only
 xms2 g2 off copy2 vdd sg13_lv_pmos w=0.3u l=0.5u $ cut switch, small: carries 10 na only
 
+* start-up boost
+* The kick node is cleared in power-down and then charged by a copy of ibd, so the boost
+* into the hold caps ends a few us after ibd arrives and leaves no static current.
+* Its clear is opened by test_en too, to avoid a standing 10 na in test mode.
+xmb1 copy1 kick vdd vdd sg13_lv_pmos w=0.15u l=4u $ 1.1 to 1.7 ua of boost over the corners, charges the hold cap in under 1 us
+xmb2 copy2 kick vdd vdd sg13_lv_pmos w=0.15u l=4u $ as xmb1
+xmk kick ibd vdd vdd sg13_lv_pmos w=1u l=4u $ one mirror unit, 10 na
+xck kick vss cap_cmim w=5u l=5u $ 38 ff: boost ends about 3 us after ibd is full
+xmk1 kick off kstack vss sg13_lv_nmos w=0.15u l=0.13u $ l=0.13u: this kit leaks least at minimum l (ff, 85 c)
+xmk2 kstack test_en_b vss vss sg13_lv_nmos w=0.15u l=0.13u $ as xmk1
+
 * gate bias replicas
 xmr1 g1 g1 vss vss sg13_lv_nmos w=0.15u l=0.13u $ w/l 1:167 to m1, so m1 is biased a little below threshold
 xmr2 g2 g2 x vss sg13_lv_nmos w=0.15u l=0.13u $ w/l 1:167 to m2, floats on x with it
