@@ -151,6 +151,154 @@ release polarity twice: with the stream aligned to en, and with a bit starting
 lies near a phase of 90 us, where the bit whose second half straddles release
 is lost and the next is decided 185 us after en plus the recovery time.
 
+Bench figures
+-------------
+
+The figures below are from `.ci/run` on a clean clone of commit 8a58189
+(`signoff run signoff/demod.toml`, 2026-12-23), on the schematic. The chain
+prints one set of analog figures for each of its four cases; the table gives
+their range.
+
+.. list-table:: Chain bench, carrier stage and injection-driven chain
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - rf_peak_mv
+     - 105.7
+     - 103.6
+     - 104.8
+     - 106.0
+   * - venv_dc_mv
+     - 69.8
+     - 89.4
+     - 69.4
+     - 53.7
+   * - venv_step_mv
+     - 4.55
+     - 5.16
+     - 4.61
+     - 3.76
+   * - venv_off_mv
+     - 0.14
+     - 0.00
+     - 0.15
+     - 5.17
+   * - bit_errors
+     - 0
+     - 0
+     - 0
+     - 0
+   * - wake_us (worst case)
+     - 192
+     - 95
+     - 192
+     - 192
+   * - swing_mv
+     - 179 to 184
+     - 205 to 213
+     - 181 to 186
+     - 136 to 137
+   * - release_offset_mv
+     - -98 to 100
+     - -103 to 105
+     - -78 to 78
+     - -89 to 88
+   * - bit1_offset_mv
+     - -46 to 30
+     - -66 to 49
+     - -50 to 39
+     - -22 to 4
+   * - dc_offset_mv
+     - -23 to -4
+     - -41 to -3
+     - -22 to 1
+     - -13 to -8
+
+The 2% step at venv is 3.8 to 5.2 mV and venv is 54 to 89 mV, below the plan's
+budget of 4 to 12 mV and 100 to 250 mV at ff_hot, because the carrier at rf is
+about 105 mV. The vamp swing stays within the 160 to 480 mV budget except at
+ff_hot (136 mV), where the chain still decodes every case. All eight mismatch
+samples at typical decode with no error and wake at 192 us.
+
+.. list-table:: Other benches
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - loop.pm_amplify_deg
+     - 100.4
+     - 109.5
+     - 105.9
+     - 100.0
+   * - loop.pm_settle_deg
+     - 71.5
+     - 62.6
+     - 76.7
+     - 70.9
+   * - loop.gain_db
+     - 32.16
+     - 32.10
+     - 31.99
+     - 32.13
+   * - loop.hp_khz
+     - 1.87
+     - 1.70
+     - 1.30
+     - 2.73
+   * - loop.lp_khz
+     - 68.8
+     - 50.9
+     - 35.1
+     - 78.8
+   * - startup.enable_us
+     - 8.6
+     - 9.2
+     - 11.5
+     - 9.2
+   * - startup.power_up_us
+     - 23.2
+     - 26.5
+     - 26.3
+     - 19.6
+   * - startup.settle_enable_us
+     - 24.2
+     - 37.5
+     - 29.8
+     - 23.3
+   * - startup.settle_power_up_us
+     - 40.9
+     - 56.6
+     - 46.9
+     - 34.2
+   * - inject.transfer_db
+     - -9.554
+     - -9.548
+     - -9.555
+     - -9.626
+
+The sign-off run takes idd at tt and ff_hot and amp_noise at ss_hot only, where
+their rows apply. Run once with `signoff sim` at the other corners from the same
+commit, idd gave 1.046 uA and 1.79 nA at ss_cold and 1.088 uA and 3.84 nA at
+ss_hot, and amp_noise gave 26.8, 22.1 and 32.6 uVrms at tt, ss_cold and ff_hot.
+
+CPU time
+~~~~~~~~
+
+Each bench was timed once at tt on one thread. The carrier stage takes about
+12 CPU minutes (713 s, measured while other runs shared the machine), four
+times the plan's 3 minutes, because the whole top has about 150 PSP devices
+and the carrier needs about 48 points per period. The four injection-driven
+cases take about 20 s each, the startup bench 22 s, idd 14 s, and loop,
+amp_noise and inject a few seconds each, all within the plan. The whole
+sign-off run took 26 minutes of wall time on 8 cores.
+
 Design failures
 ---------------
 
@@ -223,9 +371,39 @@ and the fix that the design now carries.
      - 1 pF of pad, ESD and package capacitance at rf and the inductor's loss.
      - None within the doubler. The chain runs on the venv that the carrier
        stage gives at each corner.
+   * - Doubler gate bias took 22 us after ibd
+     - The 0.49 pF hold capacitors on g1 and g2 were charged only by the
+       10 nA replica copies.
+     - A boost of 1.1 to 1.7 uA into each replica, ended by a 38 fF timer that
+       a copy of ibd charges, so it leaves no static current.
    * - Doubler input resistance of 3.7 kohm
      - M1 and M2 at L = 0.25 um were biased too strongly.
      - Minimum length, which gives about 37 kohm.
    * - Carrier stage took 25 CPU minutes
      - 150 PSP devices of the whole top at 48 points per carrier period.
      - 2.5 us at each ASK level, which reads within 1% of a 20 us stage.
+
+Rows not met
+------------
+
+startup_settle_power_up
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The row holds ibd, the reference, vref, vmid and the doubler's gate bias
+(g1 and g2, each against x) within 0.2% of final within 50 us of the start of
+a 20 us supply ramp, with test_en low.
+
+1. First cut: 53.1 us at tt, 66.6 us at ss_cold and 56.2 us at ss_hot (startup
+   bench, schematic). The replica hold capacitors charged from 10 nA, and the
+   OTA's cascode bias came up late, which pulled vref down by up to 40 mV when
+   the OTA woke.
+2. The OTA's cascode bias was given its own diode, and the replicas got the
+   self-ending boost: 40.9 us at tt, 56.6 us at ss_cold and 46.9 us at
+   ss_hot. ss_cold still misses because the amplifier's output slews from
+   0.23 to 0.49 V at about 18 mV/us once the OTA wakes, and the 36 nA that
+   this drives through Cg lifts venv, and x with it, by about 1.2 mV until
+   57 us. Measured against vss instead of x, g1 settles at 38.3 us, and the
+   slowest signal is then vref at 49.0 us.
+
+A third attempt would slow the amplifier's power-up slew or hold vin while
+settle is high.
