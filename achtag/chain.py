@@ -17,7 +17,6 @@ CARRIER_DECK = ROOT / "benches" / "carrier.sp"
 CHAIN_DECK = ROOT / "benches" / "chain.sp"
 STDCELL = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-CLOCK_US = 10.0
 EN_EDGE_US = 10.0
 INJECT_RATIO = 3.0
 EDGE_US = 0.5

@@ -180,3 +180,22 @@ def test_chain_figures_window_outside_trace_fails():
     flat = np.full_like(time, 0.5)
     with pytest.raises(TraceError):
         chain_figures(time, flat, flat, EN_EDGE, 60e-6, PATTERNS["rise"], 0.0)
+
+
+def test_stream_stimulus_levels_and_edges():
+    from achtag.chain import INJECT_RATIO, stream_pwl
+
+    text = stream_pwl(PATTERNS["rise"], 0.0, 0.070, 0.075, 712.0)
+    fields = text.split()
+    points = [(float(time[:-1]), float(value)) for time, value in zip(fields[::2], fields[1::2])]
+    level_at = lambda t: [value for time, value in points if time <= t][-1]
+    assert points[0][0] == 0.0
+    # a 1 is a low envelope in its first half and a high one in its second
+    assert level_at(30.0) == pytest.approx(INJECT_RATIO * 0.070)
+    assert level_at(80.0) == pytest.approx(INJECT_RATIO * 0.075)
+    # bit 4 is a 0 and bit 5 a 1, with en at 10 us
+    assert level_at(430.0) == pytest.approx(INJECT_RATIO * 0.075)
+    assert level_at(480.0) == pytest.approx(INJECT_RATIO * 0.070)
+    assert level_at(530.0) == pytest.approx(INJECT_RATIO * 0.070)
+    assert level_at(580.0) == pytest.approx(INJECT_RATIO * 0.075)
+    assert points[-1][0] == 712.0
