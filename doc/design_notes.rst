@@ -154,7 +154,7 @@ is lost and the next is decided 185 us after en plus the recovery time.
 Bench figures
 -------------
 
-The figures below are from `.ci/run` on a clean clone of commit 8a58189
+The figures below are from `.ci/run` on a clean clone of commit 2ffea9d
 (`signoff run signoff/demod.toml`, 2026-12-23), on the schematic. The chain
 prints one set of analog figures for each of its four cases; the table gives
 their range.
@@ -233,15 +233,15 @@ samples at typical decode with no error and wake at 192 us.
      - ss_hot
      - ff_hot
    * - loop.pm_amplify_deg
-     - 100.4
-     - 109.5
+     - 100.3
+     - 109.4
      - 105.9
-     - 100.0
+     - 99.9
    * - loop.pm_settle_deg
-     - 71.5
-     - 62.6
-     - 76.7
-     - 70.9
+     - 71.1
+     - 62.1
+     - 76.3
+     - 70.5
    * - loop.gain_db
      - 32.16
      - 32.10
@@ -269,13 +269,13 @@ samples at typical decode with no error and wake at 192 us.
      - 19.6
    * - startup.settle_enable_us
      - 24.2
-     - 37.5
+     - 37.2
      - 29.8
      - 23.3
    * - startup.settle_power_up_us
      - 40.9
      - 56.6
-     - 46.9
+     - 47.0
      - 34.2
    * - inject.transfer_db
      - -9.554
@@ -284,8 +284,8 @@ samples at typical decode with no error and wake at 192 us.
      - -9.626
 
 The sign-off run takes idd at tt and ff_hot and amp_noise at ss_hot only, where
-their rows apply. Run once with `signoff sim` at the other corners from the same
-commit, idd gave 1.046 uA and 1.79 nA at ss_cold and 1.088 uA and 3.84 nA at
+their rows apply. Run once with `signoff sim` at the other corners from commit
+8a58189, before the OTA's inner wire loads were added, idd gave 1.046 uA and 1.79 nA at ss_cold and 1.088 uA and 3.84 nA at
 ss_hot, and amp_noise gave 26.8, 22.1 and 32.6 uVrms at tt, ss_cold and ff_hot.
 
 CPU time
@@ -297,7 +297,7 @@ times the plan's 3 minutes, because the whole top has about 150 PSP devices
 and the carrier needs about 48 points per period. The four injection-driven
 cases take about 20 s each, the startup bench 22 s, idd 14 s, and loop,
 amp_noise and inject a few seconds each, all within the plan. The whole
-sign-off run took 26 minutes of wall time on 8 cores.
+sign-off run took 24 minutes of wall time on 8 cores.
 
 Design failures
 ---------------

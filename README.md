@@ -21,7 +21,7 @@ enable and fast-settle on the tag's 100 kHz clock.
 
 ## Results
 
-The table is spec/table.md of `.ci/run` on a clean clone of commit 8a58189
+The table is spec/table.md of `.ci/run` on a clean clone of commit 2ffea9d
 (`signoff run signoff/demod.toml`, 2026-12-23). Every measured figure comes from
 the schematic of the blocks with estimated wire loads (no layout is extracted
 yet), and no figure comes from the model, which is not built yet. "Worst" is
@@ -36,11 +36,11 @@ signoff/pending, as does the missed settling row.
 | First correct bit decided after enable (stretch) | at most 100 | 192 | us | tt | 95 | 192 | missed on the schematic (stretch) |
 | Receive current from vdd | at most 2.5 | 1.266 | uA | tt | 1.266 | 1.266 | met on the schematic |
 | Power-down current from vdd | at most 100 | 31.216 | nA | ff_hot | 31.216 | 31.216 | met on the schematic |
-| Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 | 31.11 | uVrms | ss_hot | 31.11 | 31.11 | met on the schematic |
-| Phase margin of the amplifier loop, amplifying | at least 45 | 99.986 | deg | ff_hot | 99.986 | 109.47 | met on the schematic |
-| Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 62.583 | deg | ss_cold | 62.583 | 76.733 | met on the schematic |
-| Bias reference within 10% of its final current after enable | at most 50 | 11.549 | us | ss_hot | 8.5807 | 11.549 | met on the schematic |
-| Bias reference within 10% of its final current after the supply ramp | at most 50 | 26.505 | us | ss_cold | 19.594 | 26.505 | met on the schematic |
+| Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 | 31.116 | uVrms | ss_hot | 31.116 | 31.116 | met on the schematic |
+| Phase margin of the amplifier loop, amplifying | at least 45 | 99.934 | deg | ff_hot | 99.934 | 109.42 | met on the schematic |
+| Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 62.134 | deg | ss_cold | 62.134 | 76.311 | met on the schematic |
+| Bias reference within 10% of its final current after enable | at most 50 | 11.554 | us | ss_hot | 8.5814 | 11.554 | met on the schematic |
+| Bias reference within 10% of its final current after the supply ramp | at most 50 | 26.491 | us | ss_cold | 19.579 | 26.491 | met on the schematic |
 | Transfer from test pin to doubler output, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.6262 | dB | ff_hot | -9.6262 | -9.5479 | met on the schematic |
 | Model against transistors: amplifier output amplitude for 2% ASK | at least -1.5, at most 1.5 |  | dB |  |  |  | not measured |
 | Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 |  | dB |  |  |  | not measured (stretch) |
@@ -51,9 +51,9 @@ signoff/pending, as does the missed settling row.
 | Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.7301 | kHz | ff_hot | 1.2999 | 2.7301 | met on the schematic |
-| Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 37.494 | us | ss_cold | 23.29 | 37.494 | met on the schematic |
-| Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 56.613 | us | ss_cold | 34.19 | 56.613 | missed on the schematic |
+| Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.7302 | kHz | ff_hot | 1.2999 | 2.7302 | met on the schematic |
+| Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 37.175 | us | ss_cold | 23.3 | 37.175 | met on the schematic |
+| Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 56.637 | us | ss_cold | 34.18 | 56.637 | missed on the schematic |
 | First correct bit decided after enable, with mismatch of the amplifier and comparator | at most 200 | 192 | us | tt sample 1 | 192 | 192 | met on the schematic |
 
 ![Chain at typical](doc/chain_tt.png)
