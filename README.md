@@ -1,9 +1,12 @@
 # achtag-demod
 
 achtag-demod is a tag-to-tag ASK receiver for battery-less condition-monitoring
-tags, in IHP SG13G2. It decodes Manchester-coded 2% ASK at -28 dBm and 10 kbps
-from a 915 MHz carrier on 1.25 uA at 1.2 V, wakes within two bits, and can be
-tested in production through the tin pin without an RF source.
+tags, in IHP SG13G2. It is designed to decode Manchester-coded 2% ASK at
+-28 dBm and 10 kbps from a 915 MHz carrier within a 2.5 uA budget at 1.2 V
+(1.27 uA at typical in the first cut), to wake within two bits, and to be
+tested in production through the tin pin without an RF source. The first cut is
+simulated on its schematic, with the envelope of a -28 dBm carrier fed through
+tin at every corner.
 
 An NMOS voltage doubler with threshold-cancelling gate bias turns the carrier
 into an envelope. A capacitive-feedback amplifier with a balanced
