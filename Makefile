@@ -28,9 +28,7 @@ clean:
 	rm -rf $(BUILD)
 
 .PHONY: check
-check: rtl
-	$(PYTHON) -m pytest tests
-	signoff run $(CONFIG)
+check: test signoff
 
 .PHONY: plots
 plots:
