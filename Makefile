@@ -34,3 +34,25 @@ check: test signoff
 plots:
 	$(PYTHON) -m achtag.plot $(BUILD)/signoff/demod.sim.chain/spec/chain/tt/rise_97/trace.txt doc/chain_tt.png \
 		"chain at tt, schematic: rising preamble, bit grid 97 us after en"
+
+# runs too long for CI, one core each; results are recorded in doc/design_notes.rst
+LONG := runs/long.toml
+CARRIER_CORNERS := tt ss_cold ss_hot ff_hot
+
+.PHONY: carrier
+carrier: $(CARRIER_CORNERS:%=carrier-%)
+
+carrier-%:
+	signoff sim $(LONG) carrier --corner $* --at hold=10u --at after=10u --out $(BUILD)/long/carrier_$* > $(BUILD)/long/carrier_$*.log 2>&1 || (tail -20 $(BUILD)/long/carrier_$*.log; false)
+
+# receive mode from the carrier at typical; CARRIER_BITS sets the stream length in bits
+CARRIER_BITS ?= 1
+CARRIER_MAX_STEP ?= 50p
+
+.PHONY: chain-carrier
+chain-carrier: rtl
+	mkdir -p $(BUILD)/long
+	CARRIER_BITS=$(CARRIER_BITS) CARRIER_MAX_STEP=$(CARRIER_MAX_STEP) /usr/bin/time -v \
+		signoff sim $(LONG) chain_carrier --corner tt --out $(BUILD)/long/chain_carrier \
+		> $(BUILD)/long/chain_carrier.log 2>&1 || (tail -20 $(BUILD)/long/chain_carrier.log; false)
+	grep -E "^#|=" $(BUILD)/long/chain_carrier/spec/chain_carrier/tt/run.log

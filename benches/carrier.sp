@@ -2,7 +2,11 @@ carrier stage of the receiver chain
 
 .include ip/demod.spice
 
-.param amplitude=25.2m modulation=0.02 step_time=2.5u edge=0.3u
+.param amplitude=25.2m modulation=0.02 edge=0.3u
+.param hold=2.5u after=2u max_step=50p
+.csparam hold={hold}
+.csparam after={after}
+.csparam max_step={max_step}
 
 * supplies and static controls
 vsupply vdd 0 {vdd}
@@ -12,21 +16,11 @@ vtest test_en 0 0
 vtin tin_source 0 0
 rtin tin_source tin 1k
 
-* -28 dbm available from 50 ohm, 2% ask step up at step_time
-bantenna antenna 0 v = amplitude*(1 - modulation + 2*modulation*max(0, min(1, (time - step_time)/edge)))*sin(6.283185*915meg*time)
+* -28 dbm available from 50 ohm, 2% ask step up at hold
+bantenna antenna 0 v = amplitude*(1 - modulation + 2*modulation*max(0, min(1, (time - hold)/edge)))*sin(6.283185*915meg*time)
 rantenna antenna ant 50
 
-* l-match, fixed at its tt design for every corner
-* the 1 pf at rf leaves no room for a shunt c there, so the series l resonates pad and chip
-* and the shunt c on the antenna side sets the transformation. rloss gives the l a q of 30.
-cmatch ant 0 8.7p
-lmatch ant lm 30.4n
-rloss lm rf 5.83
-
-* pad, esd and package at rf
-* 1 pf allowance. the kit's 2 kv esd diode pair (diodevdd_2kv, diodevss_2kv) is 64 ff at
-* zero bias from cj0 times area, and the rest is left for the 80 um bond pad and a package lead.
-cpad rf 0 1p
+.include benches/match.sp
 
 xdut rf tin en settle test_en dout vdd 0 demod
 
@@ -44,19 +38,22 @@ set num_threads=1
 save rf xdut.venv probe_filtered
 
 * receive
+let end_time = hold + after
+let before_start = hold - 0.5u
+let after_start = end_time - 0.5u
 op
-tran 50p 4.5u 0 50p
-meas tran rf_max max v(rf) from=2u to=2.5u > /dev/null
-meas tran rf_min min v(rf) from=2u to=2.5u > /dev/null
-meas tran venv_before avg v(xdut.venv) from=2u to=2.5u > /dev/null
-meas tran venv_after avg v(xdut.venv) from=4u to=4.5u > /dev/null
+tran 50p $&end_time 0 $&max_step
+meas tran rf_max max v(rf) from=$&before_start to=$&hold > /dev/null
+meas tran rf_min min v(rf) from=$&before_start to=$&hold > /dev/null
+meas tran venv_before avg v(xdut.venv) from=$&before_start to=$&hold > /dev/null
+meas tran venv_after avg v(xdut.venv) from=$&after_start to=$&end_time > /dev/null
 let rf_peak = 1000*(rf_max - rf_min)/2
 let venv_dc = 1000*venv_before
 let venv_step = 1000*(venv_after - venv_before)
 let level_10 = venv_before + 0.1*(venv_after - venv_before)
 let level_90 = venv_before + 0.9*(venv_after - venv_before)
-meas tran t_10 when v(probe_filtered)=level_10 rise=1 td=2.5u > /dev/null
-meas tran t_90 when v(probe_filtered)=level_90 rise=1 td=2.5u > /dev/null
+meas tran t_10 when v(probe_filtered)=level_10 rise=1 td=$&hold > /dev/null
+meas tran t_90 when v(probe_filtered)=level_90 rise=1 td=$&hold > /dev/null
 let env_tau = 1e6*(t_90 - t_10)/2.2
 echo "rf_peak_mv = $&rf_peak"
 echo "venv_dc_mv = $&venv_dc"
@@ -64,10 +61,11 @@ echo "venv_step_mv = $&venv_step"
 echo "env_tau_us = $&env_tau"
 
 * doubler bias off by en low, which keeps ro and cg as the load on venv
-* the unbiased doubler charges slowly, so this is its level 2 us into the carrier
+* the unbiased doubler charges slowly, so this is its level 2 us into the carrier.
+* Newton finds no operating point for the whole receiver in power-down, so this
+* run starts from zero with the supply on, as a tag does when it powers up.
 alter ven dc = 0
-op
-tran 50p 2u 0 50p
+tran 50p 2u 0 50p uic
 meas tran venv_unbiased avg v(xdut.venv) from=1.5u to=2u > /dev/null
 let venv_off = 1000*venv_unbiased
 echo "venv_off_mv = $&venv_off"

@@ -383,6 +383,63 @@ and the fix that the design now carries.
      - 150 PSP devices of the whole top at 48 points per carrier period.
      - 2.5 us at each ASK level, which reads within 1% of a 20 us stage.
 
+Runs outside CI
+---------------
+
+These runs are too long for CI. Each is a make target that runs on one core
+per simulation, and its figures are recorded here with the command that made
+them. All of them simulate the schematic of every block with estimated wire
+loads, because they were started before the amplifier's layout was merged.
+
+Carrier bench, 20 us
+~~~~~~~~~~~~~~~~~~~~
+
+``make carrier`` runs the carrier deck for 10 us at each ASK level
+(``signoff sim runs/long.toml carrier --corner C --at hold=10u --at after=10u``)
+at every corner. The chain's own carrier stage holds each level for 2.5 us
+and 2 us. The figures of the chain's stage are from the CI run of the first
+cut (commit 2ffea9d).
+
+.. list-table:: Carrier bench against the chain's stage (schematic)
+   :header-rows: 1
+
+   * - corner
+     - venv_dc_mv, 20 us
+     - venv_dc_mv, stage
+     - venv_step_mv, 20 us
+     - venv_step_mv, stage
+     - CPU time, 20 us
+   * - tt
+     - 69.89
+     - 69.8
+     - 4.505
+     - 4.55
+     - 42 min
+   * - ss_cold
+     - 89.28
+     - 89.4
+     - 5.253
+     - 5.16
+     - 43 min
+CARRIER_ROWS
+
+The stage reads the DC level within 0.2% and the step within 2% of the
+20 us bench, so the chain keeps its shorter stage.
+
+A run of the stage at tt with the largest step raised from 50 ps to 1 ns
+(``signoff sim runs/long.toml carrier --corner tt --at max_step=1n``) read
+69.77 mV of DC and 4.550 mV of step, against 69.8 and 4.55 mV at 50 ps. The
+truncation-error control keeps the step near 50 ps while the carrier is on,
+so the run took about as long, but it lets the full-carrier chain cross the
+50 us of settling without a carrier in a few CPU minutes.
+
+In the en-low part of the stage the receiver starts from zero with the supply
+on (uic), because Newton finds no operating point for it in power-down. That
+start leaves a settling tail on venv through Cg, so venv_off_mv reads -1.2 mV
+at tt and down to -5.5 mV at the crossings, where the operating point gave
+0.0 to 0.2 mV (and 5.2 mV at ff_hot). Either way the unbiased doubler gives
+almost nothing at this carrier, which is what the figure shows.
+
 Rows not met
 ------------
 
