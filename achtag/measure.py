@@ -55,3 +55,53 @@ def chain_figures(time, vamp, vmid, en_edge, release, pattern, phase_us):
         "swing_mv": 1e3 * (np.mean(low) - np.mean(high)),
         "dc_offset_mv": 1e3 * ((np.mean(low) + np.mean(high)) / 2 - middle),
     }
+
+
+def envelope_edges(time, tin, after):
+    """Crossings of tin's mid-level after a given time, as (time, rising)."""
+    late = time > after
+    if np.count_nonzero(late) < 2:
+        raise TraceError("no envelope after release")
+    if not np.all(np.isfinite(tin[late])):
+        raise TraceError("tin is not finite after release")
+    level = (tin[late].max() + tin[late].min()) / 2
+    above = tin > level
+    hits = np.flatnonzero((above[1:] != above[:-1]) & late[1:])
+    edges = []
+    for i in hits:
+        t0, t1, v0, v1 = time[i], time[i + 1], tin[i], tin[i + 1]
+        edges.append((t0 + (level - v0) * (t1 - t0) / (v1 - v0), bool(above[i + 1])))
+    if not edges:
+        raise TraceError("tin has no edge after release")
+    return edges
+
+
+def dout_delays(time, tin, dout, release, vdd):
+    """Time from each envelope edge after release to dout crossing vdd/2 the same way, in us.
+
+    dout is high for a high carrier, and tin carries the envelope, so a rising tin
+    edge wants a rising dout. An edge that dout has not followed by the next
+    envelope edge (or the end of the trace) gets that whole span as its delay.
+    """
+    level = vdd / 2
+    if not np.all(np.isfinite(dout)):
+        raise TraceError("dout is not finite")
+    edges = envelope_edges(time, tin, release)
+    high = dout > level
+    crossings = np.flatnonzero(high[1:] != high[:-1])
+    delays = []
+    for number, (edge, rising) in enumerate(edges):
+        limit = edges[number + 1][0] if number + 1 < len(edges) else time[-1]
+        found = None
+        for i in crossings:
+            if time[i + 1] <= edge or bool(high[i + 1]) != rising:
+                continue
+            t0, t1, v0, v1 = time[i], time[i + 1], dout[i], dout[i + 1]
+            crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+            if crossing >= edge:
+                found = crossing
+                break
+        if found is None or found > limit:
+            found = limit
+        delays.append((edge * 1e6, (found - edge) * 1e6, rising))
+    return delays
