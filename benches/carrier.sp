@@ -1,6 +1,7 @@
 carrier stage of the receiver chain
 
 .include ip/demod.spice
+.include benches/match.sp
 
 .param amplitude=25.2m modulation=0.02 step_time=2.5u edge=0.3u
 
@@ -16,17 +17,8 @@ rtin tin_source tin 1k
 bantenna antenna 0 v = amplitude*(1 - modulation + 2*modulation*max(0, min(1, (time - step_time)/edge)))*sin(6.283185*915meg*time)
 rantenna antenna ant 50
 
-* l-match, fixed at its tt design for every corner
-* the 1 pf at rf leaves no room for a shunt c there, so the series l resonates pad and chip
-* and the shunt c on the antenna side sets the transformation. rloss gives the l a q of 30.
-cmatch ant 0 8.7p
-lmatch ant lm 30.4n
-rloss lm rf 5.83
-
-* pad, esd and package at rf
-* 1 pf allowance. the kit's 2 kv esd diode pair (diodevdd_2kv, diodevss_2kv) is 64 ff at
-* zero bias from cj0 times area, and the rest is left for the 80 um bond pad and a package lead.
-cpad rf 0 1p
+* off-chip match and pad
+xmatch ant rf offchip_match
 
 xdut rf tin en settle test_en dout vdd 0 demod
 
