@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from achtag.decode import BIT_US, PATTERNS, decode, edge_time, worst
-from achtag.measure import chain_figures
+from achtag.measure import chain_figures, dout_delays
 from achtag.trace import TraceError, column, read_trace
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -22,11 +22,23 @@ INJECT_RATIO = 3.0
 EDGE_US = 0.5
 TAIL_US = 2.0
 
-# off-chip match and pad at zero carrier, as in the carrier stage
-MATCH = {"cmatch": "8.7p", "lmatch": "30.4n", "rmatch": "5.83", "cpad": "1p"}
+# demod_ctrl releases settle SETTLE_CYCLES clock periods after en
+RELEASE_US = 50.0
+RELEASE_TOLERANCE_US = 1.0
 
-# stream phases against the en edge: aligned, and a mid-bit edge 3 us before release
-PHASES_US = (0.0, 97.0)
+# stream phases against the en edge, by where release falls in the stream
+PHASES_US = {
+    "aligned": 0.0,
+    "mid-bit edge 0.5 us after release": 0.5,
+    "mid-bit edge 0.5 us before release": 99.5,
+    "mid-bit edge 20 us before release": 80.0,
+    "release inside a first half": 25.0,
+}
+
+# mismatch samples run only the phases that bind, in both polarities: the wake
+# is longest 0.5 us before release, and the first return to the level held at
+# release is slowest once the envelope has settled before release
+SAMPLE_PHASES = ("mid-bit edge 0.5 us before release", "mid-bit edge 20 us before release")
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -101,18 +113,25 @@ def chain_case(folder, pattern_name, phase_us, carrier, vdd, header, netlist):
     trace.unlink(missing_ok=True)
     body = CHAIN_DECK.read_text().format(
         control=CONTROL, stdcell=STDCELL, tin=stream_pwl(pattern, phase_us, low, high, stop_us),
-        stop=f"{stop_us}u", trace=trace.name, half=vdd / 2, vdd=vdd, clock_delay=EN_EDGE_US, **MATCH)
+        stop=f"{stop_us}u", trace=trace.name, half=vdd / 2, vdd=vdd, clock_delay=EN_EDGE_US)
     run_deck(folder, "chain", body, header, netlist)
 
     data = read_trace(trace)
     time = data["time"]
-    en = column(data, "en")
-    result = decode(time, column(data, "dout"), en, pattern, phase_us, vdd)
-    en_edge = edge_time(time, en, vdd / 2)
-    release = edge_time(time, column(data, "settle"), vdd / 2, rising=False)
+    en_edge = edge_time(time, column(data, "en"), vdd / 2)
+    release = edge_time(time, column(data, "settle"), vdd / 2, rising=False, after=en_edge, what="settle")
+    release_us = (release - en_edge) * 1e6
+    if abs(release_us - RELEASE_US) > RELEASE_TOLERANCE_US:
+        raise BenchError(f"{folder.name}: settle released {release_us:.2f} us after en, "
+                         f"so the stream phase does not fall where it was meant to")
+
+    dout = column(data, "dout")
+    result = decode(time, dout, column(data, "en"), pattern, phase_us, vdd, release)
     analog = chain_figures(time, column(data, "xdut.vamp"), column(data, "xdut.vmid"),
                            en_edge, release, pattern, phase_us)
-    return result, analog, (release - en_edge) * 1e6
+    delays = dout_delays(time, column(data, "tin"), dout, release, vdd)
+    delays = [((edge - en_edge * 1e6), delay, rising) for edge, delay, rising in delays]
+    return result, analog, release_us, delays
 
 
 def main():
@@ -131,26 +150,33 @@ def main():
     for name, value in carrier.items():
         print(f"{name} = {value:.4g}")
 
-    cases = [(name, phase) for name in PATTERNS for phase in PHASES_US]
-    with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-        jobs = {case: pool.submit(chain_case, folder / f"{case[0]}_{case[1]:g}", *case, carrier, vdd,
-                                  header, netlist) for case in cases}
+    sample = os.environ.get("SIGNOFF_SEED", "")
+    phases = SAMPLE_PHASES if sample else tuple(PHASES_US)
+    cases = [(name, phase) for phase in phases for name in PATTERNS]
+    workers = int(os.environ.get("CHAIN_WORKERS", len(cases)))
+    with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
+        jobs = {case: pool.submit(chain_case, folder / f"{case[0]}_{PHASES_US[case[1]]:g}", case[0],
+                                  PHASES_US[case[1]], carrier, vdd, header, netlist) for case in cases}
         outcomes = {case: job.result() for case, job in jobs.items()}
 
     wakes = []
-    for (name, phase), (result, analog, release_us) in outcomes.items():
-        decided = " ".join(f"{bit.index}:{'ok' if bit.correct else 'x'}" for bit in result.bits)
-        print(f"# {name} phase {phase:g} us: bits {decided}, wake {result.wake_us:.1f} us, "
-              f"release {release_us:.1f} us")
+    for (name, phase), (result, analog, release_us, delays) in outcomes.items():
+        decided = " ".join(f"{bit.index}:{'ok' if bit.counts else 'x'}" for bit in result.bits)
+        slowest = max(delays, key=lambda item: item[1])
+        print(f"# {name}, {phase} (phase {PHASES_US[phase]:g} us): release {release_us:.2f} us, "
+              f"bits {decided}, wake {result.wake_us:.1f} us")
+        print(f"# {name}, {phase}: slowest dout edge {slowest[1]:.2f} us after the "
+              f"{'rising' if slowest[2] else 'falling'} envelope edge at {slowest[0]:.1f} us")
         print(f"bit_errors = {result.bit_errors}")
         for figure, value in analog.items():
             print(f"{figure} = {value:.4g}")
+        print(f"delay_us = {slowest[1]:.3f}")
         wakes.append(result.wake_us)
 
     worst_wake = worst(wakes)
     if worst_wake == float("inf"):
         print("# no case woke: wake_us is printed as the longest run from en")
-        worst_wake = max(len(p) * BIT_US + max(PHASES_US) for p in PATTERNS.values())
+        worst_wake = max(len(p) * BIT_US for p in PATTERNS.values()) + max(PHASES_US.values())
     print(f"wake_us = {worst_wake:.2f}")
 
 

@@ -1,5 +1,6 @@
 injection-driven chain with demod_ctrl
 .include ip/demod.spice
+.include benches/match.sp
 .include {stdcell}
 
 * tag logic in icarus
@@ -24,12 +25,9 @@ xbuf_test test_en test_drive vdd 0 sg13g2_buf_1
 vtin tin_source 0 pwl({tin})
 rtin tin_source tin 1k
 
-* 50 ohm antenna port and L-match at zero carrier
+* 50 ohm antenna port and match at zero carrier
 rsource rf_source 0 50
-cmatch rf_source 0 {cmatch}
-lmatch rf_source rf_lossy {lmatch}
-rmatch rf_lossy rf {rmatch}
-cpad rf 0 {cpad}
+xmatch rf_source rf offchip_match
 
 * power-up from zero, so the run starts from a state the circuit reaches by itself
 vdd vdd 0 pwl(0 0 5u {vdd})
@@ -41,10 +39,10 @@ cdout dout 0 5f
 
 .control
 set num_threads=1
-save v(dout) v(en) v(settle) v(xdut.vamp) v(xdut.vmid) v(xdut.venv)
+save v(tin) v(dout) v(en) v(settle) v(xdut.vamp) v(xdut.vmid) v(xdut.venv)
 tran 0.1u {stop} 0 0.25u uic
 set wr_singlescale
 set wr_vecnames
-wrdata {trace} v(dout) v(en) v(settle) v(xdut.vamp) v(xdut.vmid) v(xdut.venv)
+wrdata {trace} v(tin) v(dout) v(en) v(settle) v(xdut.vamp) v(xdut.vmid) v(xdut.venv)
 .endc
 .end
