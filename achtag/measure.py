@@ -77,11 +77,13 @@ def envelope_edges(time, tin, after):
 
 
 def dout_delays(time, tin, dout, release, vdd):
-    """Time from each envelope edge after release to dout crossing vdd/2 the same way, in us.
+    """Time from each envelope edge after release until dout settles at its new level, in us.
 
     dout is high for a high carrier, and tin carries the envelope, so a rising tin
-    edge wants a rising dout. An edge that dout has not followed by the next
-    envelope edge (or the end of the trace) gets that whole span as its delay.
+    edge wants dout high. The delay runs to dout's last crossing of vdd/2 before the
+    next envelope edge, zero if dout was already there and stayed (it is undecided
+    at release). An edge that leaves dout at its old level gets the whole span to
+    the next edge (or the end of the trace).
     """
     level = vdd / 2
     if not np.all(np.isfinite(dout)):
@@ -92,16 +94,14 @@ def dout_delays(time, tin, dout, release, vdd):
     delays = []
     for number, (edge, rising) in enumerate(edges):
         limit = edges[number + 1][0] if number + 1 < len(edges) else time[-1]
-        found = None
-        for i in crossings:
-            if time[i + 1] <= edge or bool(high[i + 1]) != rising:
-                continue
+        if (np.interp(limit, time, dout) > level) != rising:
+            delays.append((edge * 1e6, (limit - edge) * 1e6, rising))
+            continue
+        inside = [i for i in crossings if edge < time[i + 1] and time[i] < limit]
+        settled = edge
+        if inside:
+            i = inside[-1]
             t0, t1, v0, v1 = time[i], time[i + 1], dout[i], dout[i + 1]
-            crossing = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-            if crossing >= edge:
-                found = crossing
-                break
-        if found is None or found > limit:
-            found = limit
-        delays.append((edge * 1e6, (found - edge) * 1e6, rising))
+            settled = max(edge, t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+        delays.append((edge * 1e6, (settled - edge) * 1e6, rising))
     return delays

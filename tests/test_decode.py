@@ -360,3 +360,22 @@ def test_dout_delay_bad_input_fails():
         dout_delays(time, tin, dout, time[-1], VDD)
     with pytest.raises(TraceError):
         column(read_trace(CASES / "trace_short.txt"), "tin")
+
+
+def test_dout_delay_edge_already_followed_is_zero():
+    # dout sits low from release, so the falling edge 20 us after release asks nothing of it
+    time, tin = envelope(PATTERNS["rise"], 70.0, 820e-6)
+    dout = follower(time, tin, 3.0, 3.0)
+    dout[~after_en(time, 50) & after_en(time, 75)] = 0.0
+    delays = dout_delays(time, tin, dout, RELEASE, VDD)
+    assert delays[0][2] is False and delays[0][1] == 0.0
+    assert slowest(delays)[1] == pytest.approx(3.0, abs=0.15)
+
+
+def test_dout_delay_runs_to_the_last_crossing():
+    time, tin = envelope(PATTERNS["rise"], 10.0, 720e-6)
+    dout = follower(time, tin, 3.0, 3.0)
+    bounce = (time > EN_EDGE + 64e-6) & (time < EN_EDGE + 66e-6)
+    dout[bounce] = 0.0
+    first = dout_delays(time, tin, dout, RELEASE, VDD)[0]
+    assert first[2] is True and first[1] == pytest.approx(6.0, abs=0.15)
