@@ -1,4 +1,4 @@
-"""Analog figures of a chain run, each the mean of a signal over the decoder's windows."""
+"""Analog figures of a chain run: window means of vamp and the delay from envelope to dout."""
 
 import numpy as np
 
