@@ -61,7 +61,7 @@ def polarity_case(folder, name, bits, vdd, max_step, header, netlist):
     en = column(data, "en")
     en_edge = edge_time(time, en, vdd / 2)
     release = edge_time(time, column(data, "settle"), vdd / 2, rising=False)
-    result = decode(time, column(data, "dout"), en, pattern, PHASE_US, vdd)
+    result = decode(time, column(data, "dout"), en, pattern, PHASE_US, vdd, release)
 
     # venv over the last 5 us of each half of bit 0, low level first
     venv = column(data, "xdut.venv")
@@ -93,7 +93,7 @@ def main():
         outcomes = {name: job.result() for name, job in jobs.items()}
 
     for name, (result, release_us, venv_dc, venv_step) in outcomes.items():
-        decided = " ".join(f"{bit.index}:{'ok' if bit.correct else 'x'}" for bit in result.bits)
+        decided = " ".join(f"{bit.index}:{'ok' if bit.counts else 'x'}" for bit in result.bits)
         print(f"# {name}, bit 0 mid-bit {PHASE_US:g} us after release: bits {decided}, "
               f"release {release_us:.1f} us")
         print(f"wake_us = {result.wake_us:.2f}")

@@ -1,12 +1,14 @@
 carrier stage of the receiver chain
 
 .include ip/demod.spice
+.include benches/match.sp
 
 .param amplitude=25.2m modulation=0.02 edge=0.3u
-.param hold=2.5u after=2u max_step=50p
+.param hold=2.5u after=2u max_step=50p unbiased=1 carrier_on=0
 .csparam hold={hold}
 .csparam after={after}
 .csparam max_step={max_step}
+.csparam unbiased={unbiased}
 
 * supplies and static controls
 vsupply vdd 0 {vdd}
@@ -17,10 +19,11 @@ vtin tin_source 0 0
 rtin tin_source tin 1k
 
 * -28 dbm available from 50 ohm, 2% ask step up at hold
-bantenna antenna 0 v = amplitude*(1 - modulation + 2*modulation*max(0, min(1, (time - hold)/edge)))*sin(6.283185*915meg*time)
+bantenna antenna 0 v = amplitude*(1 - modulation + 2*modulation*max(0, min(1, (time - hold)/edge)))*u(time - carrier_on)*sin(6.283185*915meg*time)
 rantenna antenna ant 50
 
-.include benches/match.sp
+* off-chip match and pad
+xmatch ant rf offchip_match
 
 xdut rf tin en settle test_en dout vdd 0 demod
 
@@ -61,14 +64,18 @@ echo "venv_step_mv = $&venv_step"
 echo "env_tau_us = $&env_tau"
 
 * doubler bias off by en low, which keeps ro and cg as the load on venv
-* the unbiased doubler charges slowly, so this is its level 2 us into the carrier.
-* Newton finds no operating point for the whole receiver in power-down, so this
-* run starts from zero with the supply on, as a tag does when it powers up.
-alter ven dc = 0
-tran 50p 2u 0 50p uic
-meas tran venv_unbiased avg v(xdut.venv) from=1.5u to=2u > /dev/null
-let venv_off = 1000*venv_unbiased
-echo "venv_off_mv = $&venv_off"
+* Newton finds no operating point for the whole receiver in power-down, so this run
+* starts from zero with the supply on, as a tag does, and the carrier comes 5 us later.
+* The unbiased doubler charges slowly, so this is its level 2 us into the carrier.
+if unbiased > 0
+  alterparam carrier_on=5u
+  reset
+  alter ven dc = 0
+  tran 50p 7u 0 1n uic
+  meas tran venv_unbiased avg v(xdut.venv) from=6.5u to=7u > /dev/null
+  let venv_off = 1000*venv_unbiased
+  echo "venv_off_mv = $&venv_off"
+end
 .endc
 
 .end

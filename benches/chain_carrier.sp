@@ -1,6 +1,7 @@
 receive mode from the carrier, with demod_ctrl
 .include ip/demod.spice
 .include {stdcell}
+.include benches/match.sp
 
 * tag logic in icarus
 .model control d_cosim simulation="ivlng" sim_args=["{control}"]
@@ -27,7 +28,7 @@ rtin tin 0 1k
 venvelope envelope 0 pwl({envelope})
 bantenna antenna 0 v = {amplitude}*v(envelope)*sin(6.283185*915meg*time)
 rantenna antenna ant 50
-.include benches/match.sp
+xmatch ant rf offchip_match
 
 * power-up from zero, as in the injection-driven chain
 vdd vdd 0 pwl(0 0 5u {vdd})
