@@ -3,62 +3,64 @@ baseband amplifier loop gain and closed-loop response
 * ota and bbamp_network come from the amplifier file, whose top cell is not used here
 .include ip/bbamp.spice
 
-.param vinj_ac=0 iinj_ac=0 vsig_ac=0 settle_on=0
+.param vinj_ac=0 iinj_ac=0 tin_ac=0 settle_on=0 test_on=0
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vsettle settle 0 {settle_on*vdd}
+vtest test_en 0 {test_on*vdd}
 
-* envelope detector output, Ro and Co
-vsig source 0 dc 0.15 ac {vsig_ac}
-rro source vin 300k
-cco vin 0 1p
+* settle from a power-on timer
+* The amplifier needs its settle pulse to find its working state, and the transient
+* operating point below holds every source at its value at time zero. The timer
+* releases settle about 70 us into the supply ramp, as the logic would after en.
+* A kit buffer on settle stops that transient (timestep too small at its input at
+* ff, 1.32 V, -40 C), so settle is driven through 1 kohm instead.
+vtimer timer_supply 0 {(1 - settle_on)*vdd}
+rtimer timer_supply timer 10meg
+ctimer timer 0 5p
+bsettle settle_drive 0 v = v(vdd)*0.5*(1 - tanh((v(timer) - 0.7*v(vdd))/0.01))
+rsettle settle_drive settle 1k
 
-* bias block and the other consumers of its currents
+* antenna port at rest, pad, esd and package at rf
+* Below a few megahertz the l-match is a 56 ohm path to ground, so a 50 ohm resistor
+* stands in for it.
+rsource rf 0 50
+cpad rf 0 1p
+
+* tester drive into tin, used for the closed-loop response in test mode
+vtin tin_source 0 dc 0.21 ac {tin_ac}
+rtin tin_source tin 1k
+
+* receiver around the opened amplifier
+xenv rf vin ibd en test_en vdd 0 envdet
+xinj tin vin test_en vdd 0 inject
 xbias en vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
-xdiode ibd ibd vdd vdd sg13_lv_pmos w=1u l=2u ng=1
-
-* operating-point hints
-* The self-biased reference has a zero-current solution, and Newton also lands on
-* false states of the nanoampere loops. These starting values steer it to the running
-* state, and each analysis below checks the operating point before it is used.
-.nodeset v(xbias.g)=0.3 v(xbias.d1)=0.6 v(xbias.d2)=0.66
-.nodeset v(ipr)=0.7 v(ibias_ota)=0.75 v(ibias_cmp)=0.75
-.nodeset v(dout)={vdd} v(xcmp.x1)=0.6 v(xcmp.x2)={vdd} v(xcmp.y)=0
-
-* amplifier opened at vg
-* Double injection (voltage and current) gives the true loop gain whatever the
-* impedances on either side of the break, which here are the OTA gate and Cg.
 xota vfilter vg_ota vout ibias_ota vdd 0 ota
 xnetwork vin vg vout vref vfilter vmid settle ipr vdd 0 bbamp_network
+xcmp vmid vout en ibias_cmp dout vdd 0 comparator
+xlogic dout_logic dout vdd 0 sg13g2_buf_1
+
+* loop opened at vg
+* Double injection (voltage and current) gives the true loop gain whatever the
+* impedances on either side of the break, which here are the OTA gate and Cg.
 vinj vg_ota vg dc 0 ac {vinj_ac}
 iinj 0 vg_ota dc 0 ac {iinj_ac}
-
-* comparator load
-* The comparator input follows vout through a large capacitor and is held at a fixed
-* 0.55 V for DC, so the comparator sits decided, as it does for all but the edges. Its
-* input tied to vout at DC stops Newton at ss_cold, and at the trip point its hysteresis
-* latch leaves the operating point undefined.
-xcmp vout_cmp vmid en ibias_cmp dout vdd 0 comparator
-cblock vout vout_cmp 1u
-rhold vout_cmp hold 1e13
-vhold hold 0 dc 0.55
-cdout dout 0 5f
-
-* A 100 Tohm shunt on every node lets Newton converge at ss_cold. Without it the
-* operating point falls back to a transient that leaves the bias block off. It adds
-* about 5 fA to nodes that carry picoamperes.
-.option rshunt=1e14
 
 .control
 set num_threads=1
 save v(vg) v(vg_ota) v(vout) v(vin) i(vinj)
 
+* Every operating point below comes from a transient: supply ramped over 20 us from
+* zero, then 400 us at steps of at most 1 us. Newton alone fails at ff, 1.32 V, -40 C, and its
+* own fallback of 10 us ends before the bias has started. optran is lost on reset.
+* The check after each op catches a state that is not the running one.
+
 * amplifying: voltage injection, then current injection
 alterparam vinj_ac=1
 reset
+optran 0 0 0 1u 400u 20u
 op
-if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6
+if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6 | v(settle) > 0.1
   echo "operating point not found"
   let stop = no_operating_point
 end
@@ -68,8 +70,9 @@ set plot_tv = $curplot
 alterparam vinj_ac=0
 alterparam iinj_ac=1
 reset
+optran 0 0 0 1u 400u 20u
 op
-if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6
+if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6 | v(settle) > 0.1
   echo "operating point not found"
   let stop = no_operating_point
 end
@@ -97,8 +100,9 @@ alterparam iinj_ac=0
 alterparam vinj_ac=1
 alterparam settle_on=1
 reset
+optran 0 0 0 1u 400u 20u
 op
-if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6
+if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6 | v(settle) < v(vdd) - 0.1
   echo "operating point not found"
   let stop = no_operating_point
 end
@@ -108,8 +112,9 @@ set plot_tv = $curplot
 alterparam vinj_ac=0
 alterparam iinj_ac=1
 reset
+optran 0 0 0 1u 400u 20u
 op
-if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6
+if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6 | v(settle) < v(vdd) - 0.1
   echo "operating point not found"
   let stop = no_operating_point
 end
@@ -132,13 +137,15 @@ let x = tdb[kx-1]/(tdb[kx-1]-tdb[kx])
 let pm = 180+tph[kx-1]+x*(tph[kx]-tph[kx-1])
 echo "pm_settle_deg = $&pm"
 
-* closed loop from vin, amplifying
+* closed loop from tin in test mode, amplifying
 alterparam iinj_ac=0
 alterparam settle_on=0
-alterparam vsig_ac=1
+alterparam test_on=1
+alterparam tin_ac=1
 reset
+optran 0 0 0 1u 400u 20u
 op
-if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6
+if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6 | v(settle) > 0.1
   echo "operating point not found"
   let stop = no_operating_point
 end
