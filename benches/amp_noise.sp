@@ -2,46 +2,43 @@ baseband amplifier input-referred noise, 1 to 50 kHz
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
-vsettle settle 0 0
-vsig vin 0 dc 0.15 ac 1
+vtest test_en 0 0
 
-* bias block and the other consumers of its currents
+* settle from a power-on timer, as in the loop bench
+* The operating point comes from a transient with every source at its value at time
+* zero, so this timer releases settle about 70 us into the supply ramp.
+rtimer vdd timer 10meg
+ctimer timer 0 5p
+bsettle settle_drive 0 v = v(vdd)*0.5*(1 - tanh((v(timer) - 0.7*v(vdd))/0.01))
+rsettle settle_drive settle 1k
+
+* input from a zero-impedance source
+* The envelope detector and the injection path stay on vin as the receiver's load.
+* The source shorts their noise, so the figure holds the amplifier and the bias block
+* alone, and the detector's noise is left to the model's snr.
+vsig vin 0 dc 0.07 ac 1
+rsource rf 0 50
+cpad rf 0 1p
+rtin tin 0 1k
+xenv rf vin ibd en test_en vdd 0 envdet
+xinj tin vin test_en vdd 0 inject
+
+* amplifier with the bias block and the comparator as its load
 xbias en vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
-xdiode ibd ibd vdd vdd sg13_lv_pmos w=1u l=2u ng=1
-
-* operating-point hints
-* The self-biased reference has a zero-current solution, and Newton also lands on
-* false states of the nanoampere loops. These starting values steer it to the running
-* state, and the operating point is checked before the noise run.
-.nodeset v(xbias.g)=0.3 v(xbias.d1)=0.6 v(xbias.d2)=0.66
-.nodeset v(ipr)=0.7 v(ibias_ota)=0.75 v(ibias_cmp)=0.75
-.nodeset v(dout)={vdd} v(xcmp.x1)=0.6 v(xcmp.x2)={vdd} v(xcmp.y)=0
-
 xamp vin vout vref vmid settle ibias_ota ipr vdd 0 bbamp
-
-* comparator load
-* The comparator input follows vout through a large capacitor and is held at a fixed
-* 0.55 V for DC, so the comparator sits decided, as it does for all but the edges. Its
-* input tied to vout at DC stops Newton at ss_cold, and at the trip point its hysteresis
-* latch leaves the operating point undefined.
-xcmp vout_cmp vmid en ibias_cmp dout vdd 0 comparator
-cblock vout vout_cmp 1u
-rhold vout_cmp hold 1e13
-vhold hold 0 dc 0.55
-cdout dout 0 5f
-
-* A 100 Tohm shunt on every node lets Newton converge at ss_cold. Without it the
-* operating point falls back to a transient that leaves the bias block off. It adds
-* about 5 fA to nodes that carry picoamperes.
-.option rshunt=1e14
+xcmp vmid vout en ibias_cmp dout vdd 0 comparator
+xlogic dout_logic dout vdd 0 sg13g2_buf_1
 
 * KLU returns wrong noise, so the sparse solver is forced
 .option sparse
 
 .control
 set num_threads=1
+
+* operating point from a transient after a 20 us supply ramp
+optran 0 0 0 1u 400u 20u
 op
-if abs(v(vout)-v(vref)) > 0.05 | v(xamp.xnetwork.gate1) > 0.6
+if abs(v(vout)-v(vref)) > 0.05 | v(xamp.xnetwork.gate1) > 0.6 | v(settle) > 0.1
   echo "operating point not found"
   let stop = no_operating_point
 end

@@ -7,8 +7,9 @@ vsupply vdd 0 {vdd}
 vlogic vlogic 0 {vdd}
 
 * en high from 5 us to 260 us, settle released 60 us after en
+* settle is high whenever en is low, as demod_ctrl drives it
 ven en_drive 0 pwl(0 0 5u 0 5.001u {vdd} 260u {vdd} 260.001u 0)
-vsettle settle_drive 0 pwl(0 {vdd} 65u {vdd} 65.001u 0)
+vsettle settle_drive 0 pwl(0 {vdd} 65u {vdd} 65.001u 0 260u 0 260.001u {vdd})
 xbuf_en en en_drive vlogic 0 sg13g2_buf_1
 xbuf_settle settle settle_drive vlogic 0 sg13g2_buf_1
 xbuf_test test_en 0 vlogic 0 sg13g2_buf_1

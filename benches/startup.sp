@@ -2,9 +2,9 @@ bias start-up after enable and after a supply ramp
 
 .include ip/demod.spice
 
-* case 1: steady supply, en rises at 5 us
-vsupply1 vdd1 0 {vdd}
-ven1 en1_drive 0 pwl(0 0 5u 0 5.001u {vdd})
+* case 1: supply up over 5 us in power-down, en rises at 25 us
+vsupply1 vdd1 0 pwl(0 0 5u {vdd})
+ven1 en1_drive 0 pwl(0 0 25u 0 25.001u {vdd})
 xbuf_en1 en1 en1_drive vdd1 0 sg13g2_buf_1
 xbuf_settle1 settle1 vdd1 vdd1 0 sg13g2_buf_1
 xbuf_test1 test1 0 vdd1 0 sg13g2_buf_1
@@ -25,22 +25,45 @@ cpad2 rf2 0 1p
 xdut2 rf2 tin2 en2 settle2 test2 dout2 vdd2 0 demod
 cdout2 dout2 0 5f
 
-* The operating point at ss_cold fails without a shunt on every node. 1 tohm adds
-* about 1 pa a node, which moves no settling time.
-.option method=gear reltol=1e-4 rshunt=1e12
+* start from zero
+* Under uic ngspice starts every node that has a .nodeset at that value, which the
+* amplifier carries for Newton. These nodes are set back to zero, so that the run
+* starts from a discharged receiver.
+.ic v(xdut1.xamp.vg)=0 v(xdut1.vamp)=0 v(xdut1.xamp.vfilter)=0 v(xdut1.vref)=0
+.ic v(xdut1.xamp.xnetwork.xbias1.copy)=0 v(xdut1.xamp.xnetwork.xbias1.f1)=0 v(xdut1.xamp.xnetwork.xbias1.f2)=0 v(xdut1.xamp.xnetwork.xbias1.f3)=0 v(xdut1.xamp.xnetwork.xbias1.g1)=0 v(xdut1.xamp.xnetwork.xbias1.g2)=0 v(xdut1.xamp.xnetwork.xbias1.g3)=0
+.ic v(xdut1.xamp.xnetwork.xbias2.copy)=0 v(xdut1.xamp.xnetwork.xbias2.f1)=0 v(xdut1.xamp.xnetwork.xbias2.f2)=0 v(xdut1.xamp.xnetwork.xbias2.f3)=0 v(xdut1.xamp.xnetwork.xbias2.g1)=0 v(xdut1.xamp.xnetwork.xbias2.g2)=0 v(xdut1.xamp.xnetwork.xbias2.g3)=0
+.ic v(xdut1.xamp.xnetwork.xbias3.copy)=0 v(xdut1.xamp.xnetwork.xbias3.f1)=0 v(xdut1.xamp.xnetwork.xbias3.f2)=0 v(xdut1.xamp.xnetwork.xbias3.f3)=0 v(xdut1.xamp.xnetwork.xbias3.g1)=0 v(xdut1.xamp.xnetwork.xbias3.g2)=0 v(xdut1.xamp.xnetwork.xbias3.g3)=0
+.ic v(xdut2.xamp.vg)=0 v(xdut2.vamp)=0 v(xdut2.xamp.vfilter)=0 v(xdut2.vref)=0
+.ic v(xdut2.xamp.xnetwork.xbias1.copy)=0 v(xdut2.xamp.xnetwork.xbias1.f1)=0 v(xdut2.xamp.xnetwork.xbias1.f2)=0 v(xdut2.xamp.xnetwork.xbias1.f3)=0 v(xdut2.xamp.xnetwork.xbias1.g1)=0 v(xdut2.xamp.xnetwork.xbias1.g2)=0 v(xdut2.xamp.xnetwork.xbias1.g3)=0
+.ic v(xdut2.xamp.xnetwork.xbias2.copy)=0 v(xdut2.xamp.xnetwork.xbias2.f1)=0 v(xdut2.xamp.xnetwork.xbias2.f2)=0 v(xdut2.xamp.xnetwork.xbias2.f3)=0 v(xdut2.xamp.xnetwork.xbias2.g1)=0 v(xdut2.xamp.xnetwork.xbias2.g2)=0 v(xdut2.xamp.xnetwork.xbias2.g3)=0
+.ic v(xdut2.xamp.xnetwork.xbias3.copy)=0 v(xdut2.xamp.xnetwork.xbias3.f1)=0 v(xdut2.xamp.xnetwork.xbias3.f2)=0 v(xdut2.xamp.xnetwork.xbias3.f3)=0 v(xdut2.xamp.xnetwork.xbias3.g1)=0 v(xdut2.xamp.xnetwork.xbias3.g2)=0 v(xdut2.xamp.xnetwork.xbias3.g3)=0
+
+* both cases start from zero, so no operating point is needed
+.option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 save xdut1.xbias.g xdut1.vref xdut1.vmid @n.xdut1.xbias.xbd2.nsg13_lv_nmos[ids]
 save xdut2.xbias.g xdut2.vref xdut2.vmid @n.xdut2.xbias.xbd2.nsg13_lv_nmos[ids]
 save xdut1.xenv.g1 xdut1.xenv.g2 xdut1.xenv.x xdut2.xenv.g1 xdut2.xenv.g2 xdut2.xenv.x
-tran 20n 150u
+save xdut2.vamp
+tran 20n 170u uic
+
+* case 2 sits at zero supply until 5 us
+let early = time le 4u
+let stray = vecmax(abs(v(xdut2.vamp))*early)
+let stray = max(stray, vecmax(abs(v(xdut2.vref))*early))
+let stray = max(stray, vecmax(abs(v(xdut2.xenv.g2) - v(xdut2.xenv.x))*early))
+if stray > 0.01
+  echo "start is not discharged"
+  let stop = not_discharged
+end
 
 * the reference current is v(g) over the rhigh resistor, so v(g) gives its ratio exactly
-let late = time - 5u
-let tail = (time ge 140u) and (time le 150u)
+let tail = (time ge 160u) and (time le 170u)
 
 * case 1
+let late = time - 25u
 let ref = v(xdut1.xbias.g)
 let ibd = @n.xdut1.xbias.xbd2.nsg13_lv_nmos[ids]
 let vref = v(xdut1.vref)
@@ -68,6 +91,7 @@ echo "enable_us = $&t10_us"
 echo "settle_enable_us = $&settle_us"
 
 * case 2
+let late = time - 5u
 let ref = v(xdut2.xbias.g)
 let ibd = @n.xdut2.xbias.xbd2.nsg13_lv_nmos[ids]
 let vref = v(xdut2.vref)
