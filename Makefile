@@ -34,3 +34,7 @@ check: test signoff
 plots:
 	$(PYTHON) -m achtag.plot $(BUILD)/signoff/demod.sim.chain/spec/chain/tt/rise_97/trace.txt doc/chain_tt.png \
 		"chain at tt, schematic: rising preamble, bit grid 97 us after en"
+
+.PHONY: crossings
+crossings:
+	signoff run crossings/crossings.toml -j 2
