@@ -84,6 +84,22 @@ xbd2 s3 gm vss vss sg13_lv_nmos w=2u l=8u ng=4 $ four units, 20 na
 xpr1 ipr en s4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1
 xpr2 s4 gm vss vss sg13_lv_nmos w=1u l=8u ng=2 $ two units, 10 na
 
+* ota start-up boost
+* At power-up the amplifier output slews 0.5 V onto Cg, and that current lifts venv
+* and x. About three times the ota bias until the timer trips ends the slew about
+* 12 us sooner at ss_cold. The timer is cleared in power-down and charged from d2, so
+* the boost leaves no static current. The timer device is small, because a 5 na unit
+* on d2 dipped ibd by 0.4% when the timer reached vdc.
+xbtsense btimer d2 vdc vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ small gate on d2
+xcbtimer btimer vss cap_cmim w=7.75e-6 l=7.75e-6 $ 90 ff: trips at 47 us at ss_cold, just after the slew ends
+xbtclr1 btimer enb bt vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xrkick1
+xbtclr2 bt enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xrkick1
+xboninvp bon btimer vdc vdd sg13_lv_pmos w=0.15u l=4u ng=1 $ long: little crowbar current as btimer passes
+xboninvn bon btimer vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ long: little crowbar current as btimer passes
+xbsw ibias_ota bon bsw vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1
+xben bsw en bs vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1: bon is not held low in power-down
+xboost bs gm vss vss sg13_lv_nmos w=10u l=4u ng=20 $ forty units of xmo at half length, at least twice the ota bias
+
 * wire load
 cwg g vss 20f
 cwd1 d1 vss 10f
