@@ -56,3 +56,7 @@ chain-carrier: rtl
 		signoff sim $(LONG) chain_carrier --corner tt --out $(BUILD)/long/chain_carrier \
 		> $(BUILD)/long/chain_carrier.log 2>&1 || (tail -20 $(BUILD)/long/chain_carrier.log; false)
 	grep -E "^#|=" $(BUILD)/long/chain_carrier/spec/chain_carrier/tt/run.log
+
+.PHONY: crossings
+crossings:
+	signoff run crossings/crossings.toml -j 2
