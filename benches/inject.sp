@@ -1,6 +1,7 @@
 test pin to doubler output transfer
 
 .include ip/demod.spice
+.include benches/match.sp
 
 * supplies and static controls
 vsupply vdd 0 {vdd}
@@ -13,12 +14,8 @@ vtin tin_source 0 0.30
 rtin tin_source tin 1k
 
 * antenna at rest behind the l-match, pad, esd and package at rf
-vant antenna 0 0
-rant antenna ant 50
-cmatch ant 0 8.7p
-lmatch ant lm 30.4n
-rloss lm rf 5.83
-cpad rf 0 1p
+rant ant 0 50
+xmatch ant rf offchip_match
 
 xdut rf tin en settle test_en dout vdd 0 demod
 

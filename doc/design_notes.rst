@@ -126,30 +126,80 @@ Comparator
 ----------
 
 The comparator has an NMOS input pair of 6/4 um (24 um2, 0.8 mV of threshold
-sigma per device) with cross-coupled PMOS loads. The load and cross pair add
-about 0.8 and 0.7 mV, for an estimated offset sigma of about 1.9 mV from the
-kit's Pelgrom coefficients. This is a hand estimate, and the mismatch samples of
-the chain bench show its effect. A cross-coupled to diode ratio of 1.3 gives
-about 10 mV of hysteresis. The second stage carries current only while dout is
-low, and its input rests at a rail, so it draws no crowbar current.
+sigma per device) with cross-coupled PMOS loads of 1/4 um and 1.3/4 um. The
+loads add about 1.1 mV each, for an estimated offset sigma of about 2.2 mV from
+the kit's Pelgrom coefficients. This is a hand estimate, and the mismatch
+samples of the chain bench show its effect. A cross-coupled to diode ratio of
+1.3 gives about 10 mV of hysteresis. The tail carries 100 nA and the second
+stage pulls down with 50 nA, which only flows while dout is low, so the block
+draws at most about 190 nA.
+
+The off side of the latch rests near vdd and must swing about 0.35 V before the
+latch flips, so its delay on a slow input is set by the gate area on x1 and x2
+and by the tail current. The first cut (50 nA tail, 1/8 um loads) took about
+3.3 us to flip after the slow return edge crossed its trip point at ss_hot, and
+the present sizes take about 1.4 us.
+
+The comparator bench drives inn through 5.1 Mohm and 0.34 pF, the closed-loop
+output impedance of the amplifier, and inp from vref through the 30 kohm link.
+It finds the trip points with a 0.08 mV/us triangle, and the delay from the
+input crossing its trip point to dout at half supply for a step to 10 mV past
+it.
 
 Decoding and wake
 -----------------
 
 The bench stream has a bit period of 100 us, and a 1 is a rising carrier
-amplitude at mid-bit. Each half-bit is checked from 10 us after its start to
-5 us before its end, and dout must hold the expected level over the whole
-window. A bit is decided from its second half when that window closes, 95 us
-into the bit. A payload bit counts as an error unless both of its halves hold.
-The wake time is the decision time of the first correctly decided bit after
-which every bit is correct in both halves, less the time of the en edge.
+amplitude at mid-bit. Bit k starts at the en edge plus the stream phase plus
+k times 100 us. Each half-bit is checked from 10 us after its start to 5 us
+before its end, and dout must hold the expected level over the whole window.
+A bit is decided when its second window closes, 95 us into the bit.
 
-A tag cannot know its neighbour's bit phase. demod_ctrl therefore releases
-settle 50 us after en (SETTLE_CYCLES = 5), and the chain bench runs each
-release polarity twice: with the stream aligned to en, and with a bit starting
-3 us before en, which puts a mid-bit edge 3 us before release. The worst case
-lies near a phase of 90 us, where the bit whose second half straddles release
-is lost and the next is decided 185 us after en plus the recovery time.
+dout during settle decides nothing. A bit counts only when its mid-bit
+transition comes after the release of settle (read from the trace, with 50 ns
+allowed for the clock edge that the aligned stream shares with settle), and its
+second window holds. Its first window must hold too unless release falls inside
+or after it. The wake time is the decision time of the first bit that counts
+and is followed only by bits correct in both halves, preamble included, less
+the en edge. A payload bit counts as an error unless both halves hold.
+
+A tag cannot know its neighbour's bit phase. demod_ctrl releases settle 50 us
+after en (SETTLE_CYCLES = 5), and the chain runs both release polarities at
+five stream phases.
+
+.. list-table:: Stream phases of the chain bench
+   :header-rows: 1
+
+   * - phase
+     - where release falls
+     - wake at every corner
+   * - 0 us
+     - aligned: the mid-bit edge of bit 0 coincides with release
+     - 95 us
+   * - 0.5 us
+     - a mid-bit edge 0.5 us after release
+     - 95.5 us
+   * - 99.5 us
+     - a mid-bit edge 0.5 us before release, the worst wake
+     - 194.5 us
+   * - 80 us
+     - a mid-bit edge 20 us before release
+     - 175 us
+   * - 25 us
+     - inside the first half of a bit
+     - 120 us
+
+The mismatch samples run only the phases of 99.5 and 80 us in both polarities.
+The first has the longest wake, and the second has the slowest dout edge: the
+first half-bit back at the level held at release lands only 30 to 40 mV past
+vmid, and its dout edge is the slowest of the run whenever the envelope has
+settled before release. At 99.5 us the envelope step straddles release, Cg
+holds a level in between, and the edge is faster.
+
+The chain prints the delay from each envelope edge after release to dout's last
+crossing of half supply before the next envelope edge (zero where dout already
+sat at the new level), and the worst of the run is held to 8 us, which keeps a
+2 us margin to the 10 us window.
 
 Bench figures
 -------------
@@ -440,8 +490,8 @@ at tt and down to -5.5 mV at the crossings, where the operating point gave
 0.0 to 0.2 mV (and 5.2 mV at ff_hot). Either way the unbiased doubler gives
 almost nothing at this carrier, which is what the figure shows.
 
-Rows not met
-------------
+Rows met after several attempts
+-------------------------------
 
 startup_settle_power_up
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -459,8 +509,45 @@ a 20 us supply ramp, with test_en low.
    ss_hot. ss_cold still misses because the amplifier's output slews from
    0.23 to 0.49 V at about 18 mV/us once the OTA wakes, and the 36 nA that
    this drives through Cg lifts venv, and x with it, by about 1.2 mV until
-   57 us. Measured against vss instead of x, g1 settles at 38.3 us, and the
-   slowest signal is then vref at 49.0 us.
+   57 us.
+3. Before the third attempt the bench was found to start from the amplifier's
+   .nodeset values rather than from zero, because ngspice takes a .nodeset as
+   the initial value under uic. With those nodes set to zero by .ic, the first
+   cut read 56.7 us at ss_cold, so the miss stood. The third attempt speeds up
+   the amplifier's power-up slew instead of slowing it: a self-ending boost of
+   about twice the OTA bias (85 nA at ss_cold), ended by a 90 fF timer charged
+   from d2 and stacked behind an en switch, so it draws no static current and
+   no power-down leakage. The slew now ends at 45 us instead of about 60 us at
+   ss_cold, and the row reads 36.6, 48.0, 47.5 and 34.4 us at tt, ss_cold,
+   ss_hot and ff_hot (startup bench, schematic). The end of the boost dips ibd
+   by 17% and vamp by 16 mV for about 3 us, and that dip sets the 48.0 us.
+   Variants with a 0.38 pF timer (82.8 us at tt) and with a 7 nA timer on
+   0.15 pF or 56 fF (58.7 and 53.0 us at ss_cold) missed.
 
-A third attempt would slow the amplifier's power-up slew or hold vin while
-settle is high.
+dout_delay
+~~~~~~~~~~
+
+The row holds the worst delay from an envelope edge after release to the dout
+edge within 8 us, at every corner and over the mismatch samples at tt and
+ss_hot.
+
+1. First cut: 9.45 us at ss_hot and 8.4 us at ss_cold (chain bench,
+   schematic), from the first half-bit back at the level held at release.
+2. The comparator's tail went from 50 to 100 nA, its latch loads from l = 8 um
+   to 4 um and its pull-down from 25 to 50 nA, which cut its own delay on this
+   edge from about 3.3 to 1.4 us. The chain then read 5.42, 7.42, 8.45 and
+   3.12 us at tt, ss_cold, ss_hot and ff_hot, and up to 9.37 us over mismatch
+   samples at ss_hot. The return edge lands only 30 to 40 mV past vmid behind
+   the amplifier's 38 kHz low-pass at ss_hot.
+3. The amplifier's output load xcl went from 0.34 to 0.17 pF, which raises the
+   low-pass to 52 kHz at ss_hot and 117 kHz at ff_hot. On the schematic this
+   gave 6.40 us at ss_hot and up to 7.08 us over mismatch samples drawn outside
+   signoff at ss_hot, with the phase margins 3 to 7 degrees higher and the
+   noise unchanged (31.0 uVrms at ss_hot). The low-pass at ff_hot now lies above
+   the plan's 110 kHz, which no row holds and which adds no noise inside the
+   1 to 50 kHz band of the noise row.
+
+Rows not met
+------------
+
+RESULTS_PENDING

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design by readers who had no part in it and who
 worked failing cases through it by hand. A second reading of the plan added
-cases R10 to R14. Each line gives the failing case, its severity, the fix that
+cases R10 to R14, and a reading of the first cut, with its chain run on cases
+it had not been tuned on, added R15 to R23. Each line gives the failing case, its severity, the fix that
 the design carries, and the bench figure or test that covers it. Figures named
 ``bench.figure`` are printed by that bench at every corner of the sign-off run
 unless the line says otherwise.
@@ -119,3 +120,72 @@ unless the line says otherwise.
      - The output noise density is divided by the gain at each frequency
        before it is integrated from 1 to 50 kHz.
      - ``amp_noise.vn_uvrms`` (row amp_noise)
+   * - R15
+     - The wake figure credited dout held during settle: the fall stream at a
+       phase of 70 us read 65 us, and a dout that missed edges could read 96
+       us where it first followed the stream at 296 us.
+     - serious
+     - A bit counts only after a mid-bit transition that follows release, its
+       first window holds unless release falls inside or after it, and every
+       later window holds, preamble included.
+     - tests ``test_dout_stuck_at_settle_level_wakes_on_bit_1`` (195 us),
+       ``test_dout_that_misses_edges_wakes_when_it_follows`` (296 us),
+       ``test_transition_before_release_never_counts``,
+       ``test_fall_stream_at_70_us_wakes_on_bit_0``
+   * - R16
+     - Windows before the start of the trace stopped the decoder for stream
+       phases between 0 and 30 us.
+     - minor
+     - Bits whose mid-bit transition precedes release are skipped.
+     - test ``test_windows_before_the_trace_are_skipped``
+   * - R17
+     - The chain ran only phases of 0 and 97 us, which miss the cases that
+       bind.
+     - serious
+     - Both polarities at phases of 0, 0.5, 99.5, 80 and 25 us, and the
+       mismatch samples at tt and ss_hot on the 99.5 and 80 us phases.
+     - ``chain.wake_us`` (rows wake, wake_mismatch, wake_mismatch_ss_hot)
+   * - R18
+     - The slowest dout edge, the first half-bit back at the level held at
+       release, came 9.45 us after its envelope edge at ss_hot against a
+       window that opens at 10 us.
+     - serious
+     - A faster comparator latch at the same budget and a smaller amplifier
+       output load.
+     - ``chain.delay_us`` (rows dout_delay, dout_delay_mismatch,
+       dout_delay_mismatch_ss_hot)
+   * - R19
+     - The loop bench found no operating point at ff, 1.32 V, -40 C, so a dead
+       amplifier could not be told from a Newton artefact.
+     - minor
+     - The loop and noise benches take their operating point from a transient
+       after power-up, with settle released as the logic does.
+     - ``loop.pm_amplify_deg`` and ``loop.pm_settle_deg`` at the crossings
+       (make crossings)
+   * - R20
+     - startup and the carrier stage's power-down run started from ngspice's
+       fallback of the operating point, and a uic start began from the
+       .nodeset values.
+     - minor
+     - Both start from zero with the supply on, and startup sets the hinted
+       nodes to zero and checks that its start is discharged.
+     - ``startup.settle_power_up_us`` (row startup_settle_power_up);
+       ``chain.venv_off_mv``
+   * - R21
+     - idd held settle low in power-down, where demod_ctrl holds it high.
+     - minor
+     - idd drives settle as the logic does.
+     - ``idd.pd_na`` (row pd_current)
+   * - R22
+     - loop and amp_noise stood 300 kohm and 1 pF in for envdet, a lone diode
+       for the ibd load and an ideal coupling to the comparator.
+     - minor
+     - The amplifier is loaded by envdet and inject at its input and the
+       comparator with a kit buffer at its output.
+     - ``loop.*`` and ``amp_noise.vn_uvrms``
+   * - R23
+     - The off-chip match was written twice.
+     - minor
+     - One bench include of the match and pad, used by the carrier stage, the
+       injection chain and the full-carrier chain.
+     - ``chain.rf_peak_mv``
