@@ -1,3 +1,5 @@
+.include bbamp.spice
+
 .subckt demod rf tin en settle test_en dout vdd vss
 xenv rf venv ibd en test_en vdd vss envdet
 xinj tin venv test_en vdd vss inject

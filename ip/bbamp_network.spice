@@ -1,0 +1,141 @@
+.subckt bbamp_network vin vg vout vref vfilter vmid settle ipr vdd vss
+
+* input capacitors
+xcg1 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg2 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg3 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg4 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg5 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg6 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg7 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg8 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg9 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg10 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg11 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg12 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg13 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg14 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg15 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg16 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg17 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg18 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg19 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg20 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg21 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg22 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg23 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg24 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg25 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg26 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg27 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg28 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg29 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg30 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg31 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg32 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg33 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg34 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg35 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg36 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg37 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg38 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg39 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg40 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+
+* feedback capacitor
+xcf vg vout cap_cmim w=5.8u l=5.8u $ unit, gain 40
+
+* output load
+xcl vout vss cap_cmim w=15u l=15u $ 0.34 pf centres the low-pass over corners with the comparator load
+
+* pseudo-resistor bias
+* The nref diode carries four times the sink current at the sink current density. A
+* 2.5 na diode took over 80 us to charge the sink gates and left the element off at release.
+xmpr ipr ipr vdd vdd sg13_lv_pmos w=2u l=5u ng=4 $ 4 units of 2.5 na, l=5u: small gate load on ipr
+xmpn nref ipr vdd vdd sg13_lv_pmos w=2u l=5u ng=4 $ 4 units: 10 na
+xmnn nref nref vss vss sg13_lv_nmos w=0.15u l=20u ng=1 $ density of the sink stacks keeps vgs above 4 UT at ff_hot
+
+* balanced pseudo-resistor, two pairs
+* Each pair has its wells and sources on the middle node and its gates one replica
+* vsg below it, so the element conducts alike in both directions.
+xpa1 vg gate1 middle1 middle1 sg13_lv_pmos w=0.15u l=1u ng=1 $ small gate area limits tunnelling
+xpb1 centre gate1 middle1 middle1 sg13_lv_pmos w=0.15u l=1u ng=1 $ small gate area limits tunnelling
+xbias1 middle1 gate1 ipr nref vdd vss pseudo_bias
+xpa2 centre gate2 middle2 middle2 sg13_lv_pmos w=0.15u l=1u ng=1 $ small gate area limits tunnelling
+xpb2 vout gate2 middle2 middle2 sg13_lv_pmos w=0.15u l=1u ng=1 $ small gate area limits tunnelling
+xbias2 middle2 gate2 ipr nref vdd vss pseudo_bias
+
+* settle inverter
+xinvp settleb settle vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum, drives two gates
+xinvn settleb settle vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, drives two gates
+
+* fast-settle switch
+* The pmos well sits on vout, so its vg junction is unbiased and does not leak into vg at 85 C.
+xswn vg settle vout vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ short: low on-resistance for little charge
+xswp vg settleb vout vout sg13_lv_pmos w=0.5u l=0.13u ng=1 $ short: low on-resistance for little charge
+
+* middle nodes, also reset
+* Each middle node carries two wells and a follower gate. Left floating during settle,
+* it sat 200 mV low at ss_hot and its charge moved vout after release.
+xm1hn middle1 settle vout vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: small node, little charge
+xm1hp middle1 settleb vout vout sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, well on vout as xswp
+xm2hn middle2 settle vout vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: small node, little charge
+xm2hp middle2 settleb vout vout sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, well on vout as xswp
+
+* centre of the pseudo-resistor, also reset
+* Left floating during settle, the centre sat up to 180 mV off and its charge
+* moved vout by 50 mV after release at ss_hot.
+xcsn centre settle vout vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: small node, little charge
+xcsp centre settleb vout vout sg13_lv_pmos w=0.15u l=0.13u ng=1 $ minimum, well on vout as xswp
+
+* reference filter and bypass
+xfilter vfilter gate3 vref vref sg13_lv_pmos w=0.15u l=2u ng=1 $ l=2u: under 1 gohm, so gate leakage shifts it by under 6 mv
+xbias3 vref gate3 ipr nref vdd vss pseudo_bias
+xcr1 vfilter vss cap_cmim w=36.5u l=36.5u $ 2 pf, two make the 4 pf filter
+xcr2 vfilter vss cap_cmim w=36.5u l=36.5u $ 2 pf, two make the 4 pf filter
+xbyn vref settle vfilter vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as the fast-settle switch
+xbyp vref settleb vfilter vref sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as the fast-settle switch, well on vref
+
+* comparator reference
+* The comparator input pair couples vout into its inn by 6 to 30 fF. On the filtered
+* node that coupling came back through the OTA with a gain of 41, raised the gain by
+* up to 2 dB near the trip point and peaked the loop at ss_hot, so the comparator
+* takes vref through a short link instead.
+xlink vref vmid vss rhigh w=0.5e-6 l=10e-6 b=0 $ short link, about 30 kohm
+
+* wire load
+cwg vg vss 10f
+cwo vout vss 20f
+cwf vfilter vss 20f
+cwm vmid vss 20f
+
+* operating-point hints
+* Starting values only. Without them Newton misses the running state of the gigaohm
+* nodes at tt. The middle, gate and nref nodes carry none, because those values are
+* wrong in power-down, where the operating point at ss_cold is already fragile.
+.nodeset v(vg)=0.5 v(vout)=0.5 v(vfilter)=0.5 v(vref)=0.5
+
+.ends bbamp_network
+
+* Holds gate one replica vsg below node without drawing current from node. The
+* nmos follower and its matched copy carry equal currents, so copy follows node.
+.subckt pseudo_bias node gate ipr nref vdd vss
+xfollower vdd node follow vss sg13_lv_nmos w=1u l=4u ng=1 $ matched to xcopy
+xcopy copy copy follow vss sg13_lv_nmos w=1u l=4u ng=1 $ matched to xfollower
+xreplica gate gate copy copy sg13_lv_pmos w=3.75u l=1u ng=25 $ 25 fingers of the pseudo-resistor device
+xsource copy ipr vdd vdd sg13_lv_pmos w=1u l=5u ng=2 $ 2 units: 5 na
+
+* sinks
+* Each sink is a stack of four l=20u devices, so it shares the threshold of the l=20u
+* nref diode. Single l=80u sinks against that diode raised the high-pass corner to
+* about 20 kHz at ss_cold.
+xsinkf1 follow nref f1 vss sg13_lv_nmos w=0.3u l=20u ng=2 $ 2 units: 5 na
+xsinkf2 f1 nref f2 vss sg13_lv_nmos w=0.3u l=20u ng=2 $ stack of xsinkf1
+xsinkf3 f2 nref f3 vss sg13_lv_nmos w=0.3u l=20u ng=2 $ stack of xsinkf1
+xsinkf4 f3 nref vss vss sg13_lv_nmos w=0.3u l=20u ng=2 $ stack of xsinkf1
+xsinkg1 gate nref g1 vss sg13_lv_nmos w=0.15u l=20u ng=1 $ 1 unit: 2.5 na through the replica
+xsinkg2 g1 nref g2 vss sg13_lv_nmos w=0.15u l=20u ng=1 $ stack of xsinkg1
+xsinkg3 g2 nref g3 vss sg13_lv_nmos w=0.15u l=20u ng=1 $ stack of xsinkg1
+xsinkg4 g3 nref vss vss sg13_lv_nmos w=0.15u l=20u ng=1 $ stack of xsinkg1
+.nodeset v(copy)=0.5 v(f1)=0.1 v(f2)=0.06 v(f3)=0.03 v(g1)=0.1 v(g2)=0.06 v(g3)=0.03
+.ends pseudo_bias
