@@ -1,0 +1,366 @@
+import os
+
+import klayout.db as db
+
+OUT = os.environ.get("LAYOUT_DIR", "build/layout")
+
+# output load, 15 um square for 0.34 pF
+XCL_SIDE = 15.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "m3pin": (30, 2), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0),
+}
+LAYER = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(LAYER[layer]).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+
+def square(cell, layer, x, y, side):
+    box(cell, layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def shapes(cell, pair):
+    found = set()
+    iterator = cell.begin_shapes_rec(layout.layer(*pair))
+    while not iterator.at_end():
+        if not iterator.shape().is_text():
+            b = iterator.shape().bbox().transformed(iterator.trans())
+            found.add((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
+        iterator.next()
+    return sorted(found)
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"PCell {name} not found, is KLAYOUT_PATH set to the kit's klayout folder?")
+    return cell
+
+
+def place(parent, cell, x, y):
+    parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), nm(y))))
+
+
+# via stacks, centred on (x, y)
+def via12(cell, x, y):
+    square(cell, "via1", x, y, 0.19)
+    box(cell, "m1", x - 0.3, y - 0.13, x + 0.3, y + 0.13)
+    box(cell, "m2", x - 0.3, y - 0.13, x + 0.3, y + 0.13)
+
+
+def via23(cell, x, y):
+    square(cell, "via2", x, y, 0.19)
+    box(cell, "m2", x - 0.3, y - 0.13, x + 0.3, y + 0.13)
+    box(cell, "m3", x - 0.13, y - 0.3, x + 0.13, y + 0.3)
+
+
+def via34(cell, x, y):
+    square(cell, "via3", x, y, 0.19)
+    box(cell, "m3", x - 0.13, y - 0.3, x + 0.13, y + 0.3)
+    box(cell, "m4", x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+
+
+def via45(cell, x, y):
+    square(cell, "via4", x, y, 0.19)
+    box(cell, "m4", x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+    box(cell, "m5", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+STUB = 0.6      # pitch of the vertical metal3 stubs
+TRACK = 0.7     # pitch of the metal4 tracks in a channel
+SPINE = 0.8     # pitch of the metal3 spines right of the rows
+GAP = 0.6       # between slots in a row
+WELL_GAP = 2.0  # between slots on nwells of different nets
+
+
+class Device:
+    """One kit PCell with its terminals brought to metal3 stub points."""
+
+    def __init__(self, kind, nets, **params):
+        self.kind = kind
+        self.nets = nets
+        if kind == "ntap":
+            self.cell = None
+            self.bbox = db.Box(-310, -310, 1310, 1310)
+        else:
+            self.cell = pcell(kind, **params)
+            self.bbox = self.cell.bbox()
+        self.width = max(self.bbox.width() / 1000, 3 * STUB + 0.2)
+        self.well = nets.get("b") if kind == "pmos" else None
+        if kind == "ntap":
+            self.well = nets["b"]
+
+    def extent(self):
+        """Lowest and highest y of the drawn slot, relative to the PCell origin."""
+        if self.kind in ("nmos", "pmos"):
+            bottom, top = self.mos_frame()
+            return min(bottom - 0.46, self.bbox.bottom / 1000), max(top + 0.99, self.bbox.top / 1000)
+        return self.bbox.bottom / 1000, self.bbox.top / 1000
+
+    def mos_frame(self):
+        strips = shapes(self.cell, LAYERS["m1"])
+        active = shapes(self.cell, LAYERS["activ"])
+        bottom = min(min(s[1] for s in strips), min(a[1] for a in active))
+        top = max(max(s[3] for s in strips), max(a[3] for a in active))
+        return bottom, top
+
+    def draw(self, cell, x, y):
+        """Places the device with its slot's left edge at x and origin at y; returns stub points."""
+        left = x - self.bbox.left / 1000
+        x1 = x + self.width
+        if self.kind == "ntap":
+            return self.draw_ntap(cell, x, y)
+        place(cell, self.cell, left, y)
+        if self.kind == "ptap1":
+            middle = self.bbox.center()
+            cx, cy = left + middle.x / 1000, y + middle.y / 1000
+            via12(cell, cx, cy)
+            via23(cell, cx, cy)
+            return [(self.nets["b"], cx, cy)]
+        if self.kind == "rhigh":
+            pads = shapes(self.cell, LAYERS["m1"])
+            points = []
+            for pad, net in zip(sorted(pads, key=lambda p: p[1]), (self.nets["a"], self.nets["b"])):
+                cx, cy = left + (pad[0] + pad[2]) / 2, y + (pad[1] + pad[3]) / 2
+                via12(cell, cx, cy)
+                via23(cell, cx, cy)
+                points.append((net, cx, cy))
+            return points
+        strips = sorted({(s[0], s[2]) for s in shapes(self.cell, LAYERS["m1"])})
+        fingers = sorted({(p[0], p[2]) for p in shapes(self.cell, LAYERS["poly"])})
+        poly_top = max(p[3] for p in shapes(self.cell, LAYERS["poly"]))
+        bottom, top = self.mos_frame()
+
+        # sources: even strips down to a metal1 bar
+        source_y = (y + bottom - 0.46, y + bottom - 0.2)
+        box(cell, "m1", x, source_y[0], x1, source_y[1])
+        for strip in strips[0::2]:
+            box(cell, "m1", left + strip[0], source_y[0], left + strip[1], y + bottom + 0.02)
+
+        # drains: odd strips up to a metal2 bar
+        drain_y = y + top + 0.295
+        box(cell, "m2", x, drain_y - 0.125, x1, drain_y + 0.125)
+        for strip in strips[1::2]:
+            cx = left + (strip[0] + strip[1]) / 2
+            box(cell, "m1", left + strip[0], y + top - 0.02, left + strip[1], y + top + 0.44)
+            box(cell, "m1", cx - 0.105, y + top + 0.15, cx + 0.105, y + top + 0.44)
+            square(cell, "via1", cx, drain_y, 0.19)
+
+        # gates: fingers up to a contacted poly bar
+        gate_y = y + top + 0.81
+        box(cell, "poly", left + fingers[0][0], gate_y - 0.18, left + fingers[-1][1], gate_y + 0.18)
+        for finger in fingers:
+            box(cell, "poly", left + finger[0], y + poly_top - 0.01, left + finger[1], gate_y)
+            square(cell, "cont", left + (finger[0] + finger[1]) / 2, gate_y, 0.16)
+        box(cell, "m1", x, gate_y - 0.13, x1, gate_y + 0.13)
+
+        xs, xg, xd = x + 0.3, x + 0.3 + STUB, x + 0.3 + 2 * STUB
+        via12(cell, xs, sum(source_y) / 2)
+        via23(cell, xs, sum(source_y) / 2)
+        via12(cell, xg, gate_y)
+        via23(cell, xg, gate_y)
+        square(cell, "via2", xd, drain_y, 0.19)
+        box(cell, "m3", xd - 0.13, drain_y - 0.3, xd + 0.13, drain_y + 0.3)
+        return [(self.nets["s"], xs, sum(source_y) / 2), (self.nets["g"], xg, gate_y),
+                (self.nets["d"], xd, drain_y)]
+
+
+    def draw_ntap(self, cell, x, y):
+        # Drawn here rather than with ntap1, whose nBuLay breaks NBL.a inside wide wells.
+        cx, cy = x + self.width / 2, y + 0.5
+        box(cell, "activ", cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5)
+        for i in (-0.34, 0, 0.34):
+            for j in (-0.34, 0, 0.34):
+                square(cell, "cont", cx + i, cy + j, 0.16)
+        box(cell, "m1", cx - 0.42, cy - 0.47, cx + 0.42, cy + 0.47)
+        via12(cell, cx, cy)
+        via23(cell, cx, cy)
+        return [(self.nets["b"], cx, cy)]
+
+
+def mos(kind, d, g, s, b, w, l, ng=1):
+    return Device(kind, {"d": d, "g": g, "s": s, "b": b}, w=w * 1e-6, l=l * 1e-6, ng=ng)
+
+
+def ptap():
+    return Device("ptap1", {"b": "vss"}, w=1e-6, l=1e-6)
+
+
+def ntap(net):
+    return Device("ntap", {"b": net})
+
+
+class Sheet:
+    """A leaf cell built from rows of devices, each row with a channel of metal4 tracks above it."""
+
+    def __init__(self, name, ports):
+        self.cell = layout.create_cell(name)
+        self.ports = ports
+        self.rows = []
+        self.extra = []
+
+    def row(self, devices, taps=True):
+        """Adds a row, with a tap at each end and wherever a device would lie over 18 um from one."""
+        if not taps:
+            self.rows.append(devices)
+            return
+        tapped = []
+        run = 0.0
+        well = "none"
+        for device in devices:
+            if device.kind == "pmos" and device.well != well:
+                if tapped and tapped[-1].kind != "ntap":
+                    tapped.append(ntap(well))
+                well = device.well
+                tapped.append(ntap(well))
+                run = 0.0
+            elif run + device.width > 18:
+                tapped.append(ntap(well) if device.kind == "pmos" else ptap())
+                run = 0.0
+            elif not tapped and device.kind != "pmos":
+                tapped.append(ptap())
+            tapped.append(device)
+            run += device.width + GAP
+        tapped.append(ntap(well) if devices[-1].kind == "pmos" else ptap())
+        self.rows.append(tapped)
+
+    def build(self, x0=0.0, y0=0.0):
+        cell = self.cell
+        tracks_by_row = []
+        y = y0
+        right = x0
+        layout_rows = []
+        for devices in self.rows:
+            low = min(d.extent()[0] for d in devices)
+            high = max(d.extent()[1] for d in devices)
+            origin = y - low
+            x = x0
+            points = []
+            wells = []
+            previous = None
+            for device in devices:
+                if previous is not None:
+                    x += WELL_GAP if (previous.well != device.well and (previous.well or device.well)) else GAP
+                points += device.draw(cell, x, origin)
+                if device.well:
+                    wells.append((device.well, x, x + device.width, origin + device.bbox.bottom / 1000,
+                                  origin + device.bbox.top / 1000))
+                x += device.width
+                previous = device
+            self.nwells(wells)
+            right = max(right, x)
+            channel = origin + high + 0.6
+            nets = sorted({net for net, _, _ in points})
+            tracks = {net: channel + 0.35 + k * TRACK for k, net in enumerate(nets)}
+            for net, px, py in points:
+                box(cell, "m3", px - 0.1, py, px + 0.1, tracks[net] + 0.15)
+                via34(cell, px, tracks[net])
+            layout_rows.append((points, tracks))
+            y = channel + len(nets) * TRACK + 0.9
+        self.top = y
+        self.right = right
+        return layout_rows
+
+    def nwells(self, wells):
+        groups = []
+        for well in wells:
+            if groups and groups[-1][0] == well[0]:
+                net, a, _, lo, hi = groups[-1]
+                groups[-1] = (net, a, well[2], min(lo, well[3]), max(hi, well[4]))
+            else:
+                groups.append(well)
+        for _, a, b, lo, hi in groups:
+            box(self.cell, "nwell", a, lo, b, hi)
+
+    def spines(self, layout_rows, nets, bottom, top):
+        """Metal3 spines, one a net, right of the rows; the tracks run out to them."""
+        x = self.right + 1.5
+        spine = {}
+        for net in nets:
+            spine[net] = x
+            box(self.cell, "m3", x - 0.2, bottom, x + 0.2, top)
+            x += SPINE
+        for points, tracks in layout_rows:
+            for net, y in tracks.items():
+                xs = [p[1] for p in points if p[0] == net]
+                box(self.cell, "m4", min(xs) - 0.3, y - 0.15, spine[net] + 0.3, y + 0.15)
+                via34(self.cell, spine[net], y)
+        self.spine = spine
+        return x
+
+    def label(self, net, x, y):
+        box(self.cell, "m3pin", x - 0.2, y - 0.5, x + 0.2, y + 0.5)
+        self.cell.shapes(LAYER["m3pin"]).insert(db.Text(self.ports.get(net, net), db.Trans(nm(x), nm(y))))
+
+
+def interleave(pattern, units):
+    return [units[letter].pop(0) for letter in pattern]
+
+
+def ota():
+    sheet = Sheet("ota", {})
+
+    # folding mirror, long devices in ng=1 units, alternated row by row
+    m5 = [mos("nmos", "f1", "nl", "vss", "vss", 0.5, 16) for _ in range(17)]
+    m6 = [mos("nmos", "f2", "nl", "vss", "vss", 0.5, 16) for _ in range(17)]
+    sequence = interleave("ab" * 17, {"a": m5, "b": m6})
+    for k in range(0, 34, 4):
+        sheet.row(sequence[k:k + 4])
+
+    # self-cascodes
+    m7 = [mos("nmos", "nl", "nl", "f1", "vss", 8, 4, 2) for _ in range(6)]
+    m8 = [mos("nmos", "out", "nl", "f2", "vss", 8, 4, 2) for _ in range(6)]
+    sheet.row(interleave("ababab", {"a": m7[:3], "b": m8[:3]}))
+    sheet.row(interleave("bababa", {"a": m7[3:], "b": m8[3:]}))
+
+    # cascode bias
+    sheet.row([mos("nmos", "nb", "nb", "vss", "vss", 0.3, 20),
+               mos("nmos", "vb3", "nb", "vss", "vss", 0.3, 20),
+               mos("nmos", "vb3", "nb", "vss", "vss", 0.3, 20)])
+
+    # reference, cascode sources and their bias, matched pair side by side
+    sheet.row([mos("pmos", "vb3", "vb3", "vdd", "vdd", 1, 20),
+               mos("pmos", "nb", "ibias", "vdd", "vdd", 1, 2),
+               mos("pmos", "t1", "ibias", "vdd", "vdd", 6, 2, 6),
+               mos("pmos", "ibias", "ibias", "vdd", "vdd", 4, 2, 4),
+               mos("pmos", "t2", "ibias", "vdd", "vdd", 6, 2, 6)])
+
+    # cascodes in abba, tail
+    m9 = [mos("pmos", "nl", "vb3", "t1", "vdd", 8, 2, 2) for _ in range(2)]
+    m10 = [mos("pmos", "out", "vb3", "t2", "vdd", 8, 2, 2) for _ in range(2)]
+    sheet.row(interleave("abba", {"a": m9, "b": m10}))
+    sheet.row([mos("pmos", "tail", "ibias", "vdd", "vdd", 14, 2, 14) for _ in range(2)])
+    sheet.row([mos("pmos", "tail", "ibias", "vdd", "vdd", 14, 2, 14) for _ in range(2)])
+
+    # input pair in common centroid over two rows, dummies at the ends, taps on the axis
+    m1 = [mos("pmos", "f1", "inp", "tail", "tail", 10, 2, 2) for _ in range(4)]
+    m2 = [mos("pmos", "f2", "inn", "tail", "tail", 10, 2, 2) for _ in range(4)]
+    for pattern in ("dabtbad", "dbatabd"):
+        units = {"a": m1, "b": m2, "t": [ntap("tail")],
+                 "d": [mos("pmos", "tail", "tail", "tail", "tail", 5, 2, 1) for _ in range(2)]}
+        sheet.row([ntap("tail")] + interleave(pattern, units) + [ntap("tail")], taps=False)
+
+    rows = sheet.build()
+    nets = ["vss", "vdd", "inp", "inn", "out", "ibias", "tail", "f1", "f2", "nl", "t1", "t2", "nb", "vb3"]
+    sheet.spines(rows, nets, -1.0, sheet.top)
+    for net in ["inp", "inn", "out", "ibias", "vdd", "vss"]:
+        sheet.label(net, sheet.spine[net], sheet.top - 1.0)
+    return sheet
+
+
+if __name__ == "__main__":
+    os.makedirs(OUT, exist_ok=True)
+    amplifier = ota()
+    amplifier.cell.write(os.path.join(OUT, "ota.gds"))
