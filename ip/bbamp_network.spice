@@ -1,46 +1,47 @@
 .subckt bbamp_network vin vg vout vref vfilter vmid settle ipr vdd vss
 
 * input capacitors
-xcg1 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg2 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg3 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg4 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg5 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg6 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg7 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg8 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg9 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg10 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg11 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg12 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg13 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg14 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg15 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg16 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg17 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg18 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg19 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg20 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg21 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg22 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg23 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg24 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg25 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg26 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg27 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg28 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg29 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg30 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg31 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg32 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg33 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg34 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg35 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg36 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg37 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg38 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg39 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
-xcg40 vin vg cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+* Top plates on vg, so the bottom plates' substrate capacitance lands on vin.
+xcg1 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg2 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg3 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg4 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg5 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg6 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg7 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg8 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg9 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg10 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg11 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg12 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg13 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg14 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg15 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg16 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg17 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg18 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg19 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg20 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg21 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg22 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg23 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg24 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg25 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg26 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg27 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg28 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg29 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg30 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg31 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg32 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg33 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg34 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg35 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg36 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg37 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg38 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg39 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcg40 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
 
 * feedback capacitor
 xcf vg vout cap_cmim w=5.8u l=5.8u $ unit, gain 40

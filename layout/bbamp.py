@@ -130,13 +130,15 @@ class Device:
             via23(cell, cx, cy)
             return [(self.nets["b"], cx, cy)]
         if self.kind == "rhigh":
-            pads = shapes(self.cell, LAYERS["m1"])
+            # the lower pad's stub is set aside so it can pass the upper pad
+            pads = sorted(shapes(self.cell, LAYERS["m1"]), key=lambda p: p[1])
             points = []
-            for pad, net in zip(sorted(pads, key=lambda p: p[1]), (self.nets["a"], self.nets["b"])):
+            for pad, net, offset in zip(pads, (self.nets["a"], self.nets["b"]), (STUB + 0.1, 0)):
                 cx, cy = left + (pad[0] + pad[2]) / 2, y + (pad[1] + pad[3]) / 2
-                via12(cell, cx, cy)
-                via23(cell, cx, cy)
-                points.append((net, cx, cy))
+                box(cell, "m1", cx, cy - 0.13, cx + offset, cy + 0.13)
+                via12(cell, cx + offset, cy)
+                via23(cell, cx + offset, cy)
+                points.append((net, cx + offset, cy))
             return points
         strips = sorted({(s[0], s[2]) for s in shapes(self.cell, LAYERS["m1"])})
         fingers = sorted({(p[0], p[2]) for p in shapes(self.cell, LAYERS["poly"])})
@@ -160,7 +162,9 @@ class Device:
 
         # gates: fingers up to a contacted poly bar
         gate_y = y + top + 0.81
-        box(cell, "poly", left + fingers[0][0], gate_y - 0.18, left + fingers[-1][1], gate_y + 0.18)
+        middle = left + (fingers[0][0] + fingers[-1][1]) / 2
+        box(cell, "poly", min(left + fingers[0][0], middle - 0.15), gate_y - 0.18,
+            max(left + fingers[-1][1], middle + 0.15), gate_y + 0.18)
         for finger in fingers:
             box(cell, "poly", left + finger[0], y + poly_top - 0.01, left + finger[1], gate_y)
             square(cell, "cont", left + (finger[0] + finger[1]) / 2, gate_y, 0.16)
@@ -288,6 +292,11 @@ class Sheet:
         """Metal3 spines, one a net, right of the rows; the tracks run out to them."""
         x = self.right + 1.5
         spine = {}
+        count = {}
+        for _, tracks in layout_rows:
+            for net in tracks:
+                count[net] = count.get(net, 0) + 1
+        nets = list(nets) + sorted(net for net, n in count.items() if n > 1 and net not in nets)
         for net in nets:
             spine[net] = x
             box(self.cell, "m3", x - 0.2, bottom, x + 0.2, top)
@@ -295,14 +304,21 @@ class Sheet:
         for points, tracks in layout_rows:
             for net, y in tracks.items():
                 xs = [p[1] for p in points if p[0] == net]
-                box(self.cell, "m4", min(xs) - 0.3, y - 0.15, spine[net] + 0.3, y + 0.15)
-                via34(self.cell, spine[net], y)
+                if net in spine:
+                    box(self.cell, "m4", min(xs) - 0.3, y - 0.15, spine[net] + 0.3, y + 0.15)
+                    via34(self.cell, spine[net], y)
+                else:
+                    box(self.cell, "m4", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
         self.spine = spine
         return x
 
     def label(self, net, x, y):
         box(self.cell, "m3pin", x - 0.2, y - 0.5, x + 0.2, y + 0.5)
         self.cell.shapes(LAYER["m3pin"]).insert(db.Text(self.ports.get(net, net), db.Trans(nm(x), nm(y))))
+
+
+def rhigh(a, b, w, l):
+    return Device("rhigh", {"a": a, "b": b}, w=w * 1e-6, l=l * 1e-6, b=0)
 
 
 def interleave(pattern, units):
@@ -353,10 +369,183 @@ def ota():
         sheet.row([ntap("tail")] + interleave(pattern, units) + [ntap("tail")], taps=False)
 
     rows = sheet.build()
-    nets = ["vss", "vdd", "inp", "inn", "out", "ibias", "tail", "f1", "f2", "nl", "t1", "t2", "nb", "vb3"]
+    nets = ["vss", "vdd", "inp", "inn", "out", "ibias"]
     sheet.spines(rows, nets, -1.0, sheet.top)
     for net in ["inp", "inn", "out", "ibias", "vdd", "vss"]:
         sheet.label(net, sheet.spine[net], sheet.top - 1.0)
+    return sheet
+
+
+PITCH = 8.4     # unit capacitor pitch; leaves room for a vg via between the units
+UNIT = 5.8
+
+
+def cap_escape(cell, x, y, side, inward):
+    """From a top plate whose edge is at (x, y), a topmetal1 tongue to a metal5 island
+    and a via down to metal4; side is the tongue's width along the edge, inward +1 or -1."""
+    box(cell, "tm1", x - side / 2, y, x + side / 2, y - inward * 3.0)
+    ty = y - inward * 2.2
+    square(cell, "topvia1", x, ty, 0.42)
+    square(cell, "m5", x, ty, 1.0)
+    square(cell, "via4", x, ty, 0.19)
+    square(cell, "m4", x, ty, 0.4)
+    return x, ty
+
+
+def strap(cell, x, y, x_spine):
+    box(cell, "m4", min(x, x_spine) - 0.3, y - 0.2, max(x, x_spine) + 0.3, y + 0.2)
+    via34(cell, x_spine, y)
+
+
+def unit_array(cell, x0, y0):
+    """Cg and Cf units with a dummy ring; returns metal4 points of vin, vg and vout."""
+    columns, rows = 11, 7
+    centre = (5, 3)
+    corners = {(1, 1), (9, 1), (1, 5), (9, 5)}
+    unit = pcell("cmim", w=UNIT * 1e-6, l=UNIT * 1e-6)
+    kinds = {}
+    for i in range(columns):
+        for j in range(rows):
+            ring = i in (0, columns - 1) or j in (0, rows - 1)
+            kinds[i, j] = "dummy" if ring or (i, j) in corners else ("cf" if (i, j) == centre else "cg")
+            place(cell, unit, x0 + i * PITCH, y0 + j * PITCH)
+
+    def plate(i, j):
+        return (x0 + i * PITCH + 0.38, y0 + j * PITCH + 0.38, x0 + i * PITCH + 5.42, y0 + j * PITCH + 5.42)
+
+    # top plates: vg over the Cg and Cf units, vin over the dummies
+    for (i, j), kind in kinds.items():
+        for di, dj in ((1, 0), (0, 1)):
+            other = kinds.get((i + di, j + dj))
+            same = other is not None and (other == "dummy") == (kind == "dummy")
+            if same:
+                a, b = plate(i, j), plate(i + di, j + dj)
+                box(cell, "tm1", a[0], a[1], b[2], b[3])
+        block = [(i, j), (i + 1, j), (i, j + 1), (i + 1, j + 1)]
+        if all(kinds.get(k) in ("cg", "cf") for k in block):
+            a, b = plate(i, j), plate(i + 1, j + 1)
+            box(cell, "tm1", a[0], a[1], b[2], b[3])
+
+    # bottom plates: one vin plane with the Cf plate and the vg via cut out
+    plane = db.Region(db.Box(nm(x0 - 3.0), nm(y0 - 3.0), nm(x0 + columns * PITCH + 0.6), nm(y0 + rows * PITCH + 0.6)))
+    cx, cy = x0 + centre[0] * PITCH, y0 + centre[1] * PITCH
+    plane -= db.Region(db.Box(nm(cx - 1.2), nm(cy - 1.2), nm(cx + UNIT + 1.2), nm(cy + UNIT + 1.2)))
+    gx, gy = x0 + 2 * PITCH + UNIT + (PITCH - UNIT) / 2, y0 + PITCH + UNIT + (PITCH - UNIT) / 2
+    plane -= db.Region(db.Box(nm(gx - 0.55), nm(gy - 0.55), nm(gx + 0.55), nm(gy + 0.55)))
+    cell.shapes(LAYER["m5"]).insert(plane)
+
+    # vg down through its own island
+    square(cell, "topvia1", gx, gy, 0.42)
+    square(cell, "m5", gx, gy, 0.62)
+    square(cell, "via4", gx, gy, 0.19)
+    square(cell, "m4", gx, gy, 0.4)
+
+    # vout from the Cf bottom plate
+    square(cell, "via4", cx + UNIT / 2, cy - 0.3, 0.19)
+    square(cell, "m4", cx + UNIT / 2, cy - 0.3, 0.4)
+
+    # dummies shorted onto the vin plane below the ring
+    for i in range(columns):
+        a = plate(i, 0)
+        cap_escape_plane(cell, (a[0] + a[2]) / 2, a[1])
+
+    vin = (x0 + columns * PITCH - 0.3, y0 - 2.0)
+    square(cell, "via4", vin[0], vin[1], 0.19)
+    square(cell, "m4", vin[0], vin[1], 0.4)
+    return {"vin": vin, "vg": (gx, gy), "vout": (cx + UNIT / 2, cy - 0.3)}
+
+
+def cap_escape_plane(cell, x, y):
+    """A dummy's top plate tied down to the metal5 plane beside the array."""
+    box(cell, "tm1", x - 1.0, y, x + 1.0, y - 2.7)
+    square(cell, "topvia1", x, y - 1.8, 0.42)
+
+
+def network():
+    sheet = Sheet("bbamp_network", {})
+    bias = [("middle1", "gate1"), ("middle2", "gate2"), ("vref", "gate3")]
+
+    # pseudo-resistor bias cells, sink stacks
+    for k, (node, gate) in enumerate(bias, 1):
+        f = [f"follow{k}", f"f1_{k}", f"f2_{k}", f"f3_{k}", "vss"]
+        g = [gate, f"g1_{k}", f"g2_{k}", f"g3_{k}", "vss"]
+        sheet.row([mos("nmos", f[n], "nref", f[n + 1], "vss", 0.3, 20, 2) for n in (0, 1)])
+        sheet.row([mos("nmos", f[n], "nref", f[n + 1], "vss", 0.3, 20, 2) for n in (2, 3)])
+        sheet.row([mos("nmos", g[n], "nref", g[n + 1], "vss", 0.15, 20) for n in range(4)])
+
+    # followers beside their copies, nref diode
+    pairs = []
+    for k, (node, gate) in enumerate(bias, 1):
+        pairs += [mos("nmos", "vdd", node, f"follow{k}", "vss", 1, 4),
+                  mos("nmos", f"copy{k}", f"copy{k}", f"follow{k}", "vss", 1, 4)]
+    sheet.row(pairs + [mos("nmos", "nref", "nref", "vss", "vss", 0.15, 20)])
+
+    # settle inverter, switches, resets, comparator link
+    sheet.row([mos("nmos", "settleb", "settle", "vss", "vss", 0.15, 0.13),
+               mos("nmos", "vg", "settle", "vout", "vss", 0.5, 0.13),
+               mos("nmos", "middle1", "settle", "vout", "vss", 0.15, 0.13),
+               mos("nmos", "middle2", "settle", "vout", "vss", 0.15, 0.13),
+               mos("nmos", "centre", "settle", "vout", "vss", 0.15, 0.13),
+               mos("nmos", "vref", "settle", "vfilter", "vss", 0.5, 0.13),
+               rhigh("vref", "vmid", 0.5, 10)])
+
+    # replicas, each on a well of its own
+    sheet.row([mos("pmos", f"gate{k}" if k < 3 else "gate3", f"gate{k}", f"copy{k}", f"copy{k}", 3.75, 1, 25)
+               for k in (1, 2)])
+    sheet.row([mos("pmos", "gate3", "gate3", "copy3", "copy3", 3.75, 1, 25)])
+
+    # current sources
+    sheet.row([mos("pmos", "ipr", "ipr", "vdd", "vdd", 2, 5, 4),
+               mos("pmos", "nref", "ipr", "vdd", "vdd", 2, 5, 4)]
+              + [mos("pmos", f"copy{k}", "ipr", "vdd", "vdd", 1, 5, 2) for k in (1, 2, 3)]
+              + [mos("pmos", "settleb", "settle", "vdd", "vdd", 0.3, 0.13)])
+
+    # pseudo-resistor pairs side by side, filter element and bypass
+    sheet.row([mos("pmos", "vg", "gate1", "middle1", "middle1", 0.15, 1),
+               mos("pmos", "centre", "gate1", "middle1", "middle1", 0.15, 1),
+               mos("pmos", "centre", "gate2", "middle2", "middle2", 0.15, 1),
+               mos("pmos", "vout", "gate2", "middle2", "middle2", 0.15, 1),
+               mos("pmos", "vfilter", "gate3", "vref", "vref", 0.15, 2),
+               mos("pmos", "vref", "settleb", "vfilter", "vref", 0.5, 0.13)])
+
+    # switches and resets with their wells on vout
+    sheet.row([mos("pmos", "vg", "settleb", "vout", "vout", 0.5, 0.13),
+               mos("pmos", "middle1", "settleb", "vout", "vout", 0.15, 0.13),
+               mos("pmos", "middle2", "settleb", "vout", "vout", 0.15, 0.13),
+               mos("pmos", "centre", "settleb", "vout", "vout", 0.15, 0.13)])
+
+    rows = sheet.build()
+    array_y = sheet.top + 4.0
+    points = unit_array(sheet.cell, 3.0, array_y)
+
+    # reference filter and output load, on one vss bottom plate
+    big_y = array_y + 7 * PITCH + 4.0
+    filter_cap = pcell("cmim", w=36.5e-6, l=36.5e-6)
+    load_cap = pcell("cmim", w=XCL_SIDE * 1e-6, l=XCL_SIDE * 1e-6)
+    load_x = 3.0 + 77.0
+    place(sheet.cell, filter_cap, 3.0, big_y)
+    place(sheet.cell, filter_cap, 3.0 + 38.0, big_y)
+    place(sheet.cell, load_cap, load_x, big_y)
+    box(sheet.cell, "m5", 2.4, big_y - 0.6, load_x + XCL_SIDE + 0.6, big_y + XCL_SIDE + 0.6)
+    filter_plate = shapes(filter_cap, LAYERS["tm1"])[0]
+    load_plate = shapes(load_cap, LAYERS["tm1"])[0]
+    box(sheet.cell, "tm1", 3.0 + filter_plate[2] - 0.1, big_y + filter_plate[1],
+        41.0 + filter_plate[0] + 0.1, big_y + filter_plate[3])
+    points["vfilter"] = cap_escape(sheet.cell, 3.0 + 18.25, big_y + filter_plate[3], 3.0, -1)
+    points["vout_load"] = cap_escape(sheet.cell, load_x + XCL_SIDE / 2, big_y + load_plate[3], 3.0, -1)
+    points["vss_plate"] = (load_x + XCL_SIDE / 2, big_y - 0.3)
+    square(sheet.cell, "via4", *points["vss_plate"], 0.19)
+    square(sheet.cell, "m4", *points["vss_plate"], 0.4)
+
+    nets = ["vss", "vdd", "vin", "vg", "vout", "vref", "vfilter", "vmid", "settle", "ipr"]
+    sheet.right = max(sheet.right, load_x + XCL_SIDE + 1.0, 3.0 + 11 * PITCH + 1.0)
+    top = big_y + 44.0
+    sheet.spines(rows, nets, -1.0, top)
+    for name, net in (("vin", "vin"), ("vg", "vg"), ("vout", "vout"), ("vfilter", "vfilter"),
+                      ("vout_load", "vout"), ("vss_plate", "vss")):
+        strap(sheet.cell, *points[name], sheet.spine[net])
+    for net in ["vin", "vg", "vout", "vref", "vfilter", "vmid", "settle", "ipr", "vdd", "vss"]:
+        sheet.label(net, sheet.spine[net], top - 1.0)
     return sheet
 
 
@@ -364,3 +553,5 @@ if __name__ == "__main__":
     os.makedirs(OUT, exist_ok=True)
     amplifier = ota()
     amplifier.cell.write(os.path.join(OUT, "ota.gds"))
+    around = network()
+    around.cell.write(os.path.join(OUT, "bbamp_network.gds"))
