@@ -104,12 +104,6 @@ xbyp vref settleb vfilter vref sg13_lv_pmos w=0.5u l=0.13u ng=1 $ as the fast-se
 * takes vref through a short link instead.
 xlink vref vmid vss rhigh w=0.5e-6 l=10e-6 b=0 $ short link, about 30 kohm
 
-* wire load
-cwg vg vss 10f
-cwo vout vss 20f
-cwf vfilter vss 20f
-cwm vmid vss 20f
-
 * operating-point hints
 * Starting values only. Without them Newton misses the running state of the gigaohm
 * nodes at tt. The middle, gate and nref nodes carry none, because those values are

@@ -35,10 +35,4 @@ xmp4 nb ibias vdd vdd sg13_lv_pmos w=1u l=2u ng=1 $ one unit: 12.5 na
 xmn4 nb nb vss vss sg13_lv_nmos w=0.3u l=20u ng=1 $ current density of xm5, so vgs stays above 4 UT at ff_hot
 xmn3 vb3 nb vss vss sg13_lv_nmos w=0.6u l=20u ng=2 $ two units of xmn4: 25 na
 xmb3 vb3 vb3 vdd vdd sg13_lv_pmos w=1u l=20u ng=1 $ weak diode leaves about 0.15 v across xm11 and xm12
-
-* wire load
-cwtail tail vss 10f
-cwf1 f1 vss 5f
-cwf2 f2 vss 5f
-cwnl nl vss 5f
 .ends ota

@@ -79,7 +79,7 @@ def via45(cell, x, y):
 
 
 STUB = 0.6      # pitch of the vertical metal3 stubs
-TRACK = 0.7     # pitch of the metal4 tracks in a channel
+TRACK = 1.3     # pitch of the metal4 tracks; wide spaces keep the coupling between nets low
 SPINE = 0.8     # pitch of the metal3 spines right of the rows
 GAP = 0.6       # between slots in a row
 WELL_GAP = 2.0  # between slots on nwells of different nets
@@ -209,11 +209,10 @@ def ntap(net):
 class Sheet:
     """A leaf cell built from rows of devices, each row with a channel of metal4 tracks above it."""
 
-    def __init__(self, name, ports):
+    def __init__(self, name, quiet):
         self.cell = layout.create_cell(name)
-        self.ports = ports
+        self.quiet = quiet
         self.rows = []
-        self.extra = []
 
     def row(self, devices, taps=True):
         """Adds a row, with a tap at each end and wherever a device would lie over 18 um from one."""
@@ -267,6 +266,14 @@ class Sheet:
             right = max(right, x)
             channel = origin + high + 0.6
             nets = sorted({net for net, _, _ in points})
+            quiet = [net for net in self.quiet if net in nets]
+            if quiet:
+                # the amplifier inputs get a vss track on either side
+                order = ["shield0"]
+                for k, net in enumerate(quiet, 1):
+                    nets.remove(net)
+                    order += [net, f"shield{k}"]
+                nets = order + nets
             tracks = {net: channel + 0.35 + k * TRACK for k, net in enumerate(nets)}
             for net, px, py in points:
                 box(cell, "m3", px - 0.1, py, px + 0.1, tracks[net] + 0.15)
@@ -288,33 +295,47 @@ class Sheet:
         for _, a, b, lo, hi in groups:
             box(self.cell, "nwell", a, lo, b, hi)
 
-    def spines(self, layout_rows, nets, bottom, top):
-        """Metal3 spines, one a net, right of the rows; the tracks run out to them."""
+    def spines(self, layout_rows, ports, straps=()):
+        """Metal3 spines right of the rows, one a net, each as long as its taps.
+
+        The quiet nets' spines come last, between supply spines, so that few tracks cross them.
+        """
+        reach = {}
+        for _, tracks in layout_rows:
+            for net, y in tracks.items():
+                net = "vss" if net.startswith("shield") else net
+                reach.setdefault(net, []).append(y)
+        for net, _, y in straps:
+            reach.setdefault(net, []).append(y)
+        last = ["vdd", self.quiet[1], "vss", self.quiet[0]] if len(self.quiet) > 1 else ["vss", self.quiet[0]]
+        nets = [net for net in ports if net not in last]
+        nets += sorted(net for net, ys in reach.items() if len(ys) > 1 and net not in ports and net not in last)
+        nets += last
         x = self.right + 1.5
         spine = {}
-        count = {}
-        for _, tracks in layout_rows:
-            for net in tracks:
-                count[net] = count.get(net, 0) + 1
-        nets = list(nets) + sorted(net for net, n in count.items() if n > 1 and net not in nets)
         for net in nets:
             spine[net] = x
-            box(self.cell, "m3", x - 0.2, bottom, x + 0.2, top)
+            box(self.cell, "m3", x - 0.2, min(reach[net]) - 0.5, x + 0.2, max(reach[net]) + 1.2)
             x += SPINE
         for points, tracks in layout_rows:
             for net, y in tracks.items():
-                xs = [p[1] for p in points if p[0] == net]
-                if net in spine:
-                    box(self.cell, "m4", min(xs) - 0.3, y - 0.15, spine[net] + 0.3, y + 0.15)
-                    via34(self.cell, spine[net], y)
+                xs = [p[1] for p in points if p[0] == net] or [p[1] for p in points if p[0] in self.quiet]
+                target = "vss" if net.startswith("shield") else net
+                if target in spine:
+                    box(self.cell, "m4", min(xs) - 0.3, y - 0.15, spine[target] + 0.3, y + 0.15)
+                    via34(self.cell, spine[target], y)
                 else:
                     box(self.cell, "m4", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
+        for net, x_strap, y in straps:
+            strap(self.cell, x_strap, y, spine[net])
+        for net in ports:
+            self.label(net, spine[net], max(reach[net]) + 0.6)
         self.spine = spine
-        return x
+        self.width = x
 
     def label(self, net, x, y):
         box(self.cell, "m3pin", x - 0.2, y - 0.5, x + 0.2, y + 0.5)
-        self.cell.shapes(LAYER["m3pin"]).insert(db.Text(self.ports.get(net, net), db.Trans(nm(x), nm(y))))
+        self.cell.shapes(LAYER["m3pin"]).insert(db.Text(net, db.Trans(nm(x), nm(y))))
 
 
 def rhigh(a, b, w, l):
@@ -326,7 +347,7 @@ def interleave(pattern, units):
 
 
 def ota():
-    sheet = Sheet("ota", {})
+    sheet = Sheet("ota", ["inn", "inp"])
 
     # folding mirror, long devices in ng=1 units, alternated row by row
     m5 = [mos("nmos", "f1", "nl", "vss", "vss", 0.5, 16) for _ in range(17)]
@@ -369,10 +390,7 @@ def ota():
         sheet.row([ntap("tail")] + interleave(pattern, units) + [ntap("tail")], taps=False)
 
     rows = sheet.build()
-    nets = ["vss", "vdd", "inp", "inn", "out", "ibias"]
-    sheet.spines(rows, nets, -1.0, sheet.top)
-    for net in ["inp", "inn", "out", "ibias", "vdd", "vss"]:
-        sheet.label(net, sheet.spine[net], sheet.top - 1.0)
+    sheet.spines(rows, ["inp", "inn", "out", "ibias", "vdd", "vss"])
     return sheet
 
 
@@ -413,56 +431,64 @@ def unit_array(cell, x0, y0):
     def plate(i, j):
         return (x0 + i * PITCH + 0.38, y0 + j * PITCH + 0.38, x0 + i * PITCH + 5.42, y0 + j * PITCH + 5.42)
 
-    # top plates: vg over the Cg and Cf units, vin over the dummies
+    def bridge(layer, i, j, di, dj, margin):
+        a, b = plate(i, j), plate(i + di, j + dj)
+        if di:
+            box(cell, layer, a[2] - 0.1, a[1] + margin, b[0] + 0.1, a[3] - margin)
+        else:
+            box(cell, layer, a[0] + margin, a[3] - 0.1, a[2] - margin, b[1] + 0.1)
+
+    # top plates: vg rows joined by a few columns, the dummies as one vin ring
+    vertical = {(2, 1), (3, 2), (7, 3), (8, 4)}
     for (i, j), kind in kinds.items():
-        for di, dj in ((1, 0), (0, 1)):
-            other = kinds.get((i + di, j + dj))
-            same = other is not None and (other == "dummy") == (kind == "dummy")
-            if same:
-                a, b = plate(i, j), plate(i + di, j + dj)
-                box(cell, "tm1", a[0], a[1], b[2], b[3])
-        block = [(i, j), (i + 1, j), (i, j + 1), (i + 1, j + 1)]
-        if all(kinds.get(k) in ("cg", "cf") for k in block):
-            a, b = plate(i, j), plate(i + 1, j + 1)
-            box(cell, "tm1", a[0], a[1], b[2], b[3])
+        right, up = kinds.get((i + 1, j)), kinds.get((i, j + 1))
+        if kind == "dummy":
+            if right == "dummy":
+                bridge("tm1", i, j, 1, 0, 0)
+            if up == "dummy":
+                bridge("tm1", i, j, 0, 1, 0)
+        else:
+            if right in ("cg", "cf"):
+                bridge("tm1", i, j, 1, 0, 0)
+            if (i, j) in vertical:
+                bridge("tm1", i, j, 0, 1, 0)
 
-    # bottom plates: one vin plane with the Cf plate and the vg via cut out
-    plane = db.Region(db.Box(nm(x0 - 3.0), nm(y0 - 3.0), nm(x0 + columns * PITCH + 0.6), nm(y0 + rows * PITCH + 0.6)))
-    cx, cy = x0 + centre[0] * PITCH, y0 + centre[1] * PITCH
-    plane -= db.Region(db.Box(nm(cx - 1.2), nm(cy - 1.2), nm(cx + UNIT + 1.2), nm(cy + UNIT + 1.2)))
-    gx, gy = x0 + 2 * PITCH + UNIT + (PITCH - UNIT) / 2, y0 + PITCH + UNIT + (PITCH - UNIT) / 2
-    plane -= db.Region(db.Box(nm(gx - 0.55), nm(gy - 0.55), nm(gx + 0.55), nm(gy + 0.55)))
-    cell.shapes(LAYER["m5"]).insert(plane)
+    # bottom plates: vin joined up the columns and along the ring rows, kept off
+    # the vg joints and away from Cf, so that vg sees little vin below it
+    for (i, j), kind in kinds.items():
+        if j + 1 < rows and (i, j) not in vertical and centre not in ((i, j), (i, j + 1)):
+            bridge("m5", i, j, 0, 1, 1.5)
+        if j in (0, rows - 1) and i + 1 < columns:
+            bridge("m5", i, j, 1, 0, 1.5)
+    box(cell, "m5", x0 - 0.6, y0 - 3.2, x0 + columns * PITCH - 2.0, y0 - 0.6)
 
-    # vg down through its own island
+    # vg down under its first column joint
+    gx, gy = x0 + 2 * PITCH + UNIT / 2, y0 + PITCH + UNIT + (PITCH - UNIT) / 2
     square(cell, "topvia1", gx, gy, 0.42)
     square(cell, "m5", gx, gy, 0.62)
     square(cell, "via4", gx, gy, 0.19)
     square(cell, "m4", gx, gy, 0.4)
 
-    # vout from the Cf bottom plate
-    square(cell, "via4", cx + UNIT / 2, cy - 0.3, 0.19)
-    square(cell, "m4", cx + UNIT / 2, cy - 0.3, 0.4)
+    # vout from the Cf bottom plate, out along the gap below its row
+    cx, cy = x0 + centre[0] * PITCH + UNIT / 2, y0 + centre[1] * PITCH
+    square(cell, "via4", cx, cy - 0.4, 0.19)
+    box(cell, "m4", cx - 0.2, cy - 1.5, cx + 0.2, cy - 0.2)
 
-    # dummies shorted onto the vin plane below the ring
-    for i in range(columns):
+    # dummies tied down to the vin bar below the ring
+    for i in range(columns - 1):
         a = plate(i, 0)
-        cap_escape_plane(cell, (a[0] + a[2]) / 2, a[1])
+        x = (a[0] + a[2]) / 2
+        box(cell, "tm1", x - 1.0, a[1], x + 1.0, y0 - 2.7)
+        square(cell, "topvia1", x, y0 - 1.8, 0.42)
 
-    vin = (x0 + columns * PITCH - 0.3, y0 - 2.0)
+    vin = (x0 + columns * PITCH - 2.6, y0 - 2.0)
     square(cell, "via4", vin[0], vin[1], 0.19)
     square(cell, "m4", vin[0], vin[1], 0.4)
-    return {"vin": vin, "vg": (gx, gy), "vout": (cx + UNIT / 2, cy - 0.3)}
-
-
-def cap_escape_plane(cell, x, y):
-    """A dummy's top plate tied down to the metal5 plane beside the array."""
-    box(cell, "tm1", x - 1.0, y, x + 1.0, y - 2.7)
-    square(cell, "topvia1", x, y - 1.8, 0.42)
+    return {"vin": vin, "vg": (gx, gy), "vout": (cx, cy - 1.3)}
 
 
 def network():
-    sheet = Sheet("bbamp_network", {})
+    sheet = Sheet("bbamp_network", ["vg", "vfilter"])
     bias = [("middle1", "gate1"), ("middle2", "gate2"), ("vref", "gate3")]
 
     # pseudo-resistor bias cells, sink stacks
@@ -537,15 +563,11 @@ def network():
     square(sheet.cell, "via4", *points["vss_plate"], 0.19)
     square(sheet.cell, "m4", *points["vss_plate"], 0.4)
 
-    nets = ["vss", "vdd", "vin", "vg", "vout", "vref", "vfilter", "vmid", "settle", "ipr"]
     sheet.right = max(sheet.right, load_x + XCL_SIDE + 1.0, 3.0 + 11 * PITCH + 1.0)
-    top = big_y + 44.0
-    sheet.spines(rows, nets, -1.0, top)
-    for name, net in (("vin", "vin"), ("vg", "vg"), ("vout", "vout"), ("vfilter", "vfilter"),
-                      ("vout_load", "vout"), ("vss_plate", "vss")):
-        strap(sheet.cell, *points[name], sheet.spine[net])
-    for net in ["vin", "vg", "vout", "vref", "vfilter", "vmid", "settle", "ipr", "vdd", "vss"]:
-        sheet.label(net, sheet.spine[net], top - 1.0)
+    straps = [(net, *points[name]) for name, net in (
+        ("vin", "vin"), ("vg", "vg"), ("vout", "vout"), ("vfilter", "vfilter"),
+        ("vout_load", "vout"), ("vss_plate", "vss"))]
+    sheet.spines(rows, ["vin", "vg", "vout", "vref", "vfilter", "vmid", "settle", "ipr", "vdd", "vss"], straps)
     return sheet
 
 
