@@ -160,25 +160,39 @@ class Device:
             box(cell, "m1", cx - 0.105, y + top + 0.15, cx + 0.105, y + top + 0.44)
             square(cell, "via1", cx, drain_y, 0.19)
 
-        # gates: fingers up to a contacted poly bar
+        # gates: short fingers up to a contacted poly bar, long ones each through a
+        # narrow neck to a pad, which keeps field poly off the long gates
         gate_y = y + top + 0.81
-        middle = left + (fingers[0][0] + fingers[-1][1]) / 2
-        box(cell, "poly", min(left + fingers[0][0], middle - 0.15), gate_y - 0.18,
-            max(left + fingers[-1][1], middle + 0.15), gate_y + 0.18)
+        length = fingers[0][1] - fingers[0][0]
+        if length < 0.5:
+            middle = left + (fingers[0][0] + fingers[-1][1]) / 2
+            box(cell, "poly", min(left + fingers[0][0], middle - 0.15), gate_y - 0.18,
+                max(left + fingers[-1][1], middle + 0.15), gate_y + 0.18)
         for finger in fingers:
-            box(cell, "poly", left + finger[0], y + poly_top - 0.01, left + finger[1], gate_y)
-            square(cell, "cont", left + (finger[0] + finger[1]) / 2, gate_y, 0.16)
+            cx = left + (finger[0] + finger[1]) / 2
+            if length < 0.5:
+                box(cell, "poly", left + finger[0], y + poly_top - 0.01, left + finger[1], gate_y)
+            else:
+                box(cell, "poly", cx - 0.2, y + poly_top - 0.01, cx + 0.2, gate_y)
+                square(cell, "poly", cx, gate_y, 0.36)
+            square(cell, "cont", cx, gate_y, 0.16)
         box(cell, "m1", x, gate_y - 0.13, x1, gate_y + 0.13)
 
         xs, xg, xd = x + 0.3, x + 0.3 + STUB, x + 0.3 + 2 * STUB
-        via12(cell, xs, sum(source_y) / 2)
-        via23(cell, xs, sum(source_y) / 2)
+        if self.nets.get("join"):
+            # source bar run on to the left neighbour's, which carries the stub
+            box(cell, "m1", x - GAP - 0.1, source_y[0], x + 0.1, source_y[1])
+        else:
+            via12(cell, xs, sum(source_y) / 2)
+            via23(cell, xs, sum(source_y) / 2)
         via12(cell, xg, gate_y)
         via23(cell, xg, gate_y)
         square(cell, "via2", xd, drain_y, 0.19)
         box(cell, "m3", xd - 0.13, drain_y - 0.3, xd + 0.13, drain_y + 0.3)
-        return [(self.nets["s"], xs, sum(source_y) / 2), (self.nets["g"], xg, gate_y),
-                (self.nets["d"], xd, drain_y)]
+        points = [(self.nets["g"], xg, gate_y), (self.nets["d"], xd, drain_y)]
+        if not self.nets.get("join"):
+            points.append((self.nets["s"], xs, sum(source_y) / 2))
+        return points
 
 
     def draw_ntap(self, cell, x, y):
@@ -194,8 +208,8 @@ class Device:
         return [(self.nets["b"], cx, cy)]
 
 
-def mos(kind, d, g, s, b, w, l, ng=1):
-    return Device(kind, {"d": d, "g": g, "s": s, "b": b}, w=w * 1e-6, l=l * 1e-6, ng=ng)
+def mos(kind, d, g, s, b, w, l, ng=1, join=False):
+    return Device(kind, {"d": d, "g": g, "s": s, "b": b, "join": join}, w=w * 1e-6, l=l * 1e-6, ng=ng)
 
 
 def ptap():
@@ -209,9 +223,10 @@ def ntap(net):
 class Sheet:
     """A leaf cell built from rows of devices, each row with a channel of metal4 tracks above it."""
 
-    def __init__(self, name, quiet):
+    def __init__(self, name, quiet, low=()):
         self.cell = layout.create_cell(name)
         self.quiet = quiet
+        self.low = low
         self.rows = []
 
     def row(self, devices, taps=True):
@@ -266,6 +281,9 @@ class Sheet:
             right = max(right, x)
             channel = origin + high + 0.6
             nets = sorted({net for net, _, _ in points})
+            # gigaohm nets take the lowest free tracks, where their own stubs are shortest
+            low = [net for net in self.low if net in nets]
+            nets = low + [net for net in nets if net not in low]
             quiet = [net for net in self.quiet if net in nets]
             if quiet:
                 # the amplifier inputs get a vss track on either side
@@ -488,7 +506,7 @@ def unit_array(cell, x0, y0):
 
 
 def network():
-    sheet = Sheet("bbamp_network", ["vg", "vfilter"])
+    sheet = Sheet("bbamp_network", ["vg", "vfilter"], ["centre", "middle1", "middle2"])
     bias = [("middle1", "gate1"), ("middle2", "gate2"), ("vref", "gate3")]
 
     # pseudo-resistor bias cells, sink stacks
@@ -499,25 +517,18 @@ def network():
         sheet.row([mos("nmos", f[n], "nref", f[n + 1], "vss", 0.3, 20, 2) for n in (2, 3)])
         sheet.row([mos("nmos", g[n], "nref", g[n + 1], "vss", 0.15, 20) for n in range(4)])
 
-    # followers beside their copies, nref diode
-    pairs = []
-    for k, (node, gate) in enumerate(bias, 1):
-        pairs += [mos("nmos", "vdd", node, f"follow{k}", "vss", 1, 4),
-                  mos("nmos", f"copy{k}", f"copy{k}", f"follow{k}", "vss", 1, 4)]
-    sheet.row(pairs + [mos("nmos", "nref", "nref", "vss", "vss", 0.15, 20)])
+    # third follower beside its copy, nref diode
+    sheet.row([mos("nmos", "vdd", "vref", "follow3", "vss", 1, 4),
+               mos("nmos", "copy3", "copy3", "follow3", "vss", 1, 4),
+               mos("nmos", "nref", "nref", "vss", "vss", 0.15, 20)])
 
-    # settle inverter, switches, resets, comparator link
+    # settle inverter, reference bypass, comparator link
     sheet.row([mos("nmos", "settleb", "settle", "vss", "vss", 0.15, 0.13),
-               mos("nmos", "vg", "settle", "vout", "vss", 0.5, 0.13),
-               mos("nmos", "middle1", "settle", "vout", "vss", 0.15, 0.13),
-               mos("nmos", "middle2", "settle", "vout", "vss", 0.15, 0.13),
-               mos("nmos", "centre", "settle", "vout", "vss", 0.15, 0.13),
                mos("nmos", "vref", "settle", "vfilter", "vss", 0.5, 0.13),
                rhigh("vref", "vmid", 0.5, 10)])
 
     # replicas, each on a well of its own
-    sheet.row([mos("pmos", f"gate{k}" if k < 3 else "gate3", f"gate{k}", f"copy{k}", f"copy{k}", 3.75, 1, 25)
-               for k in (1, 2)])
+    sheet.row([mos("pmos", f"gate{k}", f"gate{k}", f"copy{k}", f"copy{k}", 3.75, 1, 25) for k in (1, 2)])
     sheet.row([mos("pmos", "gate3", "gate3", "copy3", "copy3", 3.75, 1, 25)])
 
     # current sources
@@ -526,19 +537,35 @@ def network():
               + [mos("pmos", f"copy{k}", "ipr", "vdd", "vdd", 1, 5, 2) for k in (1, 2, 3)]
               + [mos("pmos", "settleb", "settle", "vdd", "vdd", 0.3, 0.13)])
 
-    # pseudo-resistor pairs side by side, filter element and bypass
-    sheet.row([mos("pmos", "vg", "gate1", "middle1", "middle1", 0.15, 1),
-               mos("pmos", "centre", "gate1", "middle1", "middle1", 0.15, 1),
-               mos("pmos", "centre", "gate2", "middle2", "middle2", 0.15, 1),
-               mos("pmos", "vout", "gate2", "middle2", "middle2", 0.15, 1),
-               mos("pmos", "vfilter", "gate3", "vref", "vref", 0.15, 2),
+    # filter element and bypass
+    sheet.row([mos("pmos", "vfilter", "gate3", "vref", "vref", 0.15, 2),
                mos("pmos", "vref", "settleb", "vfilter", "vref", 0.5, 0.13)])
 
-    # switches and resets with their wells on vout
-    sheet.row([mos("pmos", "vg", "settleb", "vout", "vout", 0.5, 0.13),
+    # Every device on the middle and centre nodes sits in this row, so that those
+    # gigaohm nodes keep short tracks and no spine. Their capacitance turns the
+    # pseudo-resistor into an RC line that lifts the gain near the high-pass corner.
+    sheet.row([ptap(),
+               mos("nmos", "vdd", "middle1", "follow1", "vss", 1, 4),
+               mos("nmos", "copy1", "copy1", "follow1", "vss", 1, 4),
+               mos("nmos", "middle1", "settle", "vout", "vss", 0.15, 0.13),
+               mos("nmos", "centre", "settle", "vout", "vss", 0.15, 0.13),
+               mos("nmos", "vg", "settle", "vout", "vss", 0.5, 0.13),
+               ptap(), ntap("vout"),
                mos("pmos", "middle1", "settleb", "vout", "vout", 0.15, 0.13),
+               mos("pmos", "centre", "settleb", "vout", "vout", 0.15, 0.13),
+               mos("pmos", "vg", "settleb", "vout", "vout", 0.5, 0.13),
+               ntap("vout"), ntap("middle1"),
+               mos("pmos", "vg", "gate1", "middle1", "middle1", 0.15, 1),
+               mos("pmos", "centre", "gate1", "middle1", "middle1", 0.15, 1, join=True),
+               mos("pmos", "centre", "gate2", "middle2", "middle2", 0.15, 1),
+               mos("pmos", "vout", "gate2", "middle2", "middle2", 0.15, 1, join=True),
+               ntap("middle2"), ntap("vout"),
                mos("pmos", "middle2", "settleb", "vout", "vout", 0.15, 0.13),
-               mos("pmos", "centre", "settleb", "vout", "vout", 0.15, 0.13)])
+               ntap("vout"), ptap(),
+               mos("nmos", "middle2", "settle", "vout", "vss", 0.15, 0.13),
+               mos("nmos", "copy2", "copy2", "follow2", "vss", 1, 4),
+               mos("nmos", "vdd", "middle2", "follow2", "vss", 1, 4),
+               ptap()], taps=False)
 
     rows = sheet.build()
     array_y = sheet.top + 4.0
