@@ -34,3 +34,18 @@ check: test signoff
 plots:
 	$(PYTHON) -m achtag.plot $(BUILD)/signoff/demod.sim.chain/spec/chain/tt/rise_97/trace.txt doc/chain_tt.png \
 		"chain at tt, schematic: rising preamble, bit grid 97 us after en"
+
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+LAYOUT := $(BUILD)/layout/ota.gds $(BUILD)/layout/bbamp_network.gds $(BUILD)/layout/bbamp.gds
+
+.PHONY: layout layout-plot
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/bbamp.py
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/bbamp.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/bbamp.gds doc/bbamp_layout.png

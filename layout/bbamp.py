@@ -604,3 +604,9 @@ if __name__ == "__main__":
     amplifier.cell.write(os.path.join(OUT, "ota.gds"))
     around = network()
     around.cell.write(os.path.join(OUT, "bbamp_network.gds"))
+
+    # side by side for the picture only; the joins between the two cells' spines are not drawn
+    parent = layout.create_cell("bbamp")
+    place(parent, amplifier.cell, 0, 0)
+    place(parent, around.cell, amplifier.cell.bbox().right / 1000 - around.cell.bbox().left / 1000, 0)
+    parent.write(os.path.join(OUT, "bbamp.gds"))
