@@ -79,8 +79,8 @@ def via45(cell, x, y):
 
 
 STUB = 0.6      # pitch of the vertical metal3 stubs
-TRACK = 1.3     # pitch of the metal4 tracks; wide spaces keep the coupling between nets low
-SPINE = 0.8     # pitch of the metal3 spines right of the rows
+TRACK = 1.6     # pitch of the metal4 tracks; wide spaces keep the coupling between nets low
+SPINE = 1.6     # pitch of the metal3 spines right of the rows
 GAP = 0.6       # between slots in a row
 WELL_GAP = 2.0  # between slots on nwells of different nets
 
