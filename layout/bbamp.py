@@ -72,12 +72,6 @@ def via34(cell, x, y):
     box(cell, "m4", x - 0.3, y - 0.15, x + 0.3, y + 0.15)
 
 
-def via45(cell, x, y):
-    square(cell, "via4", x, y, 0.19)
-    box(cell, "m4", x - 0.3, y - 0.15, x + 0.3, y + 0.15)
-    box(cell, "m5", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-
-
 STUB = 0.6      # pitch of the vertical metal3 stubs
 TRACK = 1.6     # pitch of the metal4 tracks; wide spaces keep the coupling between nets low
 SPINE = 1.6     # pitch of the metal3 spines right of the rows
@@ -194,7 +188,6 @@ class Device:
             points.append((self.nets["s"], xs, sum(source_y) / 2))
         return points
 
-
     def draw_ntap(self, cell, x, y):
         # Drawn here rather than with ntap1, whose nBuLay breaks NBL.a inside wide wells.
         cx, cy = x + self.width / 2, y + 0.5
@@ -256,7 +249,6 @@ class Sheet:
 
     def build(self, x0=0.0, y0=0.0):
         cell = self.cell
-        tracks_by_row = []
         y = y0
         right = x0
         layout_rows = []
@@ -367,12 +359,13 @@ def interleave(pattern, units):
 def ota():
     sheet = Sheet("ota", ["inn", "inp"])
 
-    # folding mirror, long devices in ng=1 units, alternated row by row
+    # folding mirror in ng=1 units, interleaved and mirrored row by row
     m5 = [mos("nmos", "f1", "nl", "vss", "vss", 0.5, 16) for _ in range(17)]
     m6 = [mos("nmos", "f2", "nl", "vss", "vss", 0.5, 16) for _ in range(17)]
     sequence = interleave("ab" * 17, {"a": m5, "b": m6})
     for k in range(0, 34, 4):
-        sheet.row(sequence[k:k + 4])
+        units = sequence[k:k + 4]
+        sheet.row(units[::-1] if k % 8 else units)
 
     # self-cascodes
     m7 = [mos("nmos", "nl", "nl", "f1", "vss", 8, 4, 2) for _ in range(6)]
@@ -385,11 +378,11 @@ def ota():
                mos("nmos", "vb3", "nb", "vss", "vss", 0.3, 20),
                mos("nmos", "vb3", "nb", "vss", "vss", 0.3, 20)])
 
-    # reference, cascode sources and their bias, matched pair side by side
+    # reference, cascode sources side by side, cascode bias
     sheet.row([mos("pmos", "vb3", "vb3", "vdd", "vdd", 1, 20),
                mos("pmos", "nb", "ibias", "vdd", "vdd", 1, 2),
-               mos("pmos", "t1", "ibias", "vdd", "vdd", 6, 2, 6),
                mos("pmos", "ibias", "ibias", "vdd", "vdd", 4, 2, 4),
+               mos("pmos", "t1", "ibias", "vdd", "vdd", 6, 2, 6),
                mos("pmos", "t2", "ibias", "vdd", "vdd", 6, 2, 6)])
 
     # cascodes in abba, tail
