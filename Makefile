@@ -60,3 +60,18 @@ chain-carrier: rtl
 .PHONY: crossings
 crossings:
 	signoff run crossings/crossings.toml -j 2
+
+KLAYOUT ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON_EXE ?= python3
+LAYOUT := $(BUILD)/layout/ota.gds $(BUILD)/layout/bbamp_network.gds $(BUILD)/layout/bbamp.gds
+
+.PHONY: layout layout-plot
+layout: $(LAYOUT)
+
+$(LAYOUT) &: layout/bbamp.py
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/bbamp.py
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/bbamp.gds doc/bbamp_layout.png

@@ -1,0 +1,605 @@
+import os
+
+import klayout.db as db
+
+OUT = os.environ.get("LAYOUT_DIR", "build/layout")
+
+# output load, 15 um square for 0.34 pF
+XCL_SIDE = 15.0
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "m3pin": (30, 2), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0),
+}
+LAYER = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    cell.shapes(LAYER[layer]).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+
+def square(cell, layer, x, y, side):
+    box(cell, layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
+
+
+def shapes(cell, pair):
+    found = set()
+    iterator = cell.begin_shapes_rec(layout.layer(*pair))
+    while not iterator.at_end():
+        if not iterator.shape().is_text():
+            b = iterator.shape().bbox().transformed(iterator.trans())
+            found.add((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
+        iterator.next()
+    return sorted(found)
+
+
+def pcell(name, **params):
+    cell = layout.create_cell(name, "SG13_dev", params)
+    if cell is None:
+        raise RuntimeError(f"PCell {name} not found, is KLAYOUT_PATH set to the kit's klayout folder?")
+    return cell
+
+
+def place(parent, cell, x, y):
+    parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), nm(y))))
+
+
+# via stacks, centred on (x, y)
+def via12(cell, x, y):
+    square(cell, "via1", x, y, 0.19)
+    box(cell, "m1", x - 0.3, y - 0.13, x + 0.3, y + 0.13)
+    box(cell, "m2", x - 0.3, y - 0.13, x + 0.3, y + 0.13)
+
+
+def via23(cell, x, y):
+    square(cell, "via2", x, y, 0.19)
+    box(cell, "m2", x - 0.3, y - 0.13, x + 0.3, y + 0.13)
+    box(cell, "m3", x - 0.13, y - 0.3, x + 0.13, y + 0.3)
+
+
+def via34(cell, x, y):
+    square(cell, "via3", x, y, 0.19)
+    box(cell, "m3", x - 0.13, y - 0.3, x + 0.13, y + 0.3)
+    box(cell, "m4", x - 0.3, y - 0.15, x + 0.3, y + 0.15)
+
+
+STUB = 0.6      # pitch of the vertical metal3 stubs
+TRACK = 1.6     # pitch of the metal4 tracks; wide spaces keep the coupling between nets low
+SPINE = 1.6     # pitch of the metal3 spines right of the rows
+GAP = 0.6       # between slots in a row
+WELL_GAP = 2.0  # between slots on nwells of different nets
+
+
+class Device:
+    """One kit PCell with its terminals brought to metal3 stub points."""
+
+    def __init__(self, kind, nets, **params):
+        self.kind = kind
+        self.nets = nets
+        if kind == "ntap":
+            self.cell = None
+            self.bbox = db.Box(-310, -310, 1310, 1310)
+        else:
+            self.cell = pcell(kind, **params)
+            self.bbox = self.cell.bbox()
+        self.width = max(self.bbox.width() / 1000, 3 * STUB + 0.2)
+        self.well = nets.get("b") if kind == "pmos" else None
+        if kind == "ntap":
+            self.well = nets["b"]
+
+    def extent(self):
+        """Lowest and highest y of the drawn slot, relative to the PCell origin."""
+        if self.kind in ("nmos", "pmos"):
+            bottom, top = self.mos_frame()
+            return min(bottom - 0.46, self.bbox.bottom / 1000), max(top + 0.99, self.bbox.top / 1000)
+        return self.bbox.bottom / 1000, self.bbox.top / 1000
+
+    def mos_frame(self):
+        strips = shapes(self.cell, LAYERS["m1"])
+        active = shapes(self.cell, LAYERS["activ"])
+        bottom = min(min(s[1] for s in strips), min(a[1] for a in active))
+        top = max(max(s[3] for s in strips), max(a[3] for a in active))
+        return bottom, top
+
+    def draw(self, cell, x, y):
+        """Places the device with its slot's left edge at x and origin at y; returns stub points."""
+        left = x - self.bbox.left / 1000
+        x1 = x + self.width
+        if self.kind == "ntap":
+            return self.draw_ntap(cell, x, y)
+        place(cell, self.cell, left, y)
+        if self.kind == "ptap1":
+            middle = self.bbox.center()
+            cx, cy = left + middle.x / 1000, y + middle.y / 1000
+            via12(cell, cx, cy)
+            via23(cell, cx, cy)
+            return [(self.nets["b"], cx, cy)]
+        if self.kind == "rhigh":
+            # the lower pad's stub is set aside so it can pass the upper pad
+            pads = sorted(shapes(self.cell, LAYERS["m1"]), key=lambda p: p[1])
+            points = []
+            for pad, net, offset in zip(pads, (self.nets["a"], self.nets["b"]), (STUB + 0.1, 0)):
+                cx, cy = left + (pad[0] + pad[2]) / 2, y + (pad[1] + pad[3]) / 2
+                box(cell, "m1", cx, cy - 0.13, cx + offset, cy + 0.13)
+                via12(cell, cx + offset, cy)
+                via23(cell, cx + offset, cy)
+                points.append((net, cx + offset, cy))
+            return points
+        strips = sorted({(s[0], s[2]) for s in shapes(self.cell, LAYERS["m1"])})
+        fingers = sorted({(p[0], p[2]) for p in shapes(self.cell, LAYERS["poly"])})
+        poly_top = max(p[3] for p in shapes(self.cell, LAYERS["poly"]))
+        bottom, top = self.mos_frame()
+
+        # sources: even strips down to a metal1 bar
+        source_y = (y + bottom - 0.46, y + bottom - 0.2)
+        box(cell, "m1", x, source_y[0], x1, source_y[1])
+        for strip in strips[0::2]:
+            box(cell, "m1", left + strip[0], source_y[0], left + strip[1], y + bottom + 0.02)
+
+        # drains: odd strips up to a metal2 bar
+        drain_y = y + top + 0.295
+        box(cell, "m2", x, drain_y - 0.125, x1, drain_y + 0.125)
+        for strip in strips[1::2]:
+            cx = left + (strip[0] + strip[1]) / 2
+            box(cell, "m1", left + strip[0], y + top - 0.02, left + strip[1], y + top + 0.44)
+            box(cell, "m1", cx - 0.105, y + top + 0.15, cx + 0.105, y + top + 0.44)
+            square(cell, "via1", cx, drain_y, 0.19)
+
+        # gates: short fingers up to a contacted poly bar, long ones each through a
+        # narrow neck to a pad, which keeps field poly off the long gates
+        gate_y = y + top + 0.81
+        length = fingers[0][1] - fingers[0][0]
+        if length < 0.5:
+            middle = left + (fingers[0][0] + fingers[-1][1]) / 2
+            box(cell, "poly", min(left + fingers[0][0], middle - 0.15), gate_y - 0.18,
+                max(left + fingers[-1][1], middle + 0.15), gate_y + 0.18)
+        for finger in fingers:
+            cx = left + (finger[0] + finger[1]) / 2
+            if length < 0.5:
+                box(cell, "poly", left + finger[0], y + poly_top - 0.01, left + finger[1], gate_y)
+            else:
+                box(cell, "poly", cx - 0.2, y + poly_top - 0.01, cx + 0.2, gate_y)
+                square(cell, "poly", cx, gate_y, 0.36)
+            square(cell, "cont", cx, gate_y, 0.16)
+        box(cell, "m1", x, gate_y - 0.13, x1, gate_y + 0.13)
+
+        xs, xg, xd = x + 0.3, x + 0.3 + STUB, x + 0.3 + 2 * STUB
+        if self.nets.get("join"):
+            # source bar run on to the left neighbour's, which carries the stub
+            box(cell, "m1", x - GAP - 0.1, source_y[0], x + 0.1, source_y[1])
+        else:
+            via12(cell, xs, sum(source_y) / 2)
+            via23(cell, xs, sum(source_y) / 2)
+        via12(cell, xg, gate_y)
+        via23(cell, xg, gate_y)
+        square(cell, "via2", xd, drain_y, 0.19)
+        box(cell, "m3", xd - 0.13, drain_y - 0.3, xd + 0.13, drain_y + 0.3)
+        points = [(self.nets["g"], xg, gate_y), (self.nets["d"], xd, drain_y)]
+        if not self.nets.get("join"):
+            points.append((self.nets["s"], xs, sum(source_y) / 2))
+        return points
+
+    def draw_ntap(self, cell, x, y):
+        # Drawn here rather than with ntap1, whose nBuLay breaks NBL.a inside wide wells.
+        cx, cy = x + self.width / 2, y + 0.5
+        box(cell, "activ", cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5)
+        for i in (-0.34, 0, 0.34):
+            for j in (-0.34, 0, 0.34):
+                square(cell, "cont", cx + i, cy + j, 0.16)
+        box(cell, "m1", cx - 0.42, cy - 0.47, cx + 0.42, cy + 0.47)
+        via12(cell, cx, cy)
+        via23(cell, cx, cy)
+        return [(self.nets["b"], cx, cy)]
+
+
+def mos(kind, d, g, s, b, w, l, ng=1, join=False):
+    return Device(kind, {"d": d, "g": g, "s": s, "b": b, "join": join}, w=w * 1e-6, l=l * 1e-6, ng=ng)
+
+
+def ptap():
+    return Device("ptap1", {"b": "vss"}, w=1e-6, l=1e-6)
+
+
+def ntap(net):
+    return Device("ntap", {"b": net})
+
+
+class Sheet:
+    """A leaf cell built from rows of devices, each row with a channel of metal4 tracks above it."""
+
+    def __init__(self, name, quiet, low=()):
+        self.cell = layout.create_cell(name)
+        self.quiet = quiet
+        self.low = low
+        self.rows = []
+
+    def row(self, devices, taps=True):
+        """Adds a row, with a tap at each end and wherever a device would lie over 18 um from one."""
+        if not taps:
+            self.rows.append(devices)
+            return
+        tapped = []
+        run = 0.0
+        well = "none"
+        for device in devices:
+            if device.kind == "pmos" and device.well != well:
+                if tapped and tapped[-1].kind != "ntap":
+                    tapped.append(ntap(well))
+                well = device.well
+                tapped.append(ntap(well))
+                run = 0.0
+            elif run + device.width > 18:
+                tapped.append(ntap(well) if device.kind == "pmos" else ptap())
+                run = 0.0
+            elif not tapped and device.kind != "pmos":
+                tapped.append(ptap())
+            tapped.append(device)
+            run += device.width + GAP
+        tapped.append(ntap(well) if devices[-1].kind == "pmos" else ptap())
+        self.rows.append(tapped)
+
+    def build(self, x0=0.0, y0=0.0):
+        cell = self.cell
+        y = y0
+        right = x0
+        layout_rows = []
+        for devices in self.rows:
+            low = min(d.extent()[0] for d in devices)
+            high = max(d.extent()[1] for d in devices)
+            origin = y - low
+            x = x0
+            points = []
+            wells = []
+            previous = None
+            for device in devices:
+                if previous is not None:
+                    x += WELL_GAP if (previous.well != device.well and (previous.well or device.well)) else GAP
+                points += device.draw(cell, x, origin)
+                if device.well:
+                    wells.append((device.well, x, x + device.width, origin + device.bbox.bottom / 1000,
+                                  origin + device.bbox.top / 1000))
+                x += device.width
+                previous = device
+            self.nwells(wells)
+            right = max(right, x)
+            channel = origin + high + 0.6
+            nets = sorted({net for net, _, _ in points})
+            # gigaohm nets take the lowest free tracks, where their own stubs are shortest
+            low = [net for net in self.low if net in nets]
+            nets = low + [net for net in nets if net not in low]
+            quiet = [net for net in self.quiet if net in nets]
+            if quiet:
+                # the amplifier inputs get a vss track on either side
+                order = ["shield0"]
+                for k, net in enumerate(quiet, 1):
+                    nets.remove(net)
+                    order += [net, f"shield{k}"]
+                nets = order + nets
+            tracks = {net: channel + 0.35 + k * TRACK for k, net in enumerate(nets)}
+            for net, px, py in points:
+                box(cell, "m3", px - 0.1, py, px + 0.1, tracks[net] + 0.15)
+                via34(cell, px, tracks[net])
+            layout_rows.append((points, tracks))
+            y = channel + len(nets) * TRACK + 0.9
+        self.top = y
+        self.right = right
+        return layout_rows
+
+    def nwells(self, wells):
+        groups = []
+        for well in wells:
+            if groups and groups[-1][0] == well[0]:
+                net, a, _, lo, hi = groups[-1]
+                groups[-1] = (net, a, well[2], min(lo, well[3]), max(hi, well[4]))
+            else:
+                groups.append(well)
+        for _, a, b, lo, hi in groups:
+            box(self.cell, "nwell", a, lo, b, hi)
+
+    def spines(self, layout_rows, ports, straps=()):
+        """Metal3 spines right of the rows, one a net, each as long as its taps.
+
+        The quiet nets' spines come last, between supply spines, so that few tracks cross them.
+        """
+        reach = {}
+        for _, tracks in layout_rows:
+            for net, y in tracks.items():
+                net = "vss" if net.startswith("shield") else net
+                reach.setdefault(net, []).append(y)
+        for net, _, y in straps:
+            reach.setdefault(net, []).append(y)
+        last = ["vdd", self.quiet[1], "vss", self.quiet[0]] if len(self.quiet) > 1 else ["vss", self.quiet[0]]
+        nets = [net for net in ports if net not in last]
+        nets += sorted(net for net, ys in reach.items() if len(ys) > 1 and net not in ports and net not in last)
+        nets += last
+        x = self.right + 1.5
+        spine = {}
+        for net in nets:
+            spine[net] = x
+            box(self.cell, "m3", x - 0.2, min(reach[net]) - 0.5, x + 0.2, max(reach[net]) + 1.2)
+            x += SPINE
+        for points, tracks in layout_rows:
+            for net, y in tracks.items():
+                xs = [p[1] for p in points if p[0] == net] or [p[1] for p in points if p[0] in self.quiet]
+                target = "vss" if net.startswith("shield") else net
+                if target in spine:
+                    box(self.cell, "m4", min(xs) - 0.3, y - 0.15, spine[target] + 0.3, y + 0.15)
+                    via34(self.cell, spine[target], y)
+                else:
+                    box(self.cell, "m4", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
+        for net, x_strap, y in straps:
+            strap(self.cell, x_strap, y, spine[net])
+        for net in ports:
+            self.label(net, spine[net], max(reach[net]) + 0.6)
+        self.spine = spine
+        self.width = x
+
+    def label(self, net, x, y):
+        box(self.cell, "m3pin", x - 0.2, y - 0.5, x + 0.2, y + 0.5)
+        self.cell.shapes(LAYER["m3pin"]).insert(db.Text(net, db.Trans(nm(x), nm(y))))
+
+
+def rhigh(a, b, w, l):
+    return Device("rhigh", {"a": a, "b": b}, w=w * 1e-6, l=l * 1e-6, b=0)
+
+
+def interleave(pattern, units):
+    return [units[letter].pop(0) for letter in pattern]
+
+
+def ota():
+    sheet = Sheet("ota", ["inn", "inp"])
+
+    # folding mirror in ng=1 units, interleaved and mirrored row by row
+    m5 = [mos("nmos", "f1", "nl", "vss", "vss", 0.5, 16) for _ in range(17)]
+    m6 = [mos("nmos", "f2", "nl", "vss", "vss", 0.5, 16) for _ in range(17)]
+    sequence = interleave("ab" * 17, {"a": m5, "b": m6})
+    for k in range(0, 34, 4):
+        units = sequence[k:k + 4]
+        sheet.row(units[::-1] if k % 8 else units)
+
+    # self-cascodes
+    m7 = [mos("nmos", "nl", "nl", "f1", "vss", 8, 4, 2) for _ in range(6)]
+    m8 = [mos("nmos", "out", "nl", "f2", "vss", 8, 4, 2) for _ in range(6)]
+    sheet.row(interleave("ababab", {"a": m7[:3], "b": m8[:3]}))
+    sheet.row(interleave("bababa", {"a": m7[3:], "b": m8[3:]}))
+
+    # cascode bias
+    sheet.row([mos("nmos", "nb", "nb", "vss", "vss", 0.3, 20),
+               mos("nmos", "vb3", "nb", "vss", "vss", 0.3, 20),
+               mos("nmos", "vb3", "nb", "vss", "vss", 0.3, 20)])
+
+    # reference, cascode sources side by side, cascode bias
+    sheet.row([mos("pmos", "vb3", "vb3", "vdd", "vdd", 1, 20),
+               mos("pmos", "nb", "ibias", "vdd", "vdd", 1, 2),
+               mos("pmos", "ibias", "ibias", "vdd", "vdd", 4, 2, 4),
+               mos("pmos", "t1", "ibias", "vdd", "vdd", 6, 2, 6),
+               mos("pmos", "t2", "ibias", "vdd", "vdd", 6, 2, 6)])
+
+    # cascodes in abba, tail
+    m9 = [mos("pmos", "nl", "vb3", "t1", "vdd", 8, 2, 2) for _ in range(2)]
+    m10 = [mos("pmos", "out", "vb3", "t2", "vdd", 8, 2, 2) for _ in range(2)]
+    sheet.row(interleave("abba", {"a": m9, "b": m10}))
+    sheet.row([mos("pmos", "tail", "ibias", "vdd", "vdd", 14, 2, 14) for _ in range(2)])
+    sheet.row([mos("pmos", "tail", "ibias", "vdd", "vdd", 14, 2, 14) for _ in range(2)])
+
+    # input pair in common centroid over two rows, dummies at the ends, taps on the axis
+    m1 = [mos("pmos", "f1", "inp", "tail", "tail", 10, 2, 2) for _ in range(4)]
+    m2 = [mos("pmos", "f2", "inn", "tail", "tail", 10, 2, 2) for _ in range(4)]
+    for pattern in ("dabtbad", "dbatabd"):
+        units = {"a": m1, "b": m2, "t": [ntap("tail")],
+                 "d": [mos("pmos", "tail", "tail", "tail", "tail", 5, 2, 1) for _ in range(2)]}
+        sheet.row([ntap("tail")] + interleave(pattern, units) + [ntap("tail")], taps=False)
+
+    rows = sheet.build()
+    sheet.spines(rows, ["inp", "inn", "out", "ibias", "vdd", "vss"])
+    return sheet
+
+
+PITCH = 8.4     # unit capacitor pitch; leaves room for a vg via between the units
+UNIT = 5.8
+
+
+def cap_escape(cell, x, y, side, inward):
+    """From a top plate whose edge is at (x, y), a topmetal1 tongue to a metal5 island
+    and a via down to metal4; side is the tongue's width along the edge, inward +1 or -1."""
+    box(cell, "tm1", x - side / 2, y, x + side / 2, y - inward * 3.0)
+    ty = y - inward * 2.2
+    square(cell, "topvia1", x, ty, 0.42)
+    square(cell, "m5", x, ty, 1.0)
+    square(cell, "via4", x, ty, 0.19)
+    square(cell, "m4", x, ty, 0.4)
+    return x, ty
+
+
+def strap(cell, x, y, x_spine):
+    box(cell, "m4", min(x, x_spine) - 0.3, y - 0.2, max(x, x_spine) + 0.3, y + 0.2)
+    via34(cell, x_spine, y)
+
+
+def unit_array(cell, x0, y0):
+    """Cg and Cf units with a dummy ring; returns metal4 points of vin, vg and vout."""
+    columns, rows = 11, 7
+    centre = (5, 3)
+    corners = {(1, 1), (9, 1), (1, 5), (9, 5)}
+    unit = pcell("cmim", w=UNIT * 1e-6, l=UNIT * 1e-6)
+    kinds = {}
+    for i in range(columns):
+        for j in range(rows):
+            ring = i in (0, columns - 1) or j in (0, rows - 1)
+            kinds[i, j] = "dummy" if ring or (i, j) in corners else ("cf" if (i, j) == centre else "cg")
+            place(cell, unit, x0 + i * PITCH, y0 + j * PITCH)
+
+    def plate(i, j):
+        return (x0 + i * PITCH + 0.38, y0 + j * PITCH + 0.38, x0 + i * PITCH + 5.42, y0 + j * PITCH + 5.42)
+
+    def bridge(layer, i, j, di, dj, margin):
+        a, b = plate(i, j), plate(i + di, j + dj)
+        if di:
+            box(cell, layer, a[2] - 0.1, a[1] + margin, b[0] + 0.1, a[3] - margin)
+        else:
+            box(cell, layer, a[0] + margin, a[3] - 0.1, a[2] - margin, b[1] + 0.1)
+
+    # top plates: vg rows joined by a few columns, the dummies as one vin ring
+    vertical = {(2, 1), (3, 2), (7, 3), (8, 4)}
+    for (i, j), kind in kinds.items():
+        right, up = kinds.get((i + 1, j)), kinds.get((i, j + 1))
+        if kind == "dummy":
+            if right == "dummy":
+                bridge("tm1", i, j, 1, 0, 0)
+            if up == "dummy":
+                bridge("tm1", i, j, 0, 1, 0)
+        else:
+            if right in ("cg", "cf"):
+                bridge("tm1", i, j, 1, 0, 0)
+            if (i, j) in vertical:
+                bridge("tm1", i, j, 0, 1, 0)
+
+    # bottom plates: vin joined up the columns and along the ring rows, kept off
+    # the vg joints and away from Cf, so that vg sees little vin below it
+    for (i, j), kind in kinds.items():
+        if j + 1 < rows and (i, j) not in vertical and centre not in ((i, j), (i, j + 1)):
+            bridge("m5", i, j, 0, 1, 1.5)
+        if j in (0, rows - 1) and i + 1 < columns:
+            bridge("m5", i, j, 1, 0, 1.5)
+    box(cell, "m5", x0 - 0.6, y0 - 3.2, x0 + columns * PITCH - 2.0, y0 - 0.6)
+
+    # vg down under its first column joint
+    gx, gy = x0 + 2 * PITCH + UNIT / 2, y0 + PITCH + UNIT + (PITCH - UNIT) / 2
+    square(cell, "topvia1", gx, gy, 0.42)
+    square(cell, "m5", gx, gy, 0.62)
+    square(cell, "via4", gx, gy, 0.19)
+    square(cell, "m4", gx, gy, 0.4)
+
+    # vout from the Cf bottom plate, out along the gap below its row
+    cx, cy = x0 + centre[0] * PITCH + UNIT / 2, y0 + centre[1] * PITCH
+    square(cell, "via4", cx, cy - 0.4, 0.19)
+    box(cell, "m4", cx - 0.2, cy - 1.5, cx + 0.2, cy - 0.2)
+
+    # dummies tied down to the vin bar below the ring
+    for i in range(columns - 1):
+        a = plate(i, 0)
+        x = (a[0] + a[2]) / 2
+        box(cell, "tm1", x - 1.0, a[1], x + 1.0, y0 - 2.7)
+        square(cell, "topvia1", x, y0 - 1.8, 0.42)
+
+    vin = (x0 + columns * PITCH - 2.6, y0 - 2.0)
+    square(cell, "via4", vin[0], vin[1], 0.19)
+    square(cell, "m4", vin[0], vin[1], 0.4)
+    return {"vin": vin, "vg": (gx, gy), "vout": (cx, cy - 1.3)}
+
+
+def network():
+    sheet = Sheet("bbamp_network", ["vg", "vfilter"], ["centre", "middle1", "middle2"])
+    bias = [("middle1", "gate1"), ("middle2", "gate2"), ("vref", "gate3")]
+
+    # pseudo-resistor bias cells, sink stacks
+    for k, (node, gate) in enumerate(bias, 1):
+        f = [f"follow{k}", f"f1_{k}", f"f2_{k}", f"f3_{k}", "vss"]
+        g = [gate, f"g1_{k}", f"g2_{k}", f"g3_{k}", "vss"]
+        sheet.row([mos("nmos", f[n], "nref", f[n + 1], "vss", 0.3, 20, 2) for n in (0, 1)])
+        sheet.row([mos("nmos", f[n], "nref", f[n + 1], "vss", 0.3, 20, 2) for n in (2, 3)])
+        sheet.row([mos("nmos", g[n], "nref", g[n + 1], "vss", 0.15, 20) for n in range(4)])
+
+    # third follower beside its copy, nref diode
+    sheet.row([mos("nmos", "vdd", "vref", "follow3", "vss", 1, 4),
+               mos("nmos", "copy3", "copy3", "follow3", "vss", 1, 4),
+               mos("nmos", "nref", "nref", "vss", "vss", 0.15, 20)])
+
+    # settle inverter, reference bypass, comparator link
+    sheet.row([mos("nmos", "settleb", "settle", "vss", "vss", 0.15, 0.13),
+               mos("nmos", "vref", "settle", "vfilter", "vss", 0.5, 0.13),
+               rhigh("vref", "vmid", 0.5, 10)])
+
+    # replicas, each on a well of its own
+    sheet.row([mos("pmos", f"gate{k}", f"gate{k}", f"copy{k}", f"copy{k}", 3.75, 1, 25) for k in (1, 2)])
+    sheet.row([mos("pmos", "gate3", "gate3", "copy3", "copy3", 3.75, 1, 25)])
+
+    # current sources
+    sheet.row([mos("pmos", "ipr", "ipr", "vdd", "vdd", 2, 5, 4),
+               mos("pmos", "nref", "ipr", "vdd", "vdd", 2, 5, 4)]
+              + [mos("pmos", f"copy{k}", "ipr", "vdd", "vdd", 1, 5, 2) for k in (1, 2, 3)]
+              + [mos("pmos", "settleb", "settle", "vdd", "vdd", 0.3, 0.13)])
+
+    # filter element and bypass
+    sheet.row([mos("pmos", "vfilter", "gate3", "vref", "vref", 0.15, 2),
+               mos("pmos", "vref", "settleb", "vfilter", "vref", 0.5, 0.13)])
+
+    # Every device on the middle and centre nodes sits in this row, so that those
+    # gigaohm nodes keep short tracks and no spine. Their capacitance turns the
+    # pseudo-resistor into an RC line that lifts the gain near the high-pass corner.
+    sheet.row([ptap(),
+               mos("nmos", "vdd", "middle1", "follow1", "vss", 1, 4),
+               mos("nmos", "copy1", "copy1", "follow1", "vss", 1, 4),
+               mos("nmos", "middle1", "settle", "vout", "vss", 0.15, 0.13),
+               mos("nmos", "centre", "settle", "vout", "vss", 0.15, 0.13),
+               mos("nmos", "vg", "settle", "vout", "vss", 0.5, 0.13),
+               ptap(), ntap("vout"),
+               mos("pmos", "middle1", "settleb", "vout", "vout", 0.15, 0.13),
+               mos("pmos", "centre", "settleb", "vout", "vout", 0.15, 0.13),
+               mos("pmos", "vg", "settleb", "vout", "vout", 0.5, 0.13),
+               ntap("vout"), ntap("middle1"),
+               mos("pmos", "vg", "gate1", "middle1", "middle1", 0.15, 1),
+               mos("pmos", "centre", "gate1", "middle1", "middle1", 0.15, 1, join=True),
+               mos("pmos", "centre", "gate2", "middle2", "middle2", 0.15, 1),
+               mos("pmos", "vout", "gate2", "middle2", "middle2", 0.15, 1, join=True),
+               ntap("middle2"), ntap("vout"),
+               mos("pmos", "middle2", "settleb", "vout", "vout", 0.15, 0.13),
+               ntap("vout"), ptap(),
+               mos("nmos", "middle2", "settle", "vout", "vss", 0.15, 0.13),
+               mos("nmos", "copy2", "copy2", "follow2", "vss", 1, 4),
+               mos("nmos", "vdd", "middle2", "follow2", "vss", 1, 4),
+               ptap()], taps=False)
+
+    rows = sheet.build()
+    array_y = sheet.top + 4.0
+    points = unit_array(sheet.cell, 3.0, array_y)
+
+    # reference filter and output load, on one vss bottom plate
+    big_y = array_y + 7 * PITCH + 4.0
+    filter_cap = pcell("cmim", w=36.5e-6, l=36.5e-6)
+    load_cap = pcell("cmim", w=XCL_SIDE * 1e-6, l=XCL_SIDE * 1e-6)
+    load_x = 3.0 + 77.0
+    place(sheet.cell, filter_cap, 3.0, big_y)
+    place(sheet.cell, filter_cap, 3.0 + 38.0, big_y)
+    place(sheet.cell, load_cap, load_x, big_y)
+    box(sheet.cell, "m5", 2.4, big_y - 0.6, load_x + XCL_SIDE + 0.6, big_y + XCL_SIDE + 0.6)
+    filter_plate = shapes(filter_cap, LAYERS["tm1"])[0]
+    load_plate = shapes(load_cap, LAYERS["tm1"])[0]
+    box(sheet.cell, "tm1", 3.0 + filter_plate[2] - 0.1, big_y + filter_plate[1],
+        41.0 + filter_plate[0] + 0.1, big_y + filter_plate[3])
+    points["vfilter"] = cap_escape(sheet.cell, 3.0 + 18.25, big_y + filter_plate[3], 3.0, -1)
+    points["vout_load"] = cap_escape(sheet.cell, load_x + XCL_SIDE / 2, big_y + load_plate[3], 3.0, -1)
+    points["vss_plate"] = (load_x + XCL_SIDE / 2, big_y - 0.3)
+    square(sheet.cell, "via4", *points["vss_plate"], 0.19)
+    square(sheet.cell, "m4", *points["vss_plate"], 0.4)
+
+    sheet.right = max(sheet.right, load_x + XCL_SIDE + 1.0, 3.0 + 11 * PITCH + 1.0)
+    straps = [(net, *points[name]) for name, net in (
+        ("vin", "vin"), ("vg", "vg"), ("vout", "vout"), ("vfilter", "vfilter"),
+        ("vout_load", "vout"), ("vss_plate", "vss"))]
+    sheet.spines(rows, ["vin", "vg", "vout", "vref", "vfilter", "vmid", "settle", "ipr", "vdd", "vss"], straps)
+    return sheet
+
+
+if __name__ == "__main__":
+    os.makedirs(OUT, exist_ok=True)
+    amplifier = ota()
+    amplifier.cell.write(os.path.join(OUT, "ota.gds"))
+    around = network()
+    around.cell.write(os.path.join(OUT, "bbamp_network.gds"))
+
+    # side by side for the picture only; the joins between the two cells' spines are not drawn
+    parent = layout.create_cell("bbamp")
+    place(parent, amplifier.cell, 0, 0)
+    place(parent, around.cell, amplifier.cell.bbox().right / 1000 - around.cell.bbox().left / 1000, 0)
+    parent.write(os.path.join(OUT, "bbamp.gds"))
