@@ -7,7 +7,7 @@ RTL := rtl/demod_ctrl.sv rtl/demod_ctrl_cosim.sv
 
 .PHONY: all rtl test chain signoff clean
 
-all: rtl
+all: rtl pex
 
 rtl: $(BUILD)/rtl/demod_ctrl.vvp
 
@@ -18,10 +18,11 @@ $(BUILD)/rtl/demod_ctrl.vvp: $(RTL)
 test:
 	$(PYTHON) -m pytest tests
 
-chain: rtl
+chain: rtl pex
 	signoff sim $(CONFIG) chain --corner $(CORNER) --samples 0
 
-signoff: rtl
+signoff: rtl pex
+	signoff run signoff/bbamp.toml
 	signoff run $(CONFIG)
 
 clean:
@@ -32,8 +33,8 @@ check: test signoff
 
 .PHONY: plots
 plots:
-	$(PYTHON) -m achtag.plot $(BUILD)/signoff/demod.sim.chain/spec/chain/tt/rise_97/trace.txt doc/chain_tt.png \
-		"chain at tt, schematic: rising preamble, bit grid 97 us after en"
+	$(PYTHON) -m achtag.plot $(BUILD)/signoff/demod.sim.chain/spec/chain/tt/rise_99.5/trace.txt doc/chain_tt.png \
+		"chain at tt, schematic: rising preamble, mid-bit edge 0.5 us before release"
 
 # runs too long for CI, one core each; results are recorded in doc/design_notes.rst
 LONG := runs/long.toml
@@ -42,7 +43,7 @@ CARRIER_CORNERS := tt ss_cold ss_hot ff_hot
 .PHONY: carrier
 carrier: $(CARRIER_CORNERS:%=carrier-%)
 
-carrier-%:
+carrier-%: pex
 	signoff sim $(LONG) carrier --corner $* --at hold=10u --at after=10u --out $(BUILD)/long/carrier_$* > $(BUILD)/long/carrier_$*.log 2>&1 || (tail -20 $(BUILD)/long/carrier_$*.log; false)
 
 # receive mode from the carrier at typical; CARRIER_BITS sets the stream length in bits
@@ -50,7 +51,7 @@ CARRIER_BITS ?= 1
 CARRIER_MAX_STEP ?= 50p
 
 .PHONY: chain-carrier
-chain-carrier: rtl
+chain-carrier: rtl pex
 	mkdir -p $(BUILD)/long
 	CARRIER_BITS=$(CARRIER_BITS) CARRIER_MAX_STEP=$(CARRIER_MAX_STEP) /usr/bin/time -v \
 		signoff sim $(LONG) chain_carrier --corner tt --out $(BUILD)/long/chain_carrier \
@@ -58,7 +59,7 @@ chain-carrier: rtl
 	grep -E "^#|=" $(BUILD)/long/chain_carrier/spec/chain_carrier/tt/run.log
 
 .PHONY: crossings
-crossings:
+crossings: rtl pex
 	signoff run crossings/crossings.toml -j 2
 
 KLAYOUT ?= klayout
@@ -72,6 +73,17 @@ layout: $(LAYOUT)
 $(LAYOUT) &: layout/bbamp.py
 	mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/bbamp.py
+
+# Magic's netlists with the fingers of each device merged, which the benches simulate
+PEX := $(BUILD)/pex/ota.spice $(BUILD)/pex/bbamp_network.spice
+
+.PHONY: pex
+pex: $(PEX)
+
+$(PEX) &: $(LAYOUT) ip/ota.spice ip/bbamp_network.spice layout/fingers.py
+	signoff extract signoff/bbamp.toml ota bbamp_network
+	$(PYTHON) layout/fingers.py $(BUILD)/extracted/ota.spice $(BUILD)/pex/ota.spice
+	$(PYTHON) layout/fingers.py $(BUILD)/extracted/bbamp_network.spice $(BUILD)/pex/bbamp_network.spice
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/bbamp.gds doc/bbamp_layout.png

@@ -1,5 +1,7 @@
 baseband amplifier input-referred noise, 1 to 50 kHz
 
+.include ip/bbamp.spice
+
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
 vtest test_en 0 0

@@ -33,6 +33,8 @@ xmatch ant rf offchip_match
 * power-up from zero, as in the injection-driven chain
 vdd vdd 0 pwl(0 0 5u {vdd})
 xdut rf tin en settle test_en dout vdd 0 demod
+* the amplifier's .nodeset hints would otherwise be its start under uic
+.ic v(xdut.xamp.vg)=0 v(xdut.vamp)=0 v(xdut.xamp.vfilter)=0 v(xdut.vref)=0
 cdout dout 0 5f
 
 .option method=gear reltol=1e-4

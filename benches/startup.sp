@@ -27,16 +27,13 @@ cdout2 dout2 0 5f
 
 * start from zero
 * Under uic ngspice starts every node that has a .nodeset at that value, which the
-* amplifier carries for Newton. These nodes are set back to zero, so that the run
-* starts from a discharged receiver.
+* amplifier carries for Newton. Its four gigaohm nodes are set back to zero, so that
+* the run starts from a discharged receiver. The sink-stack nodes of the
+* pseudo-resistor bias keep their hints of 30 to 100 mV, because their names differ
+* between the schematic and the extracted network, and they settle within
+* nanoseconds once the supply rises.
 .ic v(xdut1.xamp.vg)=0 v(xdut1.vamp)=0 v(xdut1.xamp.vfilter)=0 v(xdut1.vref)=0
-.ic v(xdut1.xamp.xnetwork.xbias1.copy)=0 v(xdut1.xamp.xnetwork.xbias1.f1)=0 v(xdut1.xamp.xnetwork.xbias1.f2)=0 v(xdut1.xamp.xnetwork.xbias1.f3)=0 v(xdut1.xamp.xnetwork.xbias1.g1)=0 v(xdut1.xamp.xnetwork.xbias1.g2)=0 v(xdut1.xamp.xnetwork.xbias1.g3)=0
-.ic v(xdut1.xamp.xnetwork.xbias2.copy)=0 v(xdut1.xamp.xnetwork.xbias2.f1)=0 v(xdut1.xamp.xnetwork.xbias2.f2)=0 v(xdut1.xamp.xnetwork.xbias2.f3)=0 v(xdut1.xamp.xnetwork.xbias2.g1)=0 v(xdut1.xamp.xnetwork.xbias2.g2)=0 v(xdut1.xamp.xnetwork.xbias2.g3)=0
-.ic v(xdut1.xamp.xnetwork.xbias3.copy)=0 v(xdut1.xamp.xnetwork.xbias3.f1)=0 v(xdut1.xamp.xnetwork.xbias3.f2)=0 v(xdut1.xamp.xnetwork.xbias3.f3)=0 v(xdut1.xamp.xnetwork.xbias3.g1)=0 v(xdut1.xamp.xnetwork.xbias3.g2)=0 v(xdut1.xamp.xnetwork.xbias3.g3)=0
 .ic v(xdut2.xamp.vg)=0 v(xdut2.vamp)=0 v(xdut2.xamp.vfilter)=0 v(xdut2.vref)=0
-.ic v(xdut2.xamp.xnetwork.xbias1.copy)=0 v(xdut2.xamp.xnetwork.xbias1.f1)=0 v(xdut2.xamp.xnetwork.xbias1.f2)=0 v(xdut2.xamp.xnetwork.xbias1.f3)=0 v(xdut2.xamp.xnetwork.xbias1.g1)=0 v(xdut2.xamp.xnetwork.xbias1.g2)=0 v(xdut2.xamp.xnetwork.xbias1.g3)=0
-.ic v(xdut2.xamp.xnetwork.xbias2.copy)=0 v(xdut2.xamp.xnetwork.xbias2.f1)=0 v(xdut2.xamp.xnetwork.xbias2.f2)=0 v(xdut2.xamp.xnetwork.xbias2.f3)=0 v(xdut2.xamp.xnetwork.xbias2.g1)=0 v(xdut2.xamp.xnetwork.xbias2.g2)=0 v(xdut2.xamp.xnetwork.xbias2.g3)=0
-.ic v(xdut2.xamp.xnetwork.xbias3.copy)=0 v(xdut2.xamp.xnetwork.xbias3.f1)=0 v(xdut2.xamp.xnetwork.xbias3.f2)=0 v(xdut2.xamp.xnetwork.xbias3.f3)=0 v(xdut2.xamp.xnetwork.xbias3.g1)=0 v(xdut2.xamp.xnetwork.xbias3.g2)=0 v(xdut2.xamp.xnetwork.xbias3.g3)=0
 
 * both cases start from zero, so no operating point is needed
 .option method=gear reltol=1e-4

@@ -47,7 +47,7 @@ xcg40 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
 xcf vg vout cap_cmim w=5.8u l=5.8u $ unit, gain 40
 
 * output load
-xcl vout vss cap_cmim w=15u l=15u $ 0.34 pf centres the low-pass over corners with the comparator load
+xcl vout vss cap_cmim w=10.6u l=10.6u $ 0.17 pf: the slowest return edge after release reaches dout within 8 us at ss_hot
 
 * pseudo-resistor bias
 * The nref diode carries four times the sink current at the sink current density. A

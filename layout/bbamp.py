@@ -5,7 +5,7 @@ import klayout.db as db
 OUT = os.environ.get("LAYOUT_DIR", "build/layout")
 
 # output load, 15 um square for 0.34 pF
-XCL_SIDE = 15.0
+XCL_SIDE = 10.6
 
 layout = db.Layout()
 layout.dbu = 0.001
