@@ -81,7 +81,7 @@ PEX := $(BUILD)/pex/ota.spice $(BUILD)/pex/bbamp_network.spice
 pex: $(PEX)
 
 $(PEX) &: $(LAYOUT) ip/ota.spice ip/bbamp_network.spice layout/fingers.py
-	signoff extract signoff/bbamp.toml ota bbamp_network
+	signoff extract -D extracted= signoff/bbamp.toml ota bbamp_network
 	$(PYTHON) layout/fingers.py $(BUILD)/extracted/ota.spice $(BUILD)/pex/ota.spice
 	$(PYTHON) layout/fingers.py $(BUILD)/extracted/bbamp_network.spice $(BUILD)/pex/bbamp_network.spice
 

@@ -2,11 +2,12 @@
 
 achtag-demod is a tag-to-tag ASK receiver for battery-less condition-monitoring
 tags, in IHP SG13G2. It is designed to decode Manchester-coded 2% ASK at
--28 dBm and 10 kbps from a 915 MHz carrier within a 2.5 uA budget at 1.2 V
-(1.27 uA at typical in the first cut), to wake within two bits, and to be
-tested in production through the tin pin without an RF source. The first cut is
-simulated on its schematic, with the envelope of a -28 dBm carrier fed through
-tin at every corner.
+-28 dBm and 10 kbps from a 915 MHz carrier within a 2.5 uA budget at 1.2 V, to
+wake within two bits, and to be tested in production through the tin pin
+without an RF source. The baseband amplifier is drawn and simulated from its
+extracted layout, and the other blocks from their schematics with estimated
+wire loads. The sign-off chain feeds the envelope of a -28 dBm carrier through
+tin at every corner, and a longer run outside CI feeds the carrier itself.
 
 An NMOS voltage doubler with threshold-cancelling gate bias turns the carrier
 into an envelope. A capacitive-feedback amplifier with a balanced
@@ -67,14 +68,21 @@ after en, from the same run (made by `python3 -m achtag.plot`, see `make plots`)
 
 ## Set-up
 
-The machine needs ngspice 45 with XSPICE, Icarus Verilog 13, the IHP SG13G2
-PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run
-whose last line reads `SIGNOFF PASS` is signed off.
+The machine needs ngspice 45 with XSPICE, Icarus Verilog 13, KLayout with the
+kit's PCells, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and
+`signoff`, the project's sign-off tool. Only a run whose last line reads
+`SIGNOFF PASS` is signed off.
 
 ```
 python3 -m pip install -r requirements.txt
-make rtl
+make all
 ```
+
+`make all` builds the logic for d_cosim, draws the amplifier
+(build/layout/*.gds, from layout/bbamp.py) and writes the netlists that the
+benches simulate for it (build/pex/*.spice): Magic's extraction with
+capacitance, as `signoff extract` writes it, with the fingers of each device
+merged back into one instance by layout/fingers.py.
 
 ## Use
 
@@ -89,17 +97,31 @@ The test command, which CI runs through `.ci/run`, is:
 make check
 ```
 
-It builds the logic, runs the pytest tests of the measurement code and then
-`signoff run signoff/demod.toml` whole.
+It builds everything, runs the pytest tests of the measurement code and then
+`signoff run` whole on signoff/bbamp.toml (DRC, LVS, extraction and the noise
+row of the drawn amplifier) and on signoff/demod.toml (every row of the
+receiver at every corner).
+
+Runs too long for CI are make targets, and their results are recorded in
+doc/design_notes.rst:
+
+| target | what it runs | CPU time |
+|---|---|---|
+| `make carrier` | the carrier bench with 10 us at each ASK level, at every corner | about 45 min a corner |
+| `make chain-carrier` | the whole receiver fed from the 50 ohm source at -28 dBm through the L-match, test_en low, both release polarities side by side; `CARRIER_BITS` sets the stream length | about 2 h a polarity for one bit |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | about 70 min |
+| `make layout-plot` | doc/bbamp_layout.png from the drawn amplifier | seconds |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| ip/ | the blocks, one SPICE subcircuit each, and the top demod |
+| ip/ | the blocks, one SPICE subcircuit each, the amplifier parent bbamp and the top demod |
+| layout/ | the klayout.db script that draws the amplifier, its picture script and the finger merge |
 | benches/ | ngspice decks of the benches |
 | rtl/ | demod_ctrl and its d_cosim wrapper |
 | achtag/ | the chain bench driver, the Manchester decoder and the chain figures |
-| tests/ | pytest tests, with their inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| runs/, crossings/ | configurations of the runs outside CI |
 | doc/ | design notes and the design review table |
