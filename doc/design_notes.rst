@@ -74,6 +74,29 @@ the swing. The OTA's non-inverting input is an internal node (vfilter) with
 4 pF, fed from vref through a pseudo-resistor and bypassed while settle is
 high. The comparator takes vref through a 30 kohm link (vmid).
 
+Layout of the amplifier
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The amplifier is drawn as two cells that abut, ota (104 x 215 um) and
+bbamp_network (139 x 324 um), by layout/bbamp.py from the kit's PCells, and
+bbamp is their parent in the netlist. The loop bench opens the loop between
+them. The OTA input pair sits in common centroid over two rows with dummies,
+and the mirror and cascode pairs are interleaved with their sources side by
+side. The 40 Cg units and Cf share one array with Cf at its centre, a ring of
+dummy units and four corner dummies, since 41 units do not fill a rectangle.
+The Cg top plates sit on vg, so that vg is one top-metal plane with Cf's top
+plate and the bottom plates' substrate capacitance falls on vin. The two
+pseudo-resistor pairs sit side by side in one row on the lowest tracks. vg and
+vfilter (inn and inp of the OTA) run between vss shield tracks.
+
+signoff/bbamp.toml holds the drawn cells to DRC, LVS, extraction with
+capacitance and the noise row on the amplifier alone. Magic writes every
+finger of a PCell as a device of its own (163 in the OTA, 149 in the network),
+which made the chain three times slower to simulate than the schematic, so the
+benches take Magic's netlist with the fingers of each device merged back into
+one instance (layout/fingers.py, make pex). The merge keeps every capacitor and
+sums the widths, areas and perimeters.
+
 Envelope detector and test path
 -------------------------------
 
@@ -432,6 +455,58 @@ and the fix that the design now carries.
    * - Carrier stage took 25 CPU minutes
      - 150 PSP devices of the whole top at 48 points per carrier period.
      - 2.5 us at each ASK level, which reads within 1% of a 20 us stage.
+   * - NBL.a errors from ntap1
+     - The tap's own nBuLay merged with the nBuLay that the kit's rules
+       derive from wide wells, leaving slivers under 1 um.
+     - N-taps drawn as active, contacts and metal1 only.
+   * - Latch-up spacing (LU.a, LU.b)
+     - Long device rows without taps.
+     - A tap at least every 18 um of a row.
+   * - vout shorted to vss in the first layout
+     - The load capacitor's via island merged into the vss plate.
+     - The plates join along the bottom only, with a longer tongue.
+   * - No operating point on the extracted network
+     - The flat extracted netlist carries none of the schematic's
+       .nodeset hints.
+     - The hints sit in the parent bbamp with schematic names, which
+       signoff maps.
+   * - vg coupled 52 fF to vout and 14 fF to settleb
+     - Alphabetical track order put vg between vin and vout.
+     - vg and vfilter run between vss shields; vg to vout is now 2 fF and
+       settleb to vg 0.8 fF.
+   * - vout coupled 8 fF into vfilter
+     - The closed-loop gain of about 42 multiplied it into a bend of the
+       loop gain.
+     - Shielding, now about 1 fF.
+   * - Pseudo-resistor inner nodes at 83 to 90 fF
+     - The element became an RC line, with a 0.4 dB bump and a 43 kHz
+       low-pass at tt.
+     - All its devices in one row on the lowest tracks with shared source
+       bars, now 10 to 14 fF.
+   * - Chain three times slower on the extracted amplifier
+     - Magic writes each finger as a device.
+     - Fingers merged back by layout/fingers.py.
+   * - No loop operating point with the real neighbours
+     - Newton lands on a rejected state, and ngspice's 10 us fallback
+       ends before the bias starts.
+     - An optran of 400 us with a 20 us ramp and settle released by a
+       timer, as the logic does.
+   * - Transient operating point stopped with 'timestep too small'
+     - A kit buffer switching inside optran at ff, 1.32 V, -40 C.
+     - settle driven by a smooth bench source through 1 kohm, and a 1 us
+       optran step.
+   * - uic started from .nodeset values
+     - ngspice takes a .nodeset as the initial value under uic.
+     - The amplifier's gigaohm nodes set to zero by .ic in the startup
+       and chain benches, and a guard in startup that its start is
+       discharged.
+   * - OTA bias boost doubled power-down current at tt
+     - Leakage of the 10 um boost sink.
+     - A stacked en switch.
+   * - Comparator delay of 3.3 us on the slow return edge at ss_hot
+     - The off side of the latch rests near vdd and must swing about 0.35
+       V on a few nanoamperes.
+     - 100 nA tail, l = 4 um latch loads, 50 nA pull-down.
 
 Runs outside CI
 ---------------
