@@ -3,11 +3,8 @@
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
-import numpy as np
-
-from achtag.chain import CONTROL, EN_EDGE_US, ROOT, STDCELL, BenchError, run_deck
+from achtag.chain import CONTROL, EN_EDGE_US, ROOT, STDCELL, BenchError, bench_setting, run_deck
 from achtag.decode import BIT_US, PATTERNS, decode, edge_time
 from achtag.measure import window_mean
 from achtag.trace import TraceError, column, read_trace
@@ -73,15 +70,7 @@ def polarity_case(folder, name, bits, vdd, max_step, header, netlist):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except KeyError as missing:
-        sys.exit(f"chain_carrier: {missing} is not set; run it through signoff")
-    if not CONTROL.exists():
-        sys.exit(f"chain_carrier: {CONTROL} is missing; run make rtl first")
+    header, netlist, folder, vdd = bench_setting("chain_carrier")
     bits = int(os.environ.get("CARRIER_BITS", "1"))
     max_step = os.environ.get("CARRIER_MAX_STEP", "50p")
     if not 1 <= bits <= 6:

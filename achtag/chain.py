@@ -143,16 +143,22 @@ def chain_case(folder, pattern_name, phase_us, carrier, vdd, header, netlist):
     return result, analog, release_us, delays
 
 
-def main():
+def bench_setting(bench):
+    """Header, netlist, run folder and supply that signoff hands to a command bench."""
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = Path(os.environ["SIGNOFF_DIR"])
         vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
-        sys.exit(f"chain: {missing} is not set; run it through signoff")
+        sys.exit(f"{bench}: {missing} is not set; run it through signoff")
     if not CONTROL.exists():
-        sys.exit(f"chain: {CONTROL} is missing; run make rtl first")
+        sys.exit(f"{bench}: {CONTROL} is missing; run make rtl first")
+    return header, netlist, folder, vdd
+
+
+def main():
+    header, netlist, folder, vdd = bench_setting("chain")
 
     # a mismatch sample skips the unbiased doubler run, which no row reads
     sample = os.environ.get("SIGNOFF_SEED", "")

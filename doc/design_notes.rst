@@ -546,10 +546,25 @@ cut (commit 2ffea9d).
      - 5.253
      - 5.16
      - 43 min
-CARRIER_ROWS
+   * - ss_hot
+     - 69.59
+     - 69.4
+     - 4.543
+     - 4.61
+     - 45 min
+   * - ff_hot
+     - 53.80
+     - 53.7
+     - 3.716
+     - 3.76
+     - 43 min
 
-The stage reads the DC level within 0.2% and the step within 2% of the
-20 us bench, so the chain keeps its shorter stage.
+The stage reads the DC level within 0.3% and the step within 1.8% of the
+20 us bench at every corner, so the chain keeps its shorter stage. The 20 us
+runs were made on the schematic at commit a2c63cb, before the amplifier was
+drawn, with the power-down part of the deck still starting its carrier at
+zero time, so their venv_off_mv of -1.2 to -4.7 mV is the settling tail
+described below.
 
 A run of the stage at tt with the largest step raised from 50 ps to 1 ns
 (``signoff sim runs/long.toml carrier --corner tt --at max_step=1n``) read
@@ -559,11 +574,122 @@ so the run took about as long, but it lets the full-carrier chain cross the
 50 us of settling without a carrier in a few CPU minutes.
 
 In the en-low part of the stage the receiver starts from zero with the supply
-on (uic), because Newton finds no operating point for it in power-down. That
-start leaves a settling tail on venv through Cg, so venv_off_mv reads -1.2 mV
-at tt and down to -5.5 mV at the crossings, where the operating point gave
-0.0 to 0.2 mV (and 5.2 mV at ff_hot). Either way the unbiased doubler gives
-almost nothing at this carrier, which is what the figure shows.
+on (uic), because Newton finds no operating point for it in power-down. With
+the carrier on from zero time, that start left a settling tail on venv through
+Cg, and venv_off_mv read -1.2 to -5.5 mV. The carrier now starts 5 us after the
+supply, which ngspice crosses in large steps, and the figure reads 0.5 mV at
+ff, 1.32 V, 85 C with wcs passives, against 0.0 to 5.2 mV from the operating
+point that the first cut used.
+
+Crossings
+~~~~~~~~~
+
+``make crossings`` (``signoff run crossings/crossings.toml -j 2``) runs each
+block's shortest bench at the crossings of the specification's ranges, with
+the project's limits at every crossing. The crossings are slow and cold at
+1.08 V (the locked ss_cold), fast and hot at 1.08 V, fast and cold at 1.32 V,
+slow transistors with bcs passives, cold and at 1.08 V (the highest thresholds
+against the lowest rhigh, so the largest bias currents meet the least
+headroom), and fast transistors with wcs passives, hot and at 1.32 V (the
+smallest bias currents against the most leakage). The table was made on the
+schematic before the amplifier was drawn and before the 0.17 pF output load,
+in about 7 CPU minutes for all but the carrier stage, which took 12 to 13 CPU
+minutes a crossing (``signoff sim crossings/crossings.toml carrier --corner C``;
+the ss_cold_lo figures are the CI run's chain stage at ss_cold). Rows that the
+specification sets at one corner only (receive current, power-down current
+and noise) are printed here for information.
+
+.. list-table:: Crossings (schematic)
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_lo
+     - ff_hot_lo
+     - ff_cold_hi
+     - ss_bcs_cold_lo
+     - ff_wcs_hot_hi
+   * - carrier venv_dc_mv, venv_step_mv
+     - 89.4, 5.16
+     - 53.09, 3.722
+     - 72.23, 4.604
+     - 80.08, 4.803
+     - 55.87, 4.692
+   * - idd.rx_ua
+     - 1.046
+     - 1.521
+     - 1.564
+     - 1.843
+     - 0.924
+   * - idd.pd_na
+     - 1.79
+     - 32.4
+     - 2.51
+     - 1.80
+     - 36.0
+   * - amp_noise.vn_uvrms
+     - 22.0
+     - 33.2
+     - 24.9
+     - 24.7
+     - 33.5
+   * - loop.pm_amplify_deg, pm_settle_deg
+     - 94.4, 73.5
+     - 91.2, 82.4
+     - 93.2, 83.6
+     - 96.8, 63.2
+     - 92.1, 88.3
+   * - loop.hp_khz (row 0.8 to 3)
+     - 1.73
+     - 2.89
+     - 3.02, missed
+     - 3.77, missed
+     - 1.56
+   * - loop.lp_khz
+     - 57.7
+     - 71.2
+     - 109.7
+     - 99.0
+     - 40.6
+   * - startup.enable_us, power_up_us
+     - 9.2, 26.5
+     - 9.3, 16.7
+     - 6.6, 18.9
+     - 6.3, 24.4
+     - 23.9, 34.3
+   * - startup.settle_enable_us, settle_power_up_us (row 50)
+     - 30.2, 48.0
+     - 23.2, 33.1
+     - 26.1, 32.7
+     - 19.0, 37.7
+     - 63.7, 74.2, missed
+   * - inject.transfer_db
+     - -9.548
+     - -9.615
+     - -9.560
+     - -9.551
+     - -9.670
+   * - comparator hysteresis_mv, offset_mv
+     - 8.63, 0.002
+     - 8.67, 0.003
+     - 7.66, 0.021
+     - 7.81, 0.009
+     - 10.61, -0.011
+   * - comparator delay_rise_us, delay_fall_us
+     - 3.81, 3.72
+     - 3.50, 2.68
+     - 3.00, 2.74
+     - 2.82, 2.76
+     - 4.23, 3.30
+
+The loop bench now finds its operating point at ff, 1.32 V, -40 C, where the
+first cut could not tell a dead amplifier from a Newton artefact. Three misses
+are listed in signoff/pending and not mended. The high-pass corner follows ipr,
+which follows the VGS/R core current (+76% at ss_bcs_cold_lo), and its spread
+over the corners and crossings is 1.33 to 3.77 kHz, a ratio of 2.8 inside the
+window's 3.75, so a bias about 0.75 times the present one would place it at
+about 1.0 to 2.8 kHz. At ff_wcs_hot_hi the core's VGS is only 93 mV (about
+3.5 UT), and the reference current creeps from 30 to 80 us after its kick has
+ended.
 
 Rows met after several attempts
 -------------------------------
@@ -625,4 +751,71 @@ ss_hot.
 Rows not met
 ------------
 
-RESULTS_PENDING
+wake and dout_delay at ss_hot on the extracted amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+On the schematic of the present design the chain at ss_hot wakes at 194.5 us
+with a worst dout delay of 6.19 us (``signoff sim signoff/demod.toml chain
+--corner ss_hot --samples 0 --schematic``). On the extracted amplifier the same
+run wakes at 295.5 us and its worst delay is 9.90 us, in the rising stream at
+the aligned phase and 0.5 us after release. The static operating point is the
+same in both views (vout 1.6 and 1.8 mV below vref at ss_hot), but after
+release the extracted output recentres more slowly, sits about 15 mV lower
+over the payload (dc_offset_mv -39 to -23 against -24 to +1), and the first
+return to the level held at release settles only 11 to 24 mV past vmid against
+35 to 39 mV. Its dout edge then misses the 10 us window and bit 1 is lost.
+
+The rising aligned case was rerun outside signoff on the same netlists with
+groups of the extracted capacitors removed. The figures below are worst delay
+and wake for that case alone.
+
+.. list-table:: Extracted capacitors against the slow return edge, ss_hot
+   :header-rows: 1
+
+   * - capacitors removed
+     - worst delay
+     - wake
+     - dc_offset_mv
+   * - none
+     - 9.90 us
+     - 295 us
+     - -35.5
+   * - all of bbamp_network's
+     - 6.59 us
+     - 95 us
+     - -17.5
+   * - all of the OTA's
+     - 8.89 us
+     - 95 us
+     - -36.0
+   * - those on the pseudo-resistor's middle and centre nodes
+     - 8.45 us
+     - 95 us
+     - -26.7
+   * - those on vfilter
+     - 8.89 us
+     - 95 us
+     - -34.6
+   * - those on vg
+     - 9.73 us
+     - 95 us
+     - -35.9
+   * - those on the pseudo-resistor gates
+     - 12.3 us
+     - 295 us
+     - -32.0
+   * - those on vout
+     - 19.7 us
+     - 295 us
+     - -44.8
+
+No single group is the cause. The network's wiring, above all on the
+pseudo-resistor's inner nodes, shifts the recentring after release by about
+18 mV, and the OTA's wiring slows the edge by about 1 us. The result moves by
+several microseconds either way for a few femtofarads, which shows how little
+margin the first return edge has at ss_hot: it lands only a third of the swing
+past vmid by construction. The rows stay in signoff/pending with these
+figures. The levers left are a faster recentring at ss_hot within the
+high-pass window (which the crossings already fill at its top), a smaller
+half-swing offset at release, and less wiring on the pseudo-resistor's inner
+nodes.
