@@ -51,14 +51,15 @@ set num_threads=1
 save v(vg) v(vg_ota) v(vout) v(vin) i(vinj)
 
 * Every operating point below comes from a transient: supply ramped over 20 us from
-* zero, then 400 us at steps of at most 1 us. Newton alone fails at ff, 1.32 V, -40 C, and its
+* zero, then 400 us at steps of at most 0.5 us. Newton alone fails at ff, 1.32 V, -40 C, and its
 * own fallback of 10 us ends before the bias has started. optran is lost on reset.
-* The check after each op catches a state that is not the running one.
+* The check after each op catches a state that is not the running one. With the extracted
+* amplifier, steps of 1 us stopped with timestep too small at ss_hot and 2 us at ff_hot.
 
 * amplifying: voltage injection, then current injection
 alterparam vinj_ac=1
 reset
-optran 0 0 0 1u 400u 20u
+optran 0 0 0 0.5u 400u 20u
 op
 if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6 | v(settle) > 0.1
   echo "operating point not found"
@@ -70,7 +71,7 @@ set plot_tv = $curplot
 alterparam vinj_ac=0
 alterparam iinj_ac=1
 reset
-optran 0 0 0 1u 400u 20u
+optran 0 0 0 0.5u 400u 20u
 op
 if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6 | v(settle) > 0.1
   echo "operating point not found"
@@ -100,7 +101,7 @@ alterparam iinj_ac=0
 alterparam vinj_ac=1
 alterparam settle_on=1
 reset
-optran 0 0 0 1u 400u 20u
+optran 0 0 0 0.5u 400u 20u
 op
 if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6 | v(settle) < v(vdd) - 0.1
   echo "operating point not found"
@@ -112,7 +113,7 @@ set plot_tv = $curplot
 alterparam vinj_ac=0
 alterparam iinj_ac=1
 reset
-optran 0 0 0 1u 400u 20u
+optran 0 0 0 0.5u 400u 20u
 op
 if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6 | v(settle) < v(vdd) - 0.1
   echo "operating point not found"
@@ -143,7 +144,7 @@ alterparam settle_on=0
 alterparam test_on=1
 alterparam tin_ac=1
 reset
-optran 0 0 0 1u 400u 20u
+optran 0 0 0 0.5u 400u 20u
 op
 if abs(v(vout)-v(vref)) > 0.05 | v(xnetwork.gate1) > 0.6 | v(settle) > 0.1
   echo "operating point not found"
