@@ -195,7 +195,7 @@ five stream phases.
 
    * - phase
      - where release falls
-     - wake at every corner
+     - wake, schematic, every corner
    * - 0 us
      - aligned: the mid-bit edge of bit 0 coincides with release
      - 95 us
@@ -212,6 +212,11 @@ five stream phases.
      - inside the first half of a bit
      - 120 us
 
+The wakes in the table are from the schematic of every block (chain bench at
+each corner before the amplifier was drawn). With the amplifier extracted, the
+aligned and 0.5 us phases lose bit 1 in one polarity at ss_cold and ss_hot and
+wake at 295 us, as the section on rows not met describes.
+
 The mismatch samples run only the phases of 99.5 and 80 us in both polarities.
 The first has the longest wake, and the second has the slowest dout edge: the
 first half-bit back at the level held at release lands only 30 to 40 mV past
@@ -227,12 +232,14 @@ sat at the new level), and the worst of the run is held to 8 us, which keeps a
 Bench figures
 -------------
 
-The figures below are from `.ci/run` on a clean clone of commit 2ffea9d
-(`signoff run signoff/demod.toml`, 2026-12-23), on the schematic. The chain
-prints one set of analog figures for each of its four cases; the table gives
-their range.
+The figures below are from `.ci/run` on a clean clone of commit 6ec2c32
+(`signoff run signoff/demod.toml`, 2026-12-23), with the amplifier extracted
+and the other blocks on their schematics. The chain prints one set of analog
+figures for each of its ten cases and the table gives their range. idd runs at
+tt and ff_hot and amp_noise at ss_hot only, where their rows apply, so the
+other cells are empty.
 
-.. list-table:: Chain bench, carrier stage and injection-driven chain
+.. list-table:: Sign-off figures (amplifier extracted)
    :header-rows: 1
 
    * - figure
@@ -240,137 +247,144 @@ their range.
      - ss_cold
      - ss_hot
      - ff_hot
-   * - rf_peak_mv
+   * - chain.rf_peak_mv
      - 105.7
      - 103.6
      - 104.8
-     - 106.0
-   * - venv_dc_mv
-     - 69.8
-     - 89.4
-     - 69.4
-     - 53.7
-   * - venv_step_mv
-     - 4.55
-     - 5.16
-     - 4.61
-     - 3.76
-   * - venv_off_mv
-     - 0.14
-     - 0.00
-     - 0.15
-     - 5.17
-   * - bit_errors
+     - 106
+   * - chain.venv_dc_mv
+     - 70.17
+     - 89.88
+     - 69.85
+     - 54.03
+   * - chain.venv_step_mv
+     - 4.478
+     - 5.056
+     - 4.414
+     - 3.735
+   * - chain.venv_off_mv
+     - 0.556
+     - 0.05183
+     - 0.5913
+     - 4.41
+   * - chain.bit_errors
      - 0
      - 0
      - 0
      - 0
-   * - wake_us (worst case)
-     - 192
-     - 95
-     - 192
-     - 192
-   * - swing_mv
-     - 179 to 184
-     - 205 to 213
-     - 181 to 186
-     - 136 to 137
-   * - release_offset_mv
-     - -98 to 100
-     - -103 to 105
-     - -78 to 78
-     - -89 to 88
-   * - bit1_offset_mv
-     - -46 to 30
-     - -66 to 49
-     - -50 to 39
-     - -22 to 4
-   * - dc_offset_mv
-     - -23 to -4
-     - -41 to -3
-     - -22 to 1
-     - -13 to -8
-
-The 2% step at venv is 3.8 to 5.2 mV and venv is 54 to 89 mV, below the plan's
-budget of 4 to 12 mV and 100 to 250 mV at ff_hot, because the carrier at rf is
-about 105 mV. The vamp swing stays within the 160 to 480 mV budget except at
-ff_hot (136 mV), where the chain still decodes every case. All eight mismatch
-samples at typical decode with no error and wake at 192 us.
-
-.. list-table:: Other benches
-   :header-rows: 1
-
-   * - figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
+   * - chain.wake_us
+     - 194.5
+     - 295.5
+     - 295.5
+     - 194.5
+   * - chain.delay_us
+     - 4.118 to 8.439
+     - 5.155 to 11.68
+     - 5.608 to 9.902
+     - 2.794 to 4.633
+   * - chain.swing_mv
+     - 172.6 to 177.7
+     - 189.4 to 202.1
+     - 169.4 to 176.2
+     - 137.7 to 139.2
+   * - chain.release_offset_mv
+     - -101.8 to 96.4
+     - -105.2 to 105.5
+     - -76.95 to 78.35
+     - -93.69 to 84.92
+   * - chain.bit1_offset_mv
+     - -65.78 to 1.317
+     - -54.42 to 64.24
+     - -59.15 to 23.98
+     - -40.44 to -11.58
+   * - chain.dc_offset_mv
+     - -43.18 to -32.34
+     - -56.06 to -32.49
+     - -39.22 to -23.28
+     - -22.85 to -18.66
    * - loop.pm_amplify_deg
-     - 100.3
-     - 109.4
-     - 105.9
-     - 99.9
+     - 88.83
+     - 86.85
+     - 87.83
+     - 88.73
    * - loop.pm_settle_deg
-     - 71.1
-     - 62.1
-     - 76.3
-     - 70.5
+     - 70.35
+     - 62.71
+     - 68.17
+     - 70.88
    * - loop.gain_db
-     - 32.16
-     - 32.10
-     - 31.99
-     - 32.13
+     - 32.32
+     - 32.34
+     - 32.25
+     - 32.31
    * - loop.hp_khz
-     - 1.87
-     - 1.70
-     - 1.30
-     - 2.73
+     - 1.822
+     - 1.708
+     - 1.313
+     - 2.657
    * - loop.lp_khz
-     - 68.8
-     - 50.9
-     - 35.1
-     - 78.8
+     - 73.5
+     - 81.3
+     - 53.95
+     - 80.59
    * - startup.enable_us
-     - 8.6
-     - 9.2
-     - 11.5
-     - 9.2
+     - 8.61
+     - 9.218
+     - 11.56
+     - 9.286
    * - startup.power_up_us
-     - 23.2
-     - 26.5
-     - 26.3
-     - 19.6
+     - 23.18
+     - 26.54
+     - 26.34
+     - 19.64
    * - startup.settle_enable_us
-     - 24.2
-     - 37.2
-     - 29.8
-     - 23.3
+     - 20.42
+     - 30.14
+     - 30.24
+     - 23.71
    * - startup.settle_power_up_us
-     - 40.9
-     - 56.6
-     - 47.0
-     - 34.2
+     - 36.7
+     - 48.02
+     - 47.68
+     - 34.61
    * - inject.transfer_db
      - -9.554
-     - -9.548
+     - -9.549
      - -9.555
      - -9.626
+   * - idd.rx_ua
+     - 1.324
+     - -
+     - -
+     - 1.698
+   * - idd.pd_na
+     - 3.766
+     - -
+     - -
+     - 34.95
+   * - amp_noise.vn_uvrms
+     - -
+     - -
+     - 31.92
+     - -
 
-The sign-off run takes idd at tt and ff_hot and amp_noise at ss_hot only, where
-their rows apply. Run once with `signoff sim` at the other corners from commit
-8a58189, before the OTA's inner wire loads were added, idd gave 1.046 uA and 1.79 nA at ss_cold and 1.088 uA and 3.84 nA at
-ss_hot, and amp_noise gave 26.8, 22.1 and 32.6 uVrms at tt, ss_cold and ff_hot.
+The 2% step at venv is 3.7 to 5.1 mV and venv is 54 to 90 mV, below the plan's
+budget, because the carrier at rf is about 105 mV. Over the eight mismatch
+samples at tt every payload bit decodes and the wake is 194.5 us, and at
+ss_hot three samples wake at 275 us.
 
 CPU time
 ~~~~~~~~
 
-Each bench was timed once at tt on one thread. The carrier stage takes about
-12 CPU minutes (713 s, measured while other runs shared the machine), four
-times the plan's 3 minutes, because the whole top has about 150 PSP devices
-and the carrier needs about 48 points per period. The four injection-driven
-cases take about 20 s each, the startup bench 22 s, idd 14 s, and loop,
-amp_noise and inject a few seconds each, all within the plan. The whole
-sign-off run took 24 minutes of wall time on 8 cores.
+The carrier stage takes about 11 to 12 CPU minutes at one corner, four times
+the plan's 3 minutes, because the whole top has about 150 PSP devices and the
+carrier needs about 48 points per period. A mismatch sample skips the stage's
+power-down run. Each injection-driven case takes about 20 s, so a nominal
+chain run is about 15 CPU minutes and a sample about 12. The loop, startup and
+noise benches take a minute or two each, because their operating points come
+from transients. The whole of `.ci/run` on commit 6ec2c32 took 34.6 minutes of
+wall time and 223 CPU minutes on 8 cores, of which the chain's 16 mismatch
+samples are most. That is above the 30 minutes aimed at.
 
 Design failures
 ---------------
@@ -725,6 +739,9 @@ a 20 us supply ramp, with test_en low.
    Variants with a 0.38 pF timer (82.8 us at tt) and with a 7 nA timer on
    0.15 pF or 56 fF (58.7 and 53.0 us at ss_cold) missed.
 
+Rows not met
+------------
+
 dout_delay
 ~~~~~~~~~~
 
@@ -741,18 +758,25 @@ ss_hot.
    samples at ss_hot. The return edge lands only 30 to 40 mV past vmid behind
    the amplifier's 38 kHz low-pass at ss_hot.
 3. The amplifier's output load xcl went from 0.34 to 0.17 pF, which raises the
-   low-pass to 52 kHz at ss_hot and 117 kHz at ff_hot. On the schematic this
-   gave 6.40 us at ss_hot and up to 7.08 us over mismatch samples drawn outside
-   signoff at ss_hot, with the phase margins 3 to 7 degrees higher and the
-   noise unchanged (31.0 uVrms at ss_hot). The low-pass at ff_hot now lies above
-   the plan's 110 kHz, which no row holds and which adds no noise inside the
-   1 to 50 kHz band of the noise row.
+   low-pass to 52 kHz at ss_hot and 117 kHz at ff_hot on the schematic. The
+   schematic then gave 6.19 us at ss_hot, and up to 7.08 us over mismatch
+   samples drawn outside signoff at ss_hot, with the phase margins 3 to 7
+   degrees higher and the noise unchanged (31.0 uVrms at ss_hot). The low-pass
+   at ff_hot lies above the plan's 110 kHz, which no row holds and which adds no
+   noise inside the 1 to 50 kHz band of the noise row. On the extracted
+   amplifier the row is missed again, as the next section shows, so this is the
+   state after two design attempts, and the third stays to be made.
 
-Rows not met
-------------
+wake and dout_delay on the extracted amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-wake and dout_delay at ss_hot on the extracted amplifier
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the sign-off run on the extracted amplifier (the bench figures above) the
+chain wakes at 295.5 us at ss_cold and ss_hot, and at 275 us in three of the
+eight mismatch samples at ss_hot, and its worst dout delay is 8.44, 11.68,
+9.90 and 4.63 us at tt, ss_cold, ss_hot and ff_hot, and up to 9.43 and 10.22 us
+over the mismatch samples at tt and ss_hot. Every payload bit still decodes.
+The wake is lost in the rising stream at ss_hot and in the falling stream at
+ss_cold, both at the aligned phase and 0.5 us after release.
 
 On the schematic of the present design the chain at ss_hot wakes at 194.5 us
 with a worst dout delay of 6.19 us (``signoff sim signoff/demod.toml chain

@@ -25,27 +25,30 @@ enable and fast-settle on the tag's 100 kHz clock.
 
 ## Results
 
-The table is spec/table.md of `.ci/run` on a clean clone of commit 2ffea9d
-(`signoff run signoff/demod.toml`, 2026-12-23). Every measured figure comes from
-the schematic of the blocks with estimated wire loads (no layout is extracted
-yet), and no figure comes from the model, which is not built yet. "Worst" is
-the worst corner or sample. Rows marked not measured stand in
-signoff/pending, as does the missed settling row.
+The tables are spec/table.md of the two sign-off runs of `.ci/run` on a clean
+clone of commit 6ec2c32 (2026-12-23). In every run of the receiver the
+baseband amplifier is its extracted layout (Magic, capacitance only, fingers
+merged), and envdet, inject, comparator and bias are their schematics with
+estimated wire loads. signoff marks a row "on the schematic" whenever any block
+of the run is a schematic, so here it means that the amplifier is extracted and
+the other blocks are not. No figure comes from the model, which is not built
+yet. "Worst" is the worst corner or sample. The rows marked missed or not
+measured stand in signoff/pending with their figures and reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Injection-driven chain: errors in the four Manchester payload bits | at least 0, at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Injection-driven chain at typical with mismatch: errors in the four payload bits | at least 0, at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
-| First correct bit decided after enable | at most 200 | 192 | us | tt | 95 | 192 | met on the schematic |
-| First correct bit decided after enable (stretch) | at most 100 | 192 | us | tt | 95 | 192 | missed on the schematic (stretch) |
-| Receive current from vdd | at most 2.5 | 1.266 | uA | tt | 1.266 | 1.266 | met on the schematic |
-| Power-down current from vdd | at most 100 | 31.216 | nA | ff_hot | 31.216 | 31.216 | met on the schematic |
-| Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 | 31.116 | uVrms | ss_hot | 31.116 | 31.116 | met on the schematic |
-| Phase margin of the amplifier loop, amplifying | at least 45 | 99.934 | deg | ff_hot | 99.934 | 109.42 | met on the schematic |
-| Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 62.134 | deg | ss_cold | 62.134 | 76.311 | met on the schematic |
-| Bias reference within 10% of its final current after enable | at most 50 | 11.554 | us | ss_hot | 8.5814 | 11.554 | met on the schematic |
-| Bias reference within 10% of its final current after the supply ramp | at most 50 | 26.491 | us | ss_cold | 19.579 | 26.491 | met on the schematic |
-| Transfer from test pin to doubler output, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.6262 | dB | ff_hot | -9.6262 | -9.5479 | met on the schematic |
+| First correct bit decided after enable | at most 200 | 295.5 | us | ss_cold | 194.5 | 295.5 | missed on the schematic |
+| First correct bit decided after enable (stretch) | at most 100 | 295.5 | us | ss_cold | 194.5 | 295.5 | missed on the schematic (stretch) |
+| Receive current from vdd | at most 2.5 | 1.3238 | uA | tt | 1.3238 | 1.3238 | met on the schematic |
+| Power-down current from vdd | at most 100 | 34.947 | nA | ff_hot | 34.947 | 34.947 | met on the schematic |
+| Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 | 31.923 | uVrms | ss_hot | 31.923 | 31.923 | met on the schematic |
+| Phase margin of the amplifier loop, amplifying | at least 45 | 86.848 | deg | ss_cold | 86.848 | 88.833 | met on the schematic |
+| Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 62.707 | deg | ss_cold | 62.707 | 70.88 | met on the schematic |
+| Bias reference within 10% of its final current after enable | at most 50 | 11.56 | us | ss_hot | 8.6103 | 11.56 | met on the schematic |
+| Bias reference within 10% of its final current after the supply ramp | at most 50 | 26.538 | us | ss_cold | 19.641 | 26.538 | met on the schematic |
+| Transfer from test pin to doubler output, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.6262 | dB | ff_hot | -9.6262 | -9.5488 | met on the schematic |
 | Model against transistors: amplifier output amplitude for 2% ASK | at least -1.5, at most 1.5 |  | dB |  |  |  | not measured |
 | Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 |  | dB |  |  |  | not measured (stretch) |
 | Self-checking logic bench around the model | at least 0, at most 0 |  | failures |  |  |  | not measured |
@@ -55,15 +58,35 @@ signoff/pending, as does the missed settling row.
 | Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.7302 | kHz | ff_hot | 1.2999 | 2.7302 | met on the schematic |
-| Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 37.175 | us | ss_cold | 23.3 | 37.175 | met on the schematic |
-| Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 56.637 | us | ss_cold | 34.18 | 56.637 | missed on the schematic |
-| First correct bit decided after enable, with mismatch of the amplifier and comparator | at most 200 | 192 | us | tt sample 1 | 192 | 192 | met on the schematic |
+| Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.6566 | kHz | ff_hot | 1.3127 | 2.6566 | met on the schematic |
+| Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 30.24 | us | ss_hot | 20.422 | 30.24 | met on the schematic |
+| Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 48.025 | us | ss_cold | 34.606 | 48.025 | met on the schematic |
+| First correct bit decided after enable, with mismatch of the amplifier and comparator | at most 200 | 194.5 | us | tt sample 1 | 194.5 | 194.5 | met on the schematic |
+| First correct bit decided after enable, with mismatch of the amplifier and comparator, slow, 85 C | at most 200 | 275 | us | ss_hot sample 3 | 194.5 | 275 | missed on the schematic |
+| Worst delay from an envelope edge after release to the dout edge | at most 8 | 11.683 | us | ss_cold | 2.794 | 11.683 | missed on the schematic |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch | at most 8 | 9.425 | us | tt sample 7 | 3.781 | 9.425 | missed on the schematic |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 10.222 | us | ss_hot sample 7 | 5.117 | 10.222 | missed on the schematic |
+
+The drawn amplifier alone (signoff/bbamp.toml, SIGNOFF PASS: DRC with zero
+errors, LVS matched, extraction with capacitance, the planted layout fault
+caught by LVS):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Input-referred noise of the drawn amplifier, 1 to 50 kHz, estimate from .noise | at most 60 | 32.086 | uVrms | ss_hot | 32.086 | 32.086 | met |
+
+![Drawn amplifier](doc/bbamp_layout.png)
+
+The picture shows the OTA (left) and bbamp_network (right) as drawn by
+layout/bbamp.py, made by `make layout-plot`. The wiring between the two cells
+is not drawn; the parent bbamp joins them in the netlist.
 
 ![Chain at typical](doc/chain_tt.png)
 
-The plot shows the tt chain case with the rising preamble and a bit grid 97 us
-after en, from the same run (made by `python3 -m achtag.plot`, see `make plots`).
+The plot shows the tt chain case with the rising preamble and a mid-bit edge
+0.5 us before release, from the same run, with the amplifier extracted (made
+by `python3 -m achtag.plot` from that run's trace, as `make plots` does after
+`make chain`).
 
 
 ## Set-up
