@@ -595,6 +595,30 @@ supply, which ngspice crosses in large steps, and the figure reads 0.5 mV at
 ff, 1.32 V, 85 C with wcs passives, against 0.0 to 5.2 mV from the operating
 point that the first cut used.
 
+Receive mode from the carrier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make chain-carrier CARRIER_MAX_STEP=1n`` (``signoff sim runs/long.toml
+chain_carrier --corner tt``, started at commit a2c63cb on the schematic) feeds
+the whole receiver from the 50 ohm source at -28 dBm through the L-match, with
+test_en low, so the doubler is biased, and demod_ctrl in d_cosim. It runs both
+release polarities side by side, one core each. The carrier is off while the
+bias settles and starts 3 us before release, and the stream is placed so that
+bit 0's mid-bit edge comes 5 us after release. With ``CARRIER_BITS=1`` the run
+covers bit 0 only, 60 us of carrier in a 117 us run. Bit 0 decided is a wake of
+100 us. The largest step is left to the truncation-error control (1 ns), which
+the carrier stage showed to read the envelope as the 50 ps step does.
+
+The run did not finish. After 3 h 39 min of CPU time per polarity (4 h 16 min
+of wall time, the machine shared with the sign-off runs) both simulations were
+still running when the working session ended, so no bit was decided and there
+is no result. The estimate from the carrier stage had been about 2 CPU hours
+per polarity (1.85 CPU minutes per microsecond of carrier). The 1 ns largest
+step gave no saving once the carrier was on, and the truncation-error control
+may take shorter steps than 50 ps around the logic's edges. The next attempt
+should keep ``CARRIER_BITS=1``, start with the time it needs (at least 5 CPU
+hours per polarity), and print its progress.
+
 Crossings
 ~~~~~~~~~
 

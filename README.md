@@ -131,7 +131,7 @@ doc/design_notes.rst:
 | target | what it runs | CPU time |
 |---|---|---|
 | `make carrier` | the carrier bench with 10 us at each ASK level, at every corner | about 45 min a corner |
-| `make chain-carrier` | the whole receiver fed from the 50 ohm source at -28 dBm through the L-match, test_en low, both release polarities side by side; `CARRIER_BITS` sets the stream length | about 2 h a polarity for one bit |
+| `make chain-carrier` | the whole receiver fed from the 50 ohm source at -28 dBm through the L-match, test_en low, both release polarities side by side; `CARRIER_BITS` sets the stream length | did not finish within 3.6 CPU hours a polarity for one bit (see the design notes) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | about 70 min |
 | `make layout-plot` | doc/bbamp_layout.png from the drawn amplifier | seconds |
 
