@@ -34,7 +34,7 @@ check: test signoff
 .PHONY: plots
 plots:
 	$(PYTHON) -m achtag.plot $(BUILD)/signoff/demod.sim.chain/spec/chain/tt/rise_99.5/trace.txt doc/chain_tt.png \
-		"chain at tt, schematic: rising preamble, mid-bit edge 0.5 us before release"
+		"chain at tt, amplifier extracted: rising preamble, mid-bit edge 0.5 us before release"
 
 # runs too long for CI, one core each; results are recorded in doc/design_notes.rst
 LONG := runs/long.toml

@@ -4,7 +4,7 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from achtag.chain import CONTROL, EN_EDGE_US, ROOT, STDCELL, BenchError, bench_setting, run_deck
+from achtag.chain import CONTROL, EN_EDGE_US, ROOT, STDCELL, BenchError, bench_setting, half_bit_levels, run_deck
 from achtag.decode import BIT_US, PATTERNS, decode, edge_time
 from achtag.measure import window_mean
 from achtag.trace import TraceError, column, read_trace
@@ -24,13 +24,7 @@ SAMPLE = "10n"
 
 def envelope_pwl(pattern, phase_us, start_us, stop_us):
     """Carrier amplitude against time, off until start_us, then the Manchester stream at 1 +/- m."""
-    low, high = 1 - MODULATION, 1 + MODULATION
-    halves = []
-    for index, sent in enumerate([pattern[0]] + list(pattern)):
-        bit_start = EN_EDGE_US + phase_us + (index - 1) * BIT_US
-        halves.append((bit_start, high if not sent else low))
-        halves.append((bit_start + BIT_US / 2, high if sent else low))
-
+    halves = half_bit_levels(pattern, phase_us, 1 - MODULATION, 1 + MODULATION)
     level = [value for time, value in halves if time <= start_us][-1]
     points = [(0.0, 0.0), (start_us, 0.0), (start_us + EDGE_US, level)]
     for time, value in halves:

@@ -91,14 +91,19 @@ def figures_of(text, names):
     return found
 
 
+def half_bit_levels(pattern, phase_us, low, high):
+    """(start in us, level) of every half-bit of the stream, with its first bit repeated ahead of bit 0."""
+    halves = []
+    for position, sent in enumerate([pattern[0]] + list(pattern)):
+        start = EN_EDGE_US + phase_us + (position - 1) * BIT_US
+        halves.append((start, high if not sent else low))
+        halves.append((start + BIT_US / 2, high if sent else low))
+    return halves
+
+
 def stream_pwl(pattern, phase_us, low, high, stop_us):
     """tin as a PWL source: the Manchester envelope scaled by the injection ratio."""
-    bits = [pattern[0]] + list(pattern)
-    events = []
-    for position, sent in enumerate(bits):
-        start = EN_EDGE_US + phase_us + (position - 1) * BIT_US
-        events.append((start, high if not sent else low))
-        events.append((start + BIT_US / 2, high if sent else low))
+    events = half_bit_levels(pattern, phase_us, low, high)
 
     level = events[0][1]
     for edge, target in events:
