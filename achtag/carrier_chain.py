@@ -4,7 +4,8 @@ import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from achtag.chain import CONTROL, EN_EDGE_US, ROOT, STDCELL, BenchError, bench_setting, half_bit_levels, run_deck
+from achtag.chain import (CONTROL, EN_EDGE_US, RELEASE_TOLERANCE_US, RELEASE_US, ROOT, STDCELL, BenchError,
+                          bench_setting, half_bit_levels, run_deck)
 from achtag.decode import BIT_US, PATTERNS, decode, edge_time
 from achtag.measure import window_mean
 from achtag.trace import TraceError, column, read_trace
@@ -16,10 +17,14 @@ AMPLITUDE_V = 25.2e-3
 MODULATION = 0.02
 EDGE_US = 0.3
 
-SETTLE_US = 50.0
 CARRIER_LEAD_US = 3.0
 PHASE_US = 5.0
 SAMPLE = "10n"
+
+# the last bit is decided when its second window closes, 95 us into the bit;
+# the run ends 1 us later, since every simulated microsecond of carrier costs minutes
+DECIDED_US = 95.0
+END_US = 1.0
 
 
 def envelope_pwl(pattern, phase_us, start_us, stop_us):
@@ -37,8 +42,8 @@ def envelope_pwl(pattern, phase_us, start_us, stop_us):
 
 def polarity_case(folder, name, bits, vdd, max_step, header, netlist):
     pattern = PATTERNS[name][:bits]
-    stop_us = EN_EDGE_US + PHASE_US + bits * BIT_US + 2.0
-    start_us = EN_EDGE_US + SETTLE_US - CARRIER_LEAD_US
+    stop_us = EN_EDGE_US + PHASE_US + (bits - 1) * BIT_US + DECIDED_US + END_US
+    start_us = EN_EDGE_US + RELEASE_US - CARRIER_LEAD_US
     trace = folder / "trace.txt"
     trace.unlink(missing_ok=True)
     body = DECK.read_text().format(
@@ -51,16 +56,20 @@ def polarity_case(folder, name, bits, vdd, max_step, header, netlist):
     time = data["time"]
     en = column(data, "en")
     en_edge = edge_time(time, en, vdd / 2)
-    release = edge_time(time, column(data, "settle"), vdd / 2, rising=False)
+    release = edge_time(time, column(data, "settle"), vdd / 2, rising=False, after=en_edge, what="settle")
+    release_us = (release - en_edge) * 1e6
+    if abs(release_us - RELEASE_US) > RELEASE_TOLERANCE_US:
+        raise BenchError(f"{folder.name}: settle released {release_us:.2f} us after en, "
+                         f"so the stream phase does not fall where it was meant to")
     result = decode(time, column(data, "dout"), en, pattern, PHASE_US, vdd, release)
 
-    # venv over the last 5 us of each half of bit 0, low level first
+    # venv over the 5 us that close each decision window of bit 0, low level first
     venv = column(data, "xdut.venv")
     bit0 = en_edge + PHASE_US * 1e-6
-    first = window_mean(time, venv, bit0 + 45e-6, bit0 + 50e-6)
-    second = window_mean(time, venv, bit0 + 95e-6, bit0 + 100e-6)
+    first = window_mean(time, venv, bit0 + 40e-6, bit0 + 45e-6)
+    second = window_mean(time, venv, bit0 + 90e-6, bit0 + 95e-6)
     low, high = (first, second) if pattern[0] else (second, first)
-    return result, (release - en_edge) * 1e6, 1e3 * low, 1e3 * (high - low)
+    return result, release_us, 1e3 * low, 1e3 * (high - low)
 
 
 def main():
