@@ -34,9 +34,11 @@ gm1 that is chosen.
 The amplifier noise limit of 60 uVrms binds. The budget gives 25 uV of it to
 OTA thermal noise at ss_hot (358 K, B = 49 kHz, kappa = 0.7), which needs
 gm1 of at least 4.6 uS, 6.1 uS with the noise gain, and about 7 to 8 uS with
-folding devices in moderate inversion. Each input device carries 0.35 uA,
-which gives gm1 = kappa I / UT of about 8 uS at 85 C. The input pair is
-40/2 um (80 um2 each) for flicker noise.
+folding devices in moderate inversion. The first cut gave each input device
+0.35 uA, which gives gm1 = kappa I / UT of about 8 uS at 85 C. The input pair
+is 40/2 um (80 um2 each) for flicker noise. The amplifier now runs at 1.5 times
+that current (0.53 uA a device), because its low-pass, not its noise, sets the
+slowest dout edge after release (see the rows met after several attempts).
 
 Current split
 ~~~~~~~~~~~~~
@@ -48,21 +50,23 @@ Current split
      - current
      - reason
    * - input pair
-     - 2 x 0.35 uA
+     - 2 x 0.53 uA
      - gm1 for the noise limit
    * - cascode branches
-     - 2 x 75 nA
+     - 2 x 112 nA
      - ratio 4.7 to the input devices, which sets the excess noise m against
        the phase margin
    * - reference and cascode bias
-     - 50 nA and 25 nA
+     - 75 nA and 38 nA
      - ibias_ota from the bias block, and the PMOS cascode bias
    * - pseudo-resistor bias
-     - 10 nA
-     - ipr from the bias block, shared by three replica cells
+     - 10 nA, and 40 nA in the nref diode
+     - ipr from the bias block, shared by three replica cells; the nref diode
+       charges the gates of the nine sink stacks
 
 The folding stage is a self-cascode NMOS mirror, so the cascode branch
-current is a PMOS copy of ibias_ota and holds 73 to 75 nA at every corner.
+current is a PMOS copy of ibias_ota. In the first cut, at 50 nA of ibias_ota,
+it held 73 to 75 nA at every corner.
 
 Feedback element and reference filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

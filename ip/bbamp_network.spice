@@ -45,16 +45,17 @@ xcg40 vg vin cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
 
 * feedback capacitor
 xcf vg vout cap_cmim w=5.8u l=5.8u $ unit, gain 40
-
-* output load
-xcl vout vss cap_cmim w=10.6u l=10.6u $ 0.17 pf: the slowest return edge after release reaches dout within 8 us at ss_hot
+* No output load capacitor: the OTA's own output node, the comparator input and the
+* wiring set the low-pass, which keeps the first return edge after release within 8 us.
 
 * pseudo-resistor bias
-* The nref diode carries four times the sink current at the sink current density. A
-* 2.5 na diode took over 80 us to charge the sink gates and left the element off at release.
+* The nref diode carries sixteen times the sink unit current at the sink current density.
+* nref drives the gates of all nine sink stacks and their wiring, about 0.4 pF on the
+* drawn cell: fed with 10 na it was still rising at release at ss_cold, and the element's
+* gates came down from their power-up level too late to recentre the first half-bit.
 xmpr ipr ipr vdd vdd sg13_lv_pmos w=2u l=5u ng=4 $ 4 units of 2.5 na, l=5u: small gate load on ipr
-xmpn nref ipr vdd vdd sg13_lv_pmos w=2u l=5u ng=4 $ 4 units: 10 na
-xmnn nref nref vss vss sg13_lv_nmos w=0.15u l=20u ng=1 $ density of the sink stacks keeps vgs above 4 UT at ff_hot
+xmpn nref ipr vdd vdd sg13_lv_pmos w=8u l=5u ng=16 $ 16 units: 40 na charges nref in about 10 us at ss_cold; drawn as four copies of xmpr
+xmnn nref nref vss vss sg13_lv_nmos w=0.6u l=20u ng=4 $ 4 fingers of 0.15u at the density of the sink stacks; a wider finger shifts vgs
 
 * balanced pseudo-resistor, two pairs
 * Each pair has its wells and sources on the middle node and its gates one replica

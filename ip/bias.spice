@@ -76,7 +76,7 @@ xsm gm d2 vdc vdd sg13_lv_pmos w=1u l=10u ng=2 $ two fingers, 10 na
 xmo gm gm vss vss sg13_lv_nmos w=1u l=8u ng=2 $ master of two 5 na units
 xoff5 gm enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xoff1
 xota1 ibias_ota en s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum size stacked switch: least leakage into the pin
-xota2 s1 gm vss vss sg13_lv_nmos w=5u l=8u ng=10 $ ten units, 50 na
+xota2 s1 gm vss vss sg13_lv_nmos w=7.5u l=8u ng=15 $ fifteen units, 75 na: the amplifier's low-pass sets the slowest dout edge
 xcmp1 ibias_cmp en s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1
 xcmp2 s2 gm vss vss sg13_lv_nmos w=2.5u l=8u ng=5 $ five units, 25 na
 xbd1 ibd en s3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1
@@ -86,8 +86,7 @@ xpr2 s4 gm vss vss sg13_lv_nmos w=1u l=8u ng=2 $ two units, 10 na
 
 * ota start-up boost
 * At power-up the amplifier output slews 0.5 V onto Cg, and that current lifts venv
-* and x. About three times the ota bias until the timer trips ends the slew about
-* 12 us sooner at ss_cold. The timer is cleared in power-down and charged from d2, so
+* and x. About twice the ota bias until the timer trips ends the slew sooner at ss_cold. The timer is cleared in power-down and charged from d2, so
 * the boost leaves no static current. The timer device is small, because a 5 na unit
 * on d2 dipped ibd by 0.4% when the timer reached vdc.
 xbtsense btimer d2 vdc vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ small gate on d2
@@ -98,7 +97,7 @@ xboninvp bon btimer vdc vdd sg13_lv_pmos w=0.15u l=4u ng=1 $ long: little crowba
 xboninvn bon btimer vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ long: little crowbar current as btimer passes
 xbsw ibias_ota bon bsw vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1
 xben bsw en bs vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1: bon is not held low in power-down
-xboost bs gm vss vss sg13_lv_nmos w=10u l=4u ng=20 $ forty units of xmo at half length, at least twice the ota bias
+xboost bs gm vss vss sg13_lv_nmos w=10u l=4u ng=20 $ forty units of xmo at half length, at least the ota bias again
 
 * wire load
 cwg g vss 20f

@@ -4,9 +4,6 @@ import klayout.db as db
 
 OUT = os.environ.get("LAYOUT_DIR", "build/layout")
 
-# output load, 15 um square for 0.34 pF
-XCL_SIDE = 10.6
-
 layout = db.Layout()
 layout.dbu = 0.001
 
@@ -513,7 +510,7 @@ def network():
     # third follower beside its copy, nref diode
     sheet.row([mos("nmos", "vdd", "vref", "follow3", "vss", 1, 4),
                mos("nmos", "copy3", "copy3", "follow3", "vss", 1, 4),
-               mos("nmos", "nref", "nref", "vss", "vss", 0.15, 20)])
+               mos("nmos", "nref", "nref", "vss", "vss", 0.6, 20, 4)])
 
     # settle inverter, reference bypass, comparator link
     sheet.row([mos("nmos", "settleb", "settle", "vss", "vss", 0.15, 0.13),
@@ -524,8 +521,11 @@ def network():
     sheet.row([mos("pmos", f"gate{k}", f"gate{k}", f"copy{k}", f"copy{k}", 3.75, 1, 25) for k in (1, 2)])
     sheet.row([mos("pmos", "gate3", "gate3", "copy3", "copy3", 3.75, 1, 25)])
 
-    # current sources
+    # current sources; the nref source is four copies of the ipr diode, with taps between
     sheet.row([mos("pmos", "ipr", "ipr", "vdd", "vdd", 2, 5, 4),
+               mos("pmos", "nref", "ipr", "vdd", "vdd", 2, 5, 4),
+               mos("pmos", "nref", "ipr", "vdd", "vdd", 2, 5, 4),
+               mos("pmos", "nref", "ipr", "vdd", "vdd", 2, 5, 4),
                mos("pmos", "nref", "ipr", "vdd", "vdd", 2, 5, 4)]
               + [mos("pmos", f"copy{k}", "ipr", "vdd", "vdd", 1, 5, 2) for k in (1, 2, 3)]
               + [mos("pmos", "settleb", "settle", "vdd", "vdd", 0.3, 0.13)])
@@ -564,29 +564,26 @@ def network():
     array_y = sheet.top + 4.0
     points = unit_array(sheet.cell, 3.0, array_y)
 
-    # reference filter and output load, on one vss bottom plate
+    # reference filter on a vss bottom plate
     big_y = array_y + 7 * PITCH + 4.0
     filter_cap = pcell("cmim", w=36.5e-6, l=36.5e-6)
-    load_cap = pcell("cmim", w=XCL_SIDE * 1e-6, l=XCL_SIDE * 1e-6)
-    load_x = 3.0 + 77.0
     place(sheet.cell, filter_cap, 3.0, big_y)
     place(sheet.cell, filter_cap, 3.0 + 38.0, big_y)
-    place(sheet.cell, load_cap, load_x, big_y)
-    box(sheet.cell, "m5", 2.4, big_y - 0.6, load_x + XCL_SIDE + 0.6, big_y + XCL_SIDE + 0.6)
+    plate_right = 3.0 + 38.0 + 36.5 + 3.0
+    # a strip of m5 joins the two bottom plates and carries the vss via
+    box(sheet.cell, "m5", 2.4, big_y - 0.6, plate_right, big_y + 11.2)
     filter_plate = shapes(filter_cap, LAYERS["tm1"])[0]
-    load_plate = shapes(load_cap, LAYERS["tm1"])[0]
     box(sheet.cell, "tm1", 3.0 + filter_plate[2] - 0.1, big_y + filter_plate[1],
         41.0 + filter_plate[0] + 0.1, big_y + filter_plate[3])
     points["vfilter"] = cap_escape(sheet.cell, 3.0 + 18.25, big_y + filter_plate[3], 3.0, -1)
-    points["vout_load"] = cap_escape(sheet.cell, load_x + XCL_SIDE / 2, big_y + load_plate[3], 3.0, -1)
-    points["vss_plate"] = (load_x + XCL_SIDE / 2, big_y - 0.3)
+    points["vss_plate"] = (plate_right - 1.5, big_y - 0.3)
     square(sheet.cell, "via4", *points["vss_plate"], 0.19)
     square(sheet.cell, "m4", *points["vss_plate"], 0.4)
 
-    sheet.right = max(sheet.right, load_x + XCL_SIDE + 1.0, 3.0 + 11 * PITCH + 1.0)
+    sheet.right = max(sheet.right, plate_right + 1.0, 3.0 + 11 * PITCH + 1.0)
     straps = [(net, *points[name]) for name, net in (
         ("vin", "vin"), ("vg", "vg"), ("vout", "vout"), ("vfilter", "vfilter"),
-        ("vout_load", "vout"), ("vss_plate", "vss"))]
+        ("vss_plate", "vss"))]
     sheet.spines(rows, ["vin", "vg", "vout", "vref", "vfilter", "vmid", "settle", "ipr", "vdd", "vss"], straps)
     return sheet
 
