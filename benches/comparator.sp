@@ -2,9 +2,11 @@ comparator hysteresis, offset and delay for 10 mV of overdrive
 
 .param triangle=1 start_level=0 low_level=0 high_level=0
 
-* supply ramp from zero, en with it
+* supply ramp from zero, then en as the logic raises it
+* en ramped with the supply stopped the run at ss_cold (timestep too small at the
+* bias block's enable inverter at 7.5 us).
 vsupply vdd 0 pwl(0 0 20u {vdd})
-ven en 0 pwl(0 0 20u {vdd})
+ven en 0 pwl(0 0 25u 0 25.01u {vdd})
 
 * bias block for ibias_cmp and vref
 xbias en vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
@@ -14,14 +16,15 @@ rlink vref inp 30k
 cwire inp 0 20f
 
 * inn as the amplifier output drives it
-* The closed-loop output resistance of the amplifier is about 41/gm1, 5 Mohm, with its
-* 0.34 pF load, so inn is driven through that resistor and capacitor. The drive
-* follows vref, and the triangle or the steps set the difference.
+* The closed-loop output resistance of the amplifier is about 41/gm1, 3.4 Mohm at a gm1
+* of 12 uS, and its output node carries about 0.1 pF of wiring and device capacitance
+* (an estimate from the drawn cells), so inn is driven through that resistor and
+* capacitor. The drive follows vref, and the triangle or the steps set the difference.
 vtriangle triangle 0 pwl(0 {-40m*triangle} 150u {-40m*triangle} 1150u {40m*triangle} 2150u {-40m*triangle})
 vsteps steps 0 pwl(0 {start_level} 200u {start_level} 200.01u {low_level} 400u {low_level} 400.01u {high_level})
 bdrive drive 0 v = v(vref) + v(triangle) + v(steps)
-rsource drive inn 5.1meg
-cload inn 0 0.34p
+rsource drive inn 3.4meg
+cload inn 0 0.1p
 
 xdut inp inn en ibias_cmp dout vdd 0 comparator
 xlogic dout_logic dout vdd 0 sg13g2_buf_1

@@ -167,11 +167,16 @@ and by the tail current. The first cut (50 nA tail, 1/8 um loads) took about
 3.3 us to flip after the slow return edge crossed its trip point at ss_hot, and
 the present sizes take about 1.4 us.
 
-The comparator bench drives inn through 5.1 Mohm and 0.34 pF, the closed-loop
-output impedance of the amplifier, and inp from vref through the 30 kohm link.
-It finds the trip points with a 0.08 mV/us triangle, and the delay from the
-input crossing its trip point to dout at half supply for a step to 10 mV past
-it.
+The comparator bench drives inn through 3.4 Mohm and 0.1 pF, an estimate of
+the closed-loop output impedance of the drawn amplifier, and inp from vref
+through the 30 kohm link. It finds the trip points with a 0.08 mV/us triangle,
+and the delay from the input crossing its trip point to dout at half supply for
+a step to 10 mV past it. It raises en 5 us after the supply ramp, as the logic
+does: with en ramped along with the supply, the run stopped at ss_cold with
+timestep too small at the bias block's enable inverter. The row
+comparator_hysteresis, of the project's own, holds the hysteresis within 5 to
+15 mV, the plan's 10 mV within a half either way, so that CI runs the bench and
+prints its figures at every corner.
 
 Decoding and wake
 -----------------
@@ -199,7 +204,7 @@ five stream phases.
 
    * - phase
      - where release falls
-     - wake, schematic, every corner
+     - wake, every corner
    * - 0 us
      - aligned: the mid-bit edge of bit 0 coincides with release
      - 95 us
@@ -216,10 +221,13 @@ five stream phases.
      - inside the first half of a bit
      - 120 us
 
-The wakes in the table are from the schematic of every block (chain bench at
-each corner before the amplifier was drawn). With the amplifier extracted, the
-aligned and 0.5 us phases lose bit 1 in one polarity at ss_cold and ss_hot and
-wake at 295 us, as the section on rows not met describes.
+The wakes in the table were first read on the schematic of every block (chain
+bench at each corner before the amplifier was drawn). On the drawn amplifier
+before commit d47525c the aligned and 0.5 us phases lost bit 1 in one polarity
+at ss_cold and ss_hot and woke at 295 us; since that commit the chain reads the
+wakes of the table again in both polarities at ss_cold and ss_hot (``signoff
+sim signoff/demod.toml chain --corner C --samples 0``, amplifier extracted), as
+the section on rows met after several attempts describes.
 
 The mismatch samples run only the phases of 99.5 and 80 us in both polarities.
 The first has the longest wake, and the second has the slowest dout edge: the
@@ -525,6 +533,16 @@ and the fix that the design now carries.
      - The off side of the latch rests near vdd and must swing about 0.35
        V on a few nanoamperes.
      - 100 nA tail, l = 4 um latch loads, 50 nA pull-down.
+   * - Bit 1 lost at ss_cold on the drawn amplifier, wake 295.5 us
+     - The pseudo-resistor's gates were still 0.4 V above their working level
+       at release, because nref, with 0.4 pF of wiring to the sink stacks,
+       charged from 10 nA.
+     - The nref diode and its source four times wider, 40 nA.
+   * - High-pass corner 0.73 kHz at tt after that fix
+     - The nref source was drawn with 2 um fingers against the 0.5 um
+       fingers of the ipr diode, and the mirror ratio follows finger width.
+     - The source drawn as four copies of the ipr diode, with taps between
+       for the latch-up spacing.
 
 Runs outside CI
 ---------------
@@ -767,15 +785,14 @@ a 20 us supply ramp, with test_en low.
    Variants with a 0.38 pF timer (82.8 us at tt) and with a 7 nA timer on
    0.15 pF or 56 fF (58.7 and 53.0 us at ss_cold) missed.
 
-Rows not met
-------------
+dout_delay and wake on the drawn amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-dout_delay
-~~~~~~~~~~
-
-The row holds the worst delay from an envelope edge after release to the dout
-edge within 8 us, at every corner and over the mismatch samples at tt and
-ss_hot.
+The row dout_delay holds the worst delay from an envelope edge after release
+to the dout edge within 8 us, at every corner and over the mismatch samples at
+tt and ss_hot. The slowest edge is the first half-bit back at the level held
+at release, and when it misses the 10 us window bit 1 is lost and the wake
+grows by 100 us.
 
 1. First cut: 9.45 us at ss_hot and 8.4 us at ss_cold (chain bench,
    schematic), from the first half-bit back at the level held at release.
@@ -788,86 +805,48 @@ ss_hot.
 3. The amplifier's output load xcl went from 0.34 to 0.17 pF, which raises the
    low-pass to 52 kHz at ss_hot and 117 kHz at ff_hot on the schematic. The
    schematic then gave 6.19 us at ss_hot, and up to 7.08 us over mismatch
-   samples drawn outside signoff at ss_hot, with the phase margins 3 to 7
-   degrees higher and the noise unchanged (31.0 uVrms at ss_hot). The low-pass
-   at ff_hot lies above the plan's 110 kHz, which no row holds and which adds no
-   noise inside the 1 to 50 kHz band of the noise row. On the extracted
-   amplifier the row is missed again, as the next section shows, so this is the
-   state after two design attempts, and the third stays to be made.
+   samples drawn outside signoff at ss_hot. On the drawn amplifier (CI run of
+   commit 6ec2c32) the row was missed again: 8.44, 11.68, 9.90 and 4.63 us at
+   tt, ss_cold, ss_hot and ff_hot, up to 9.43 and 10.22 us over the mismatch
+   samples at tt and ss_hot, and a wake of 295.5 us at ss_cold and ss_hot and
+   of 275 us in three mismatch samples at ss_hot.
+4. The cause on the drawn amplifier was found by rerunning single chain cases
+   outside signoff on the extracted netlists of that run, with the internal
+   nodes of the network saved (scratch decks, not committed). At ss_cold the
+   gates of the two pseudo-resistor pairs still sat 90 to 100 mV above vref at
+   release, against their working level about 0.3 V below it, and they came
+   down at about 10 mV/us until about 30 us after release. Until then the
+   element is off, so the output does not recentre in the first half-bit and
+   the return edge lands only 5 to 10 mV past vmid. The gates come down as
+   fast as the sink stacks conduct, and the stacks' common gate, nref, was
+   still rising at release: on the drawn cell nref carries about 0.4 pF of
+   wiring to the nine stacks, which its 10 nA diode charged in about 60 us.
+   The schematic, without that wiring, settled in time. At ss_hot the gates
+   settle before release, and the slow edge there comes from the low-pass.
+   The fix has three parts, each tried alone on the same case first: the
+   output load capacitor is removed (9.90 to 6.01 us at ss_hot, rising stream,
+   aligned; no change at ss_cold, which still lost bit 1 at 10.85 us), the
+   nref diode and its source are four times wider at the same density, 40 nA
+   instead of 10 nA (ss_cold then 3.9 us and bit 1 kept), and the OTA bias
+   goes from 50 to 75 nA (ss_hot 6.9 to 5.7 us). A nref diode of one wide
+   finger instead of four narrow ones shifted its vgs and collapsed the swing
+   at tt, and a source drawn with four 2 um fingers instead of sixteen of
+   0.5 um lowered the high-pass corner to 0.73 kHz at tt, since the mirror
+   ratio follows the finger width; both were taken back, and the source is
+   drawn as four copies of the ipr diode. Shrinking the followers that load
+   the pseudo-resistor's middle nodes made no difference (11.45 us at
+   ss_cold) and was not kept.
 
-wake and dout_delay on the extracted amplifier
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-In the sign-off run on the extracted amplifier (the bench figures above) the
-chain wakes at 295.5 us at ss_cold and ss_hot, and at 275 us in three of the
-eight mismatch samples at ss_hot, and its worst dout delay is 8.44, 11.68,
-9.90 and 4.63 us at tt, ss_cold, ss_hot and ff_hot, and up to 9.43 and 10.22 us
-over the mismatch samples at tt and ss_hot. Every payload bit still decodes.
-The wake is lost in the rising stream at ss_hot and in the falling stream at
-ss_cold, both at the aligned phase and 0.5 us after release.
-
-On the schematic of the present design the chain at ss_hot wakes at 194.5 us
-with a worst dout delay of 6.19 us (``signoff sim signoff/demod.toml chain
---corner ss_hot --samples 0 --schematic``). On the extracted amplifier the same
-run wakes at 295.5 us and its worst delay is 9.90 us, in the rising stream at
-the aligned phase and 0.5 us after release. The static operating point is the
-same in both views (vout 1.6 and 1.8 mV below vref at ss_hot), but after
-release the extracted output recentres more slowly, sits about 15 mV lower
-over the payload (dc_offset_mv -39 to -23 against -24 to +1), and the first
-return to the level held at release settles only 11 to 24 mV past vmid against
-35 to 39 mV. Its dout edge then misses the 10 us window and bit 1 is lost.
-
-The rising aligned case was rerun outside signoff on the same netlists with
-groups of the extracted capacitors removed. The figures below are worst delay
-and wake for that case alone.
-
-.. list-table:: Extracted capacitors against the slow return edge, ss_hot
-   :header-rows: 1
-
-   * - capacitors removed
-     - worst delay
-     - wake
-     - dc_offset_mv
-   * - none
-     - 9.90 us
-     - 295 us
-     - -35.5
-   * - all of bbamp_network's
-     - 6.59 us
-     - 95 us
-     - -17.5
-   * - all of the OTA's
-     - 8.89 us
-     - 95 us
-     - -36.0
-   * - those on the pseudo-resistor's middle and centre nodes
-     - 8.45 us
-     - 95 us
-     - -26.7
-   * - those on vfilter
-     - 8.89 us
-     - 95 us
-     - -34.6
-   * - those on vg
-     - 9.73 us
-     - 95 us
-     - -35.9
-   * - those on the pseudo-resistor gates
-     - 12.3 us
-     - 295 us
-     - -32.0
-   * - those on vout
-     - 19.7 us
-     - 295 us
-     - -44.8
-
-No single group is the cause. The network's wiring, above all on the
-pseudo-resistor's inner nodes, shifts the recentring after release by about
-18 mV, and the OTA's wiring slows the edge by about 1 us. The result moves by
-several microseconds either way for a few femtofarads, which shows how little
-margin the first return edge has at ss_hot: it lands only a third of the swing
-past vmid by construction. The rows stay in signoff/pending with these
-figures. The levers left are a faster recentring at ss_hot within the
-high-pass window (which the crossings already fill at its top), a smaller
-half-swing offset at release, and less wiring on the pseudo-resistor's inner
-nodes.
+   On commit d47525c the chain reads a worst delay of 5.56 us at ss_hot and
+   5.65 us at ss_cold and wakes at 194.5 us at both (``signoff sim
+   signoff/demod.toml chain --corner C --samples 0``). The loop bench reads
+   phase margins of 89.8 to 93.3 degrees amplifying and 65.6 to 73.7 degrees
+   settling, a high-pass corner of 1.33 to 2.77 kHz and a low-pass of 126 to
+   193 kHz over the four corners, and startup_settle_power_up reads 48.6 us at
+   ss_cold. The amplifier alone reads 28.2 uVrms of noise at ss_hot on its
+   extracted layout (``signoff run signoff/bbamp.toml``). The OTA now draws
+   about 0.5 uA more. The low-pass at every corner lies above the plan's 30
+   to 110 kHz band, which no row holds and which adds no noise inside the
+   1 to 50 kHz band of the noise row. The output still sits 30 to 60 mV below
+   vmid on average over the payload (chain.dc_offset_mv), as it did before;
+   its cause has not been studied, and the margins above hold with it.

@@ -150,8 +150,10 @@ unless the line says otherwise.
        release, came 9.45 us after its envelope edge at ss_hot against a
        window that opens at 10 us.
      - serious
-     - A faster comparator latch at the same budget and a smaller amplifier
-       output load.
+     - A faster comparator latch at the same budget; on the drawn amplifier,
+       no output load capacitor, 1.5 times the OTA current, and the
+       pseudo-resistor's sink bias (nref) fed with 40 nA, so that the
+       element's gates have settled by release at ss_cold.
      - ``chain.delay_us`` (rows dout_delay, dout_delay_mismatch,
        dout_delay_mismatch_ss_hot)
    * - R19
