@@ -543,6 +543,13 @@ and the fix that the design now carries.
        fingers of the ipr diode, and the mirror ratio follows finger width.
      - The source drawn as four copies of the ipr diode, with taps between
        for the latch-up spacing.
+   * - inject_ratio read -7.65 dB at ss_cold after the OTA bias went to
+       75 nA
+     - Newton, gmin and source stepping failed, and ngspice's fallback landed
+       in a state that is not the running one.
+     - The operating points come from a 400 us transient after a 20 us ramp,
+       and the l-match, which stopped that transient and carries no DC to
+       the doubler behind Cc, is replaced by its 50 ohm path.
 
 Runs outside CI
 ---------------
