@@ -56,7 +56,7 @@ chain-carrier: rtl pex
 	CARRIER_BITS=$(CARRIER_BITS) CARRIER_MAX_STEP=$(CARRIER_MAX_STEP) /usr/bin/time -v \
 		signoff sim $(LONG) chain_carrier --corner tt --out $(BUILD)/long/chain_carrier \
 		> $(BUILD)/long/chain_carrier.log 2>&1 || (tail -20 $(BUILD)/long/chain_carrier.log; false)
-	grep -E "^#|=" $(BUILD)/long/chain_carrier/spec/chain_carrier/tt/run.log
+	grep -E "^#|=" $(BUILD)/long/chain_carrier/spec/chain_carrier/tt/command.log
 
 .PHONY: crossings
 crossings: rtl pex

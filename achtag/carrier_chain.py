@@ -63,10 +63,11 @@ def polarity_case(folder, name, bits, vdd, max_step, header, netlist):
                          f"so the stream phase does not fall where it was meant to")
     result = decode(time, column(data, "dout"), en, pattern, PHASE_US, vdd, release)
 
-    # venv over the 5 us that close each decision window of bit 0, low level first
+    # venv over the last 5 us of the first half of bit 0 (the carrier starts 3 us before
+    # release, so earlier windows hold no carrier) and the 5 us that close its second window
     venv = column(data, "xdut.venv")
     bit0 = en_edge + PHASE_US * 1e-6
-    first = window_mean(time, venv, bit0 + 40e-6, bit0 + 45e-6)
+    first = window_mean(time, venv, bit0 + 45e-6, bit0 + 50e-6)
     second = window_mean(time, venv, bit0 + 90e-6, bit0 + 95e-6)
     low, high = (first, second) if pattern[0] else (second, first)
     return result, release_us, 1e3 * low, 1e3 * (high - low)

@@ -38,7 +38,9 @@ xlogic dout_logic dout vdd 0 sg13g2_buf_1
 set num_threads=1
 
 * operating point from a transient after a 20 us supply ramp
-optran 0 0 0 1u 400u 20u
+* Steps of 1 us stopped once with timestep too small at settle at ss_hot on the
+* drawn amplifier, in a CI run whose netlists matched a passing one; 0.5 us as loop.
+optran 0 0 0 0.5u 400u 20u
 op
 if abs(v(vout)-v(vref)) > 0.05 | v(xamp.xnetwork.gate1) > 0.6 | v(settle) > 0.1
   echo "operating point not found"

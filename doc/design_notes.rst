@@ -638,7 +638,21 @@ covers bit 0 only, 60 us of carrier in a 117 us run. Bit 0 decided is a wake of
 100 us. The largest step is left to the truncation-error control (1 ns), which
 the carrier stage showed to read the envelope as the 50 ps step does.
 
-The run did not finish. After 3 h 39 min of CPU time per polarity (4 h 16 min
+A second run, ``make chain-carrier CARRIER_MAX_STEP=1n`` at commit 5e9152b
+(the amplifier drawn and extracted as in the CI run of commit 6ec2c32, before
+the repair of commit d47525c), ended 1 us after bit 0's second window. It
+decoded bit 0 in both polarities and woke at 100 us in both, with settle
+released 50.0 us after en. It took 23797 s of user time for the two
+polarities together (3 h 49 min of wall time on a shared machine). The make
+target then stopped at its last line, which reads run.log where a command
+bench writes command.log, so the figures were read from command.log. Its
+venv figures (36.8 and 70.1 mV of DC, 37.8 and -30.9 mV of step) are wrong:
+the first window lay before the carrier started. The window is mended in
+achtag/carrier_chain.py since, and the run was not repeated. The run did
+not cover the later bits, the other corners, or the amplifier of commit
+d47525c.
+
+The first run did not finish. After 3 h 39 min of CPU time per polarity (4 h 16 min
 of wall time, the machine shared with the sign-off runs) both simulations were
 still running when the working session ended, so no bit was decided and there
 is no result. The estimate from the carrier stage had been about 2 CPU hours

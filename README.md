@@ -26,29 +26,29 @@ enable and fast-settle on the tag's 100 kHz clock.
 ## Results
 
 The tables are spec/table.md of the two sign-off runs of `.ci/run` on a clean
-clone of commit 6ec2c32 (2026-12-23). In every run of the receiver the
+clone of commit 7044037 (2026-12-23). In every run of the receiver the
 baseband amplifier is its extracted layout (Magic, capacitance only, fingers
 merged), and envdet, inject, comparator and bias are their schematics with
 estimated wire loads. signoff marks a row "on the schematic" whenever any block
 of the run is a schematic, so here it means that the amplifier is extracted and
 the other blocks are not. No figure comes from the model, which is not built
-yet. "Worst" is the worst corner or sample. The rows marked missed or not
+yet. "Worst" is the worst corner or sample. In this run amp_noise stopped at ss_hot (transient operating point, timestep too small); it read 28.1 uVrms in the run before, on the same netlists, and the bench now steps at 0.5 us, which reads 28.13 uVrms at ss_hot (signoff sim, not a whole CI run). The rows marked missed or not
 measured stand in signoff/pending with their figures and reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | Injection-driven chain: errors in the four Manchester payload bits | at least 0, at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
 | Injection-driven chain at typical with mismatch: errors in the four payload bits | at least 0, at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
-| First correct bit decided after enable | at most 200 | 295.5 | us | ss_cold | 194.5 | 295.5 | missed on the schematic |
-| First correct bit decided after enable (stretch) | at most 100 | 295.5 | us | ss_cold | 194.5 | 295.5 | missed on the schematic (stretch) |
-| Receive current from vdd | at most 2.5 | 1.3238 | uA | tt | 1.3238 | 1.3238 | met on the schematic |
-| Power-down current from vdd | at most 100 | 34.947 | nA | ff_hot | 34.947 | 34.947 | met on the schematic |
-| Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 | 31.923 | uVrms | ss_hot | 31.923 | 31.923 | met on the schematic |
-| Phase margin of the amplifier loop, amplifying | at least 45 | 86.848 | deg | ss_cold | 86.848 | 88.833 | met on the schematic |
-| Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 62.707 | deg | ss_cold | 62.707 | 70.88 | met on the schematic |
-| Bias reference within 10% of its final current after enable | at most 50 | 11.56 | us | ss_hot | 8.6103 | 11.56 | met on the schematic |
-| Bias reference within 10% of its final current after the supply ramp | at most 50 | 26.538 | us | ss_cold | 19.641 | 26.538 | met on the schematic |
-| Transfer from test pin to doubler output, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.6262 | dB | ff_hot | -9.6262 | -9.5488 | met on the schematic |
+| First correct bit decided after enable | at most 200 | 194.5 | us | tt | 194.5 | 194.5 | met on the schematic |
+| First correct bit decided after enable (stretch) | at most 100 | 194.5 | us | tt | 194.5 | 194.5 | missed on the schematic (stretch) |
+| Receive current from vdd | at most 2.5 | 1.8937 | uA | tt | 1.8937 | 1.8937 | met on the schematic |
+| Power-down current from vdd | at most 100 | 36.674 | nA | ff_hot | 36.674 | 36.674 | met on the schematic |
+| Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 |  | uVrms |  |  |  | not measured |
+| Phase margin of the amplifier loop, amplifying | at least 45 | 89.771 | deg | ss_hot | 89.771 | 93.314 | met on the schematic |
+| Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 65.641 | deg | ss_cold | 65.641 | 73.681 | met on the schematic |
+| Bias reference within 10% of its final current after enable | at most 50 | 11.565 | us | ss_hot | 8.6019 | 11.565 | met on the schematic |
+| Bias reference within 10% of its final current after the supply ramp | at most 50 | 26.519 | us | ss_cold | 19.637 | 26.519 | met on the schematic |
+| Transfer from test pin to doubler output, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.6262 | dB | ff_hot | -9.6262 | -9.5479 | met on the schematic |
 | Model against transistors: amplifier output amplitude for 2% ASK | at least -1.5, at most 1.5 |  | dB |  |  |  | not measured |
 | Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 |  | dB |  |  |  | not measured (stretch) |
 | Self-checking logic bench around the model | at least 0, at most 0 |  | failures |  |  |  | not measured |
@@ -58,14 +58,15 @@ measured stand in signoff/pending with their figures and reasons.
 | Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.6566 | kHz | ff_hot | 1.3127 | 2.6566 | met on the schematic |
-| Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 30.24 | us | ss_hot | 20.422 | 30.24 | met on the schematic |
-| Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 48.025 | us | ss_cold | 34.606 | 48.025 | met on the schematic |
+| Comparator hysteresis, the plan's 10 mV within a half either way | at least 5, at most 15 | 7.0419 | mV | ss_cold | 7.0419 | 8.5391 | met on the schematic |
+| Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.7729 | kHz | ff_hot | 1.3262 | 2.7729 | met on the schematic |
+| Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 30.756 | us | ss_cold | 20.66 | 30.756 | met on the schematic |
+| Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 48.616 | us | ss_cold | 34.625 | 48.616 | met on the schematic |
 | First correct bit decided after enable, with mismatch of the amplifier and comparator | at most 200 | 194.5 | us | tt sample 1 | 194.5 | 194.5 | met on the schematic |
-| First correct bit decided after enable, with mismatch of the amplifier and comparator, slow, 85 C | at most 200 | 275 | us | ss_hot sample 3 | 194.5 | 275 | missed on the schematic |
-| Worst delay from an envelope edge after release to the dout edge | at most 8 | 11.683 | us | ss_cold | 2.794 | 11.683 | missed on the schematic |
-| Worst delay from an envelope edge after release to the dout edge, with mismatch | at most 8 | 9.425 | us | tt sample 7 | 3.781 | 9.425 | missed on the schematic |
-| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 10.222 | us | ss_hot sample 7 | 5.117 | 10.222 | missed on the schematic |
+| First correct bit decided after enable, with mismatch of the amplifier and comparator, slow, 85 C | at most 200 | 194.5 | us | ss_hot sample 1 | 194.5 | 194.5 | met on the schematic |
+| Worst delay from an envelope edge after release to the dout edge | at most 8 | 5.65 | us | ss_cold | 1.8 | 5.65 | met on the schematic |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch | at most 8 | 5.484 | us | tt sample 1 | 2.325 | 5.484 | met on the schematic |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 7.314 | us | ss_hot sample 1 | 3.07 | 7.314 | met on the schematic |
 
 The drawn amplifier alone (signoff/bbamp.toml, SIGNOFF PASS: DRC with zero
 errors, LVS matched, extraction with capacitance, the planted layout fault
@@ -73,7 +74,7 @@ caught by LVS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred noise of the drawn amplifier, 1 to 50 kHz, estimate from .noise | at most 60 | 32.086 | uVrms | ss_hot | 32.086 | 32.086 | met |
+| Input-referred noise of the drawn amplifier, 1 to 50 kHz, estimate from .noise | at most 60 | 28.216 | uVrms | ss_hot | 28.216 | 28.216 | met |
 
 ![Drawn amplifier](doc/bbamp_layout.png)
 
@@ -131,7 +132,7 @@ doc/design_notes.rst:
 | target | what it runs | CPU time |
 |---|---|---|
 | `make carrier` | the carrier bench with 10 us at each ASK level, at every corner | about 45 min a corner |
-| `make chain-carrier` | the whole receiver fed from the 50 ohm source at -28 dBm through the L-match, test_en low, both release polarities side by side; `CARRIER_BITS` sets the stream length | did not finish within 3.6 CPU hours a polarity for one bit (see the design notes) |
+| `make chain-carrier` | the whole receiver fed from the 50 ohm source at -28 dBm through the L-match, test_en low, both release polarities side by side; `CARRIER_BITS` sets the stream length | about 6.6 CPU hours for bit 0 in both polarities (see the design notes) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | about 70 min |
 | `make layout-plot` | doc/bbamp_layout.png from the drawn amplifier | seconds |
 
