@@ -32,7 +32,7 @@ merged), and envdet, inject, comparator and bias are their schematics with
 estimated wire loads. signoff marks a row "on the schematic" whenever any block
 of the run is a schematic, so here it means that the amplifier is extracted and
 the other blocks are not. No figure comes from the model, which is not built
-yet. "Worst" is the worst corner or sample. In this run amp_noise stopped at ss_hot (transient operating point, timestep too small); it read 28.1 uVrms in the run before, on the same netlists, and the bench now steps at 0.5 us, which reads 28.13 uVrms at ss_hot (signoff sim, not a whole CI run). The rows marked missed or not
+yet. "Worst" is the worst corner or sample. In this run amp_noise stopped at ss_hot (transient operating point, timestep too small); it was met in the CI run of d924ff7 on the same netlists (its figure was not kept), and the bench now steps at 0.5 us, which reads 28.13 uVrms at ss_hot (signoff sim, not a whole CI run). The rows marked missed or not
 measured stand in signoff/pending with their figures and reasons.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
