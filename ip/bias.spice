@@ -86,8 +86,9 @@ xpr2 s4 gm vss vss sg13_lv_nmos w=1u l=8u ng=2 $ two units, 10 na
 
 * ota start-up boost
 * At power-up the amplifier output slews 0.5 V onto Cg, and that current lifts venv
-* and x. About twice the ota bias until the timer trips ends the slew sooner at ss_cold. The timer is cleared in power-down and charged from d2, so
-* the boost leaves no static current. The timer device is small, because a 5 na unit
+* and x. About twice the ota bias until the timer trips ends the slew sooner at
+* ss_cold. The timer is cleared in power-down and charged from d2, so the boost
+* leaves no static current. The timer device is small, because a 5 na unit
 * on d2 dipped ibd by 0.4% when the timer reached vdc.
 xbtsense btimer d2 vdc vdd sg13_lv_pmos w=0.15u l=2u ng=1 $ small gate on d2
 xcbtimer btimer vss cap_cmim w=7.75e-6 l=7.75e-6 $ 90 ff: trips at 47 us at ss_cold, just after the slew ends

@@ -522,11 +522,8 @@ def network():
     sheet.row([mos("pmos", "gate3", "gate3", "copy3", "copy3", 3.75, 1, 25)])
 
     # current sources; the nref source is four copies of the ipr diode, with taps between
-    sheet.row([mos("pmos", "ipr", "ipr", "vdd", "vdd", 2, 5, 4),
-               mos("pmos", "nref", "ipr", "vdd", "vdd", 2, 5, 4),
-               mos("pmos", "nref", "ipr", "vdd", "vdd", 2, 5, 4),
-               mos("pmos", "nref", "ipr", "vdd", "vdd", 2, 5, 4),
-               mos("pmos", "nref", "ipr", "vdd", "vdd", 2, 5, 4)]
+    sheet.row([mos("pmos", "ipr", "ipr", "vdd", "vdd", 2, 5, 4)]
+              + [mos("pmos", "nref", "ipr", "vdd", "vdd", 2, 5, 4) for _ in range(4)]
               + [mos("pmos", f"copy{k}", "ipr", "vdd", "vdd", 1, 5, 2) for k in (1, 2, 3)]
               + [mos("pmos", "settleb", "settle", "vdd", "vdd", 0.3, 0.13)])
 
