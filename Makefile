@@ -7,7 +7,7 @@ RTL := rtl/demod_ctrl.sv rtl/demod_ctrl_cosim.sv
 
 .PHONY: all rtl test chain signoff clean
 
-all: rtl pex
+all: rtl pex model
 
 rtl: $(BUILD)/rtl/demod_ctrl.vvp
 
@@ -15,13 +15,30 @@ $(BUILD)/rtl/demod_ctrl.vvp: $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s demod_ctrl_cosim -o $@ $(RTL)
 
+.PHONY: reset
+reset:
+	mkdir -p $(BUILD)/reset
+	SIGNOFF_DIR=$(BUILD)/reset sh tb/reset.sh
+
+.PHONY: model
+model: $(BUILD)/model/demod_model.osdi
+
+$(BUILD)/model/demod_model.osdi: model/demod_model.va
+	mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 test:
 	$(PYTHON) -m pytest tests
 
 chain: rtl pex
 	signoff sim $(CONFIG) chain --corner $(CORNER) --samples 0
 
-signoff: rtl pex
+# OpenROAD flow of demod_ctrl, run and timed in build/flow
+.PHONY: flow
+flow:
+	$(PYTHON) -m achtag.flow
+
+signoff: rtl pex model
 	signoff run signoff/bbamp.toml
 	signoff run $(CONFIG)
 
@@ -31,10 +48,15 @@ clean:
 .PHONY: check
 check: test signoff
 
+# the datasheet's curves at typical; the chain plot reads the trace of `make chain`
 .PHONY: plots
-plots:
-	$(PYTHON) -m achtag.plot $(BUILD)/signoff/demod.sim.chain/spec/chain/tt/rise_99.5/trace.txt doc/chain_tt.png \
+plots: rtl pex
+	$(PYTHON) -m achtag.plot chain $(BUILD)/signoff/demod.sim.chain/spec/chain/tt/rise_99.5/trace.txt doc/chain_tt.png \
 		"chain at tt, amplifier extracted: rising preamble, mid-bit edge 0.5 us before release"
+	signoff sim runs/long.toml amp_curves --corner tt --out $(BUILD)/curves > $(BUILD)/curves.log 2>&1 || (tail -20 $(BUILD)/curves.log; false)
+	$(PYTHON) -m achtag.plot amplifier $(BUILD)/curves/spec/amp_curves/tt/response.txt \
+		$(BUILD)/curves/spec/amp_curves/tt/noise.txt doc/amp_curves.png \
+		"amplifier at tt, extracted: closed-loop response and input-referred noise"
 
 # runs too long for CI, one core each; results are recorded in doc/design_notes.rst
 LONG := runs/long.toml
@@ -57,6 +79,14 @@ chain-carrier: rtl pex
 		signoff sim $(LONG) chain_carrier --corner tt --out $(BUILD)/long/chain_carrier \
 		> $(BUILD)/long/chain_carrier.log 2>&1 || (tail -20 $(BUILD)/long/chain_carrier.log; false)
 	grep -E "^#|=" $(BUILD)/long/chain_carrier/spec/chain_carrier/tt/command.log
+
+# bit error rate against ASK index and input power from the model at typical, with the
+# parameters of the model bench's block runs; MODEL_WORKERS bounds its parallel simulations
+.PHONY: ber
+ber: rtl pex model
+	mkdir -p $(BUILD)/ber
+	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/ber/model > $(BUILD)/ber/model.log 2>&1 || (tail -20 $(BUILD)/ber/model.log; false)
+	$(PYTHON) -m achtag.ber $(BUILD)/ber/model/spec/model/tt/command.log $(BUILD)/ber
 
 .PHONY: crossings
 crossings: rtl pex

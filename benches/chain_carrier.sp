@@ -13,7 +13,7 @@ vrst rst_n 0 pwl(0 0 1u 0 1.01u {vdd})
 vrx rx_req 0 pwl(0 0 2u 0 2.01u {vdd})
 vtest test_req 0 0
 alogic_in [clk rst_n rx_req test_req dout] [d_clk d_rst_n d_rx_req d_test_req d_dout] to_logic
-actrl [d_clk d_rst_n d_rx_req d_test_req d_dout] [d_en d_settle d_test_en d_sync] control
+actrl [d_clk d_rst_n d_rx_req d_test_req d_dout] [d_en d_settle d_test_en d_sync d_done d_pass] control
 alogic_out [d_en d_settle d_test_en] [en_drive settle_drive test_drive] to_analog
 
 * kit buffers give the pins real edges
