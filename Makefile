@@ -87,6 +87,7 @@ ber: rtl pex model
 	mkdir -p $(BUILD)/ber
 	signoff sim $(CONFIG) model --corner tt --out $(BUILD)/ber/model > $(BUILD)/ber/model.log 2>&1 || (tail -20 $(BUILD)/ber/model.log; false)
 	$(PYTHON) -m achtag.ber $(BUILD)/ber/model/spec/model/tt/command.log $(BUILD)/ber
+	cp $(BUILD)/ber/ber.png doc/ber.png
 
 .PHONY: crossings
 crossings: rtl pex

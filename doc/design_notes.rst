@@ -241,10 +241,167 @@ crossing of half supply before the next envelope edge (zero where dout already
 sat at the new level), and the worst of the run is held to 8 us, which keeps a
 2 us margin to the 10 us window.
 
+Self-test logic
+---------------
+
+demod_ctrl runs on the tag's 100 kHz clock. en follows rx_req and test_en
+follows test_req at the next clock edge, and settle is high while en is low
+and for SETTLE_CYCLES after every change of en or test_en, so that entering or
+leaving test mode resettles the amplifier as a wake does. rx_req and test_req
+must be synchronous to clk. dout is asynchronous and passes a two-flop
+synchroniser.
+
+In test mode the edge counter counts the synchronised dout edges, rising and
+falling, over WINDOW_CYCLES from the release of settle. A third register after
+the synchroniser detects the edges, and the count stops at 15 rather than
+wrapping, so a fast dout still fails. At the end of the window done rises, and
+pass with it when the count lies within EDGES_MIN to EDGES_MAX. Both hold until
+the next change of en or test_en and are low outside test mode.
+
+.. list-table:: demod_ctrl parameters
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - meaning
+   * - SETTLE_CYCLES
+     - 5
+     - settle held 50 us after en or test_en changes
+   * - WINDOW_CYCLES
+     - 100
+     - counting window of 1 ms after release
+   * - EDGES_MIN, EDGES_MAX
+     - 8, 12
+     - dout edges in the window for pass
+
+The tester drives tin with a 5 kHz square wave of 15 mV peak to peak about
+0.21 V through its 1 kohm. That is 5 mV at venv through the injection divider,
+about 200 mV peak to peak at vamp, and 10 edges in the window. The range of
+8 to 12 allows for the phase of the window against the stimulus and for an edge
+lost while the output recentres after release. A stimulus at half or twice the
+rate gives 5 or 20 edges and fails, as does a dead amplifier or comparator.
+
+The logic bench runs demod_ctrl in d_cosim around the receiver model, whose
+parameters come from the inject, loop and comparator benches at tt in the same
+run. Its cases are the tester's stimulus (pass), no stimulus, 2.5 kHz and
+10 kHz (no pass), and test mode entered 301 us after a receive with no carrier,
+where venv steps by about 70 mV as the injection switch closes. That last
+case checks that settle rises with test_en and is released 50 us later, that
+vamp lies within 50 mV of vmid 10 us after release, and that pass follows. A
+copy of the logic with the settle restart on test_en removed failed four of
+these checks (scratch run outside the project, not kept as a planted fault).
+The reset test holds every output of demod_ctrl to a known level under reset
+with the inputs unknown, floating, low and high, and through a pass of test
+mode. The planted fault leaves pass out of the reset branch, and the test then
+counts 18 unknown output bits.
+
+The flow script runs the stock OpenROAD flow for sg13g2_stdcell with the slow
+and fast corners, a 0.2 ns hold margin, 30% utilisation and fillers without
+decaps placed before detailed routing, then times the routed design at each
+corner alone with the routed parasitics and a 5% derate. In the CI run of commit 0b04f4c it placed 150 cells
+(21 registers, 2430 um2 of cells on a die of 113 um square), routed with no
+router or antenna violation, and read setup slacks of 7997.1 and 7998.7 ns and
+hold slacks of 0.525 and 0.188 ns at the slow and fast corners. The worst hold
+path is a counter bit back to itself. Both
+corners are timed with the platform's single parasitic rule set, not its
+extremes, and the logic's GDS has not been through DRC or LVS here.
+
+settle is a combinational OR of the counter and en. At the edge where en rises
+with the counter at zero it can glitch low for a gate delay. The fast-settle
+switches are far slower than that, so the glitch has no effect on the
+amplifier, and it was kept.
+
+Receiver model
+--------------
+
+The model (model/demod_model.va, model/README.md) has one Verilog-A module for
+the detector, the amplifier and the comparator, joined in one subcircuit. The
+detector follows venv = k A^n of the carrier amplitude at rf, or the injection
+divider in test mode, through one time constant. The amplifier is an inverting
+band-pass whose high-pass state tracks venv while settle is high, and whose
+output saturates 0.1 V from either rail. The comparator is a bistable with the
+hysteresis fed back and a first-order output lag. Each parameter comes from a
+transistor bench at the corner that the model bench runs at, in the same run.
+
+.. list-table:: Model parameters at tt, CI run of commit 0b04f4c
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - bench
+   * - law_n, law_k
+     - 1.584, 2.461
+     - carrier stage: rf_peak_mv, venv_dc_mv, venv_step_mv
+   * - tau_env
+     - 0.352 us
+     - carrier stage: env_tau_us
+   * - inject_ratio
+     - 0.3329
+     - inject: transfer_db
+   * - gain, f_hp, f_lp
+     - 41.22, 1.902 kHz, 177.9 kHz
+     - loop: gain_db, hp_khz, lp_khz
+   * - vmid_level
+     - 0.528 V
+     - the model bench's transistor chain case
+   * - hysteresis, offset
+     - 7.86 mV, -0.28 mV
+     - comparator
+   * - delay_rise, delay_fall
+     - 1.13 us, 1.48 us
+     - comparator
+   * - vn_amp
+     - 25.1 uV
+     - amp_noise
+   * - vn_det
+     - 8.03 uV
+     - envdet_noise
+   * - centre law
+     - -0.63 swing^1.53
+     - transistor chain at 2% and 0.6% ASK
+
+The model's swing is compared with the transistor chain's on the same 2%
+stream through tin (amp_error_db, row model_match at tt). The model also runs
+from the carrier through its detector law, and both agree with the
+transistors within 0.2 dB.
+
+The SNR at the comparator input is (Vs/Vn)^2. Vn is the amplifier gain times
+the rms sum of the detector's noise at venv (envdet_noise, .noise at zero
+carrier with the amplifier's input as load) and the amplifier's input-referred
+noise, both over 1 to 50 kHz. Vs is the smaller distance from a level of vamp
+to the comparator's trip point. vamp's levels are not centred on vmid: the
+transistor chain puts their centre 43 mV below vmid at 2% ASK and 6.9 mV below
+at 0.6%, a shift of about -0.63 swing^1.53 (volts), so the model bench runs the
+transistor chain at both indices and takes that law from them. The 0.6% run
+feeds tin with the levels that the detector law gives for 0.6%, since the
+carrier stage runs at 2% only. BER = 0.5 exp(-SNR/2).
+
+In the CI run of commit 0b04f4c at tt the transistor chain swings
+174.5 mV and the model 170.9 mV through tin and 171.1 mV from the
+carrier, so amp_error_db reads -0.184 dB. The noise at the comparator input is
+1.08 mV. At -28 dBm the model gives an SNR of 32.533 dB for 2% ASK and
+25.708 dB for 0.6% ASK (row model_snr_stretch, at least 11 dB). Left centred,
+the levels would give 38.8 and 28.3 dB. The transistor chain at 0.6% decoded
+every bit.
+
+``make ber`` takes the same block runs at tt and computes the bit error rate
+against the ASK index and the available power. With the centre law the equation's BER stays below 1e-15
+over 0.3% to 2% ASK at -28 dBm and over -40 to -26 dBm at 2% (SNR 20.7 dB at
+0.3% and 18.6 dB at -40 dBm; ``python3 -m achtag.ber`` on the model bench's
+printout of the CI run of commit 0b04f4c, 6.5 CPU minutes). Seeded transients
+of the model, 20000 bits each, check the equation where errors can be counted:
+with 2% ASK and the noise raised to 6, 8, 10 and 12 dB they count 7.9e-2,
+3.8e-2, 1.2e-2 and 3.6e-3 against the equation's 6.8e-2, 2.1e-2, 3.4e-3 and
+1.8e-4, because the high-pass droops each level before dout is sampled at the
+centre of a half-bit. With the model's own noise and the index lowered until
+the swing meets the 7.9 mV hysteresis, the hysteresis decides rather than the
+noise, and the equation does not apply there. The transients run the model,
+whose output stays centred.
+
 Bench figures
 -------------
 
-The figures below are from `.ci/run` on a clean clone of commit 6ec2c32
+The figures below are from `.ci/run` on a clean clone of commit 0b04f4c
 (`signoff run signoff/demod.toml`, 2026-12-23), with the amplifier extracted
 and the other blocks on their schematics. The chain prints one set of analog
 figures for each of its ten cases and the table gives their range. idd runs at
@@ -265,20 +422,25 @@ other cells are empty.
      - 104.8
      - 106
    * - chain.venv_dc_mv
-     - 70.17
-     - 89.88
-     - 69.85
-     - 54.03
+     - 70.11
+     - 89.73
+     - 69.91
+     - 54
    * - chain.venv_step_mv
-     - 4.478
-     - 5.056
-     - 4.414
-     - 3.735
+     - 4.585
+     - 5.225
+     - 4.481
+     - 3.813
+   * - chain.env_tau_us
+     - 0.3522
+     - 0.318
+     - 0.4009
+     - 0.3259
    * - chain.venv_off_mv
-     - 0.556
-     - 0.05183
-     - 0.5913
-     - 4.41
+     - 0.5137
+     - 0.0534
+     - 0.4247
+     - 4.338
    * - chain.bit_errors
      - 0
      - 0
@@ -286,117 +448,140 @@ other cells are empty.
      - 0
    * - chain.wake_us
      - 194.5
-     - 295.5
-     - 295.5
+     - 194.5
+     - 194.5
      - 194.5
    * - chain.delay_us
-     - 4.118 to 8.439
-     - 5.155 to 11.68
-     - 5.608 to 9.902
-     - 2.794 to 4.633
+     - 2.791 to 3.997
+     - 3.641 to 5.65
+     - 3.572 to 5.56
+     - 1.8 to 2.175
    * - chain.swing_mv
-     - 172.6 to 177.7
-     - 189.4 to 202.1
-     - 169.4 to 176.2
-     - 137.7 to 139.2
+     - 172.1 to 176.8
+     - 197.2 to 203.4
+     - 169.5 to 175.7
+     - 134.2 to 135.8
    * - chain.release_offset_mv
-     - -101.8 to 96.4
-     - -105.2 to 105.5
-     - -76.95 to 78.35
-     - -93.69 to 84.92
+     - -126 to 136.4
+     - -137.8 to 129.9
+     - -106.1 to 123.5
+     - -106.9 to 124
    * - chain.bit1_offset_mv
-     - -65.78 to 1.317
-     - -54.42 to 64.24
-     - -59.15 to 23.98
-     - -40.44 to -11.58
+     - -60.35 to -5.744
+     - -76.34 to -5.402
+     - -58.58 to 13.37
+     - -35.68 to -14.04
    * - chain.dc_offset_mv
-     - -43.18 to -32.34
-     - -56.06 to -32.49
-     - -39.22 to -23.28
-     - -22.85 to -18.66
+     - -47.56 to -38.58
+     - -63.3 to -51.66
+     - -43.22 to -29.26
+     - -26.64 to -22.92
    * - loop.pm_amplify_deg
-     - 88.83
-     - 86.85
-     - 87.83
-     - 88.73
+     - 91.33
+     - 93.31
+     - 89.77
+     - 90.77
    * - loop.pm_settle_deg
-     - 70.35
-     - 62.71
-     - 68.17
-     - 70.88
+     - 73.4
+     - 65.64
+     - 71.79
+     - 73.68
    * - loop.gain_db
-     - 32.32
-     - 32.34
-     - 32.25
-     - 32.31
+     - 32.21
+     - 32.23
+     - 32.14
+     - 32.19
    * - loop.hp_khz
-     - 1.822
-     - 1.708
-     - 1.313
-     - 2.657
+     - 1.867
+     - 1.726
+     - 1.326
+     - 2.773
    * - loop.lp_khz
-     - 73.5
-     - 81.3
-     - 53.95
-     - 80.59
+     - 181.2
+     - 155.6
+     - 125.5
+     - 192.7
    * - startup.enable_us
-     - 8.61
-     - 9.218
-     - 11.56
-     - 9.286
+     - 8.602
+     - 9.219
+     - 11.57
+     - 9.285
    * - startup.power_up_us
-     - 23.18
-     - 26.54
+     - 23.17
+     - 26.52
      - 26.34
      - 19.64
    * - startup.settle_enable_us
-     - 20.42
-     - 30.14
-     - 30.24
+     - 20.66
+     - 30.76
+     - 30.43
      - 23.71
    * - startup.settle_power_up_us
-     - 36.7
-     - 48.02
-     - 47.68
-     - 34.61
+     - 36.94
+     - 48.62
+     - 47.85
+     - 34.63
    * - inject.transfer_db
      - -9.554
-     - -9.549
+     - -9.548
      - -9.555
      - -9.626
-   * - idd.rx_ua
+   * - comparator.hysteresis_mv
+     - 7.856
+     - 7.042
+     - 8.539
+     - 8.145
+   * - comparator.offset_mv
+     - -0.2823
+     - -0.3106
+     - -0.2416
+     - -0.2451
+   * - comparator.delay_rise_us
+     - 1.13
+     - 1.179
      - 1.324
+     - 1.006
+   * - comparator.delay_fall_us
+     - 1.48
+     - 1.671
+     - 1.702
+     - 1.212
+   * - idd.rx_ua
+     - 1.894
      - -
      - -
-     - 1.698
+     - 2.346
    * - idd.pd_na
-     - 3.766
+     - 3.734
      - -
      - -
-     - 34.95
+     - 36.67
    * - amp_noise.vn_uvrms
      - -
      - -
-     - 31.92
+     - 28.13
      - -
 
-The 2% step at venv is 3.7 to 5.1 mV and venv is 54 to 90 mV, below the plan's
+The 2% step at venv is 3.8 to 5.2 mV and venv is 54 to 90 mV, below the plan's
 budget, because the carrier at rf is about 105 mV. Over the eight mismatch
-samples at tt every payload bit decodes and the wake is 194.5 us, and at
-ss_hot three samples wake at 275 us.
+samples at tt and at ss_hot every payload bit decodes and the wake is 194.5 us.
+The worst delay over the samples is 5.48 us at tt and 7.31 us at ss_hot.
 
 CPU time
 ~~~~~~~~
 
-The carrier stage takes about 11 to 12 CPU minutes at one corner, four times
-the plan's 3 minutes, because the whole top has about 150 PSP devices and the
-carrier needs about 48 points per period. A mismatch sample skips the stage's
-power-down run. Each injection-driven case takes about 20 s, so a nominal
-chain run is about 15 CPU minutes and a sample about 12. The loop, startup and
-noise benches take a minute or two each, because their operating points come
-from transients. The whole of `.ci/run` on commit 6ec2c32 took 34.6 minutes of
-wall time and 223 CPU minutes on 8 cores, of which the chain's 16 mismatch
-samples are most. That is above the 30 minutes aimed at.
+The whole of `.ci/run` on commit 0b04f4c took 74.5 minutes of wall time and
+517 CPU minutes on 8 cores, against 31.7 minutes and 205 CPU minutes on commit
+7044037 and the 30 minutes aimed at. The carrier stage is most of it. In that
+run each stage took 18 to 31 minutes of wall time with every core busy, and
+the stage runs once in each of the chain's 4 corners and 16 mismatch samples
+and once more in the model bench. Earlier runs measured 11 to 12 CPU minutes a
+stage. The new benches add little (model about 20 CPU minutes, most of it its
+own carrier stage, logic 1.3, flow 2, reset seconds). Why the stage now takes
+longer has not been found. Each injection-driven case takes about 20 to 30 s.
+The loop, startup and noise benches take a minute or two each, because their
+operating points come from transients. Until the carrier stage is made
+cheaper, CI misses its 30 minutes.
 
 Design failures
 ---------------
@@ -550,6 +735,35 @@ and the fix that the design now carries.
      - The operating points come from a 400 us transient after a 20 us ramp,
        and the l-match, which stopped that transient and carries no DC to
        the doubler behind Cc, is replaced by its 50 ohm path.
+   * - amp_noise stopped at ss_hot with timestep too small in the CI run of
+       commit 7044037
+     - The transient that gives its operating point stepped at up to 1 us
+       through the release of settle.
+     - Steps of at most 0.5 us, as the loop bench.
+   * - The chain bench gave no value at any corner in the CI run of commit
+       f69d0fe (78 minutes of wall time)
+     - The run shared the 8 cores with up to 17 other simulations, and every
+       chain run passed signoff's 30 minute limit.
+     - The chain bench may take 45 minutes, and CI runs alone on the machine.
+   * - The logic bench saw no settle pulse when test mode was entered from
+       receive
+     - The bench raised test_req exactly at a clock edge. In the zero-delay
+       simulation the test_en register took the new level while the settle
+       counter still saw no mode change.
+     - rx_req and test_req are synchronous to clk, so the bench changes them
+       1 us after an edge, inside the input delay of the flow's constraints.
+   * - The model's vamp ran 2.5 V from vmid when test mode was entered
+       without a resettle
+     - The model's output had no limit.
+     - The output saturates 0.1 V from either rail through a softplus, which
+       leaves the middle linear.
+   * - The model's SNR for 0.6% ASK ignored the centre of vamp's levels
+     - vamp's two levels sit 43 mV below vmid at 2% ASK and 6.9 mV below at
+       0.6% on the transistors (tt), a shift that grows as the swing to the
+       power 1.5, so the output is not centred as the SNR equation assumed.
+     - The model bench runs the transistor chain at both indices and takes the
+       centre's power law from them, and the SNR holds the smaller distance
+       from the shifted levels to the trip point.
 
 Runs outside CI
 ---------------
@@ -772,6 +986,77 @@ about 1.0 to 2.8 kHz. At ff_wcs_hot_hi the core's VGS is only 93 mV (about
 3.5 UT), and the reference current creeps from 30 to 80 us after its kick has
 ended.
 
+The crossings were run again on the drawn amplifier after commit d47525c
+(``signoff run crossings/crossings.toml -j 3`` on a clean clone of commit
+f69d0fe, 16 CPU minutes and 5.6 minutes of wall time). signoff ran every bench
+but the carrier stage and the comparator, which no row of that configuration
+uses, so the carrier and comparator lines of the table above still come from
+the schematic run. The misses are the same three: the high-pass corner reads
+3.03 kHz at ff_cold_hi and 3.75 kHz at ss_bcs_cold_lo, and the settling rows
+read 63.7 and 74.1 us at ff_wcs_hot_hi.
+
+.. list-table:: Crossings on the drawn amplifier, commit f69d0fe
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_lo
+     - ff_hot_lo
+     - ff_cold_hi
+     - ss_bcs_cold_lo
+     - ff_wcs_hot_hi
+   * - idd.rx_ua
+     - 1.548
+     - 2.257
+     - 2.259
+     - 2.719
+     - 1.344
+   * - idd.pd_na
+     - 2.49
+     - 33.1
+     - 3.12
+     - 2.50
+     - 36.5
+   * - amp_noise.vn_uvrms
+     - 20.6
+     - 31.4
+     - 24.1
+     - 24.2
+     - 30.1
+   * - loop.pm_amplify_deg, pm_settle_deg
+     - 93.3, 65.6
+     - 90.9, 73.7
+     - 95.2, 69.8
+     - 93.3, 56.6
+     - 94.0, 78.7
+   * - loop.hp_khz (row 0.8 to 3)
+     - 1.73
+     - 2.94
+     - 3.03, missed
+     - 3.75, missed
+     - 1.62
+   * - startup.enable_us, power_up_us
+     - 9.2, 26.5
+     - 9.3, 16.7
+     - 6.5, 18.9
+     - 6.3, 24.4
+     - 23.9, 34.3
+   * - startup.settle_enable_us, settle_power_up_us (row 50)
+     - 30.8, 48.6
+     - 23.5, 33.5
+     - 25.9, 31.7
+     - 19.3, 37.8
+     - 63.7, 74.1, missed
+   * - inject.transfer_db
+     - -9.548
+     - -9.615
+     - -9.560
+     - -9.551
+     - -9.670
+
+The receive current of 2.72 uA at ss_bcs_cold_lo lies above the 2.5 uA that
+the specification sets at typical only, because every bias current follows
+the VGS/R core current, which runs highest there.
+
 Rows met after several attempts
 -------------------------------
 
@@ -869,5 +1154,8 @@ grows by 100 us.
    about 0.5 uA more. The low-pass at every corner lies above the plan's 30
    to 110 kHz band, which no row holds and which adds no noise inside the
    1 to 50 kHz band of the noise row. The output still sits 30 to 60 mV below
-   vmid on average over the payload (chain.dc_offset_mv), as it did before;
-   its cause has not been studied, and the margins above hold with it.
+   vmid on average over the payload (chain.dc_offset_mv), as it did before.
+   The model bench later showed that this shift grows with the swing (43 mV
+   at 2% and 6.9 mV at 0.6% ASK at tt), which points at a rectification in
+   the amplifier rather than an offset. Its cause in the circuit has not been
+   studied, and the margins above hold with it.

@@ -48,7 +48,9 @@ unless the line says otherwise.
        amplifier for milliseconds.
      - minor
      - demod_ctrl restarts settle on every change of en or test_en.
-     - logic bench case (not built yet, listed as pending)
+     - logic bench case "test mode entered while receiving" (row
+       logic_bench): settle rises with test_en, vamp within 50 mV of vmid
+       10 us after release, pass after the window
    * - R5
      - The doubler's gate bias conducts 2 to 4 uS and shunts the test divider,
        moving the transfer to -13.6 dB.
@@ -74,7 +76,8 @@ unless the line says otherwise.
        ties to 11 dB.
      - minor
      - BER = 0.5 exp(-SNR/2), with the signal taken to the real trip point.
-     - model's BER test (model not built yet, listed as pending)
+     - test ``test_ber_at_eleven_decibels`` (9.2e-4 at 11 dB); the model
+       bench places the levels about their measured centre
    * - R9
      - Each picoampere of leakage into vg at ff_hot moves vamp by about 3 mV
        through a 3 Gohm pseudo-resistor.

@@ -1,0 +1,462 @@
+achtag-demod ASK receiver
+=========================
+
+achtag-demod is a tag-to-tag ASK receiver for battery-less condition-monitoring
+tags, in IHP SG13G2. It decodes Manchester-coded 2% ASK at 10 kbps from a
+915 MHz carrier of -28 dBm, draws about 1.9 uA from 1.2 V in receive mode,
+and decides its first correct bit within 200 us of enable at every stream
+phase. A production tester checks it through the tin pin without an RF
+source. The IP is an analog macro (demod) with its controller demod_ctrl in
+SystemVerilog.
+
+An NMOS voltage doubler with threshold-cancelling gate bias turns the carrier
+into an envelope (venv). A capacitive-feedback amplifier with a balanced
+pseudo-resistor raises the ASK step about 41 times, and a continuous-time
+comparator with about 8 mV of hysteresis slices it into dout. A fast-settle
+switch holds the amplifier for 50 us after enable, so that it wakes within two
+bits. A self-biased current reference with power-down feeds every block.
+
+Block diagram
+-------------
+
+::
+
+            off-chip            demod                                              demod_ctrl
+  50 ohm --[L-match]-- rf --> envdet --venv--> bbamp --vamp--> comparator --dout--> synchroniser, edge counter --> done, pass
+  source   Q = 30      1 pF     ^  Ro, Co       ^  Cg/Cf = 40    ^ vmid             settle timer --> en, settle, test_en
+                                |               |  pseudo-R      |
+                tin --> inject (test_en)        +---- bias (en) -+---- currents, vref, doubler bias
+
+Pins
+----
+
+.. list-table:: demod
+   :header-rows: 1
+
+   * - pin
+     - direction
+     - description
+   * - rf
+     - input
+     - carrier from the off-chip L-match; the pad, ESD and package add about 1 pF
+   * - tin
+     - input
+     - test injection, driven by the tester through at most 1 kohm; at most 0.75 V
+   * - en
+     - input
+     - high: receive or test; low: power-down
+   * - settle
+     - input
+     - high: fast-settle switch closed, vmid filter bypassed
+   * - test_en
+     - input
+     - high: injection switch closed and doubler bias off
+   * - dout
+     - output
+     - high when the carrier amplitude is high; low in power-down
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+.. list-table:: demod_ctrl
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - clk
+     - input
+     - the tag's 100 kHz clock
+   * - rst_n
+     - input
+     - asynchronous reset, active low
+   * - rx_req, test_req
+     - input
+     - receive and test requests, synchronous to clk
+   * - dout
+     - input
+     - from demod, asynchronous, through a two-flop synchroniser
+   * - en, settle, test_en
+     - output
+     - to demod through sg13g2_buf_1 or larger
+   * - dout_sync
+     - output
+     - synchronised dout
+   * - done, pass
+     - output
+     - test-mode result, held until the next mode change
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - range
+   * - supply vdd
+     - 1.08 to 1.32 V
+   * - temperature
+     - -40 to 85 C
+   * - carrier
+     - 915 MHz, -28 dBm available from a 50 ohm antenna
+   * - modulation
+     - 2% ASK, m = (Amax - Amin)/(Amax + Amin), Manchester at 10 kbps, a 1 rising at mid-bit
+   * - off-chip match
+     - shunt 8.7 pF on the antenna side, series 30.4 nH with Q = 30
+   * - clock
+     - 100 kHz on clk
+
+Operation
+---------
+
+rx_req raises en at the next clock edge. demod_ctrl holds settle high for five
+clock cycles (50 us) after en rises and after every change of en or test_en.
+While settle is high the amplifier's output sits at vmid and dout carries no
+data. After release the amplifier recentres through its high-pass corner and
+dout follows the carrier's Manchester stream. The first bit whose mid-bit
+transition follows release is decided within 145 us of release at any stream
+phase (195 us from en), and the bits after it follow with a delay from
+envelope edge to dout edge of at most 5.7 us at the corners and 7.3 us
+over the mismatch samples. en low puts every block into power-down with dout
+low.
+
+Electrical characteristics
+--------------------------
+
+Figures over the four sign-off corners (tt: 1.2 V, 27 C; ss_cold: 1.08 V,
+-40 C; ss_hot: 1.08 V, 85 C; ff_hot: 1.32 V, 85 C, with slow or fast
+passives at the slow and fast corners) and over eight mismatch samples of the
+OTA input pair, the Cg/Cf ratio and the comparator at tt and at ss_hot. Typical
+is tt. Transistor figures simulate the extracted amplifier with the other
+blocks on their schematics and estimated wire loads. Model figures come from
+the Verilog-A model with parameters from transistor benches at tt in the same
+run. Every figure is from the CI run of commit 0b04f4c (``.ci/run``, which
+calls ``signoff run`` on signoff/demod.toml and signoff/bbamp.toml). Rows
+marked goal are stretch goals and not guaranteed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 9 9 9 7 14
+
+   * - parameter
+     - conditions
+     - least
+     - typical
+     - greatest
+     - unit
+     - limit
+   * - Receive current
+     - tt, 1.2 V, 27 C
+     - -
+     - 1.89
+     - -
+     - uA
+     - at most 2.5
+   * - Power-down current
+     - ff, 1.32 V, 85 C
+     - -
+     - 36.67
+     - -
+     - nA
+     - at most 100
+   * - Payload bit errors, chain from tin
+     - every corner, ten cases
+     - 0
+     - 0
+     - 0
+     - bits
+     - 0
+   * - Payload bit errors with mismatch
+     - tt, 8 samples
+     - 0
+     - -
+     - 0
+     - bits
+     - 0
+   * - First correct bit after en
+     - every corner, worst phase
+     - 194.5
+     - 194.5
+     - 194.5
+     - us
+     - at most 200
+   * - First correct bit after en with mismatch
+     - tt, 8 samples
+     - 194.5
+     - -
+     - 194.5
+     - us
+     - at most 200
+   * - First correct bit after en with mismatch
+     - ss, 1.08 V, 85 C, 8 samples
+     - 194.5
+     - -
+     - 194.5
+     - us
+     - at most 200
+   * - Envelope edge to dout edge after release
+     - every corner
+     - 1.8
+     - 3.93
+     - 5.65
+     - us
+     - at most 8
+   * - Envelope edge to dout edge with mismatch
+     - tt, 8 samples
+     - 2.33
+     - -
+     - 5.48
+     - us
+     - at most 8
+   * - Envelope edge to dout edge with mismatch
+     - ss, 1.08 V, 85 C, 8 samples
+     - 3.07
+     - -
+     - 7.31
+     - us
+     - at most 8
+   * - Amplifier input noise, 1 to 50 kHz
+     - ss, 1.08 V, 85 C
+     - -
+     - 28.13
+     - -
+     - uVrms
+     - at most 60
+   * - Amplifier phase margin, amplifying
+     - every corner
+     - 89.77
+     - 91.33
+     - 93.31
+     - deg
+     - at least 45
+   * - Amplifier phase margin, settle closed
+     - every corner
+     - 65.64
+     - 73.40
+     - 73.68
+     - deg
+     - at least 45
+   * - Amplifier high-pass corner
+     - every corner
+     - 1.33
+     - 1.87
+     - 2.77
+     - kHz
+     - 0.8 to 3
+   * - Bias within 10% after en
+     - every corner
+     - 8.6
+     - 8.6
+     - 11.57
+     - us
+     - at most 50
+   * - Bias within 10% after a 20 us supply ramp
+     - every corner
+     - 19.64
+     - 23.17
+     - 26.52
+     - us
+     - at most 50
+   * - Bias, vref, vmid, doubler bias within 0.2% after en
+     - every corner
+     - 20.66
+     - 20.66
+     - 30.76
+     - us
+     - at most 50
+   * - Bias, vref, vmid, doubler bias within 0.2% after the ramp
+     - every corner
+     - 34.63
+     - 36.94
+     - 48.62
+     - us
+     - at most 50
+   * - Transfer from tin to venv
+     - every corner
+     - -9.63
+     - -9.55
+     - -9.55
+     - dB
+     - -10.54 to -8.54
+   * - Comparator hysteresis
+     - every corner
+     - 7.04
+     - 7.86
+     - 8.54
+     - mV
+     - 5 to 15
+   * - Model against transistors, vamp swing at 2% ASK
+     - tt
+     - -
+     - -0.184
+     - -
+     - dB
+     - -1.5 to 1.5
+   * - Model SNR at the comparator, 0.6% ASK
+     - tt, -28 dBm
+     - -
+     - 25.71
+     - -
+     - dB
+     - at least 11 (goal)
+   * - First correct bit after en (goal)
+     - every corner, worst phase
+     - 194.5
+     - 194.5
+     - 194.5
+     - us
+     - at most 100 (goal)
+
+The amplifier alone on its extracted layout reads 28.2 uVrms of input noise
+from 1 to 50 kHz at ss_hot (signoff/bbamp.toml, same run). The figures below
+are printed by the same benches beside the rows and carry no limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 12 12 12 10
+
+   * - parameter
+     - least
+     - typical
+     - greatest
+     - unit
+   * - Carrier at rf, -28 dBm
+     - 103.6
+     - 105.7
+     - 106.0
+     - mV
+   * - Envelope DC level at venv
+     - 54.00
+     - 70.11
+     - 89.73
+     - mV
+   * - Envelope 2% ASK step
+     - 3.81
+     - 4.58
+     - 5.22
+     - mV
+   * - Envelope time constant
+     - 0.318
+     - 0.352
+     - 0.401
+     - us
+   * - Amplifier midband gain, vin to vout
+     - 32.14
+     - 32.21
+     - 32.23
+     - dB
+   * - Amplifier low-pass corner
+     - 125.5
+     - 181.2
+     - 192.7
+     - kHz
+   * - vamp swing, 2% ASK
+     - 134.2
+     - 172.1 to 176.8
+     - 203.4
+     - mV
+   * - Centre of vamp's levels against vmid, 2% ASK
+     - -63.30
+     - -47.56 to -38.58
+     - -22.92
+     - mV
+   * - Comparator offset (no mismatch)
+     - -0.311
+     - -0.282
+     - -0.242
+     - mV
+   * - Comparator delay, dout rising, 10 mV overdrive
+     - 1.01
+     - 1.13
+     - 1.32
+     - us
+   * - Comparator delay, dout falling, 10 mV overdrive
+     - 1.21
+     - 1.48
+     - 1.7
+     - us
+
+Typical curves
+--------------
+
+.. figure:: chain_tt.png
+
+   Chain at tt with the amplifier extracted: venv, vamp against vmid and
+   dout, rising preamble with a mid-bit edge 0.5 us before release
+   (``make chain``, then ``make plots``).
+
+.. figure:: amp_curves.png
+
+   Amplifier at tt, extracted: closed-loop response from vin and
+   input-referred noise density (``make plots`` on the circuits of commit 0b04f4c, benches/amp_curves.sp at tt).
+
+.. figure:: ber.png
+
+   Bit error rate from the model at tt against ASK index at -28 dBm and
+   against available power at 2% ASK (``python3 -m achtag.ber`` on the model bench of the CI run of commit 0b04f4c).
+
+.. figure:: bbamp_layout.png
+
+   The drawn amplifier: ota (left) and bbamp_network (right)
+   (``make layout-plot``).
+
+Test-mode procedure
+-------------------
+
+The tester needs no RF source. It drives tin and reads done and pass.
+
+1. Hold rst_n high, with clk running at 100 kHz.
+2. Drive tin with a 5 kHz square wave of 15 mV peak to peak about 0.21 V,
+   through a source of 1 kohm or less.
+3. Raise rx_req and test_req together, or test_req alone while receiving.
+   test_en closes the injection switch and turns the doubler's bias off, and
+   settle holds the amplifier for 50 us.
+4. After release demod_ctrl counts dout edges for 100 cycles (1 ms).
+5. Read done and pass 1.06 ms after the request or later. pass is high when
+   8 to 12 edges were counted. The stimulus gives 10.
+
+Through the injection divider (nominal 1/3, -9.63 to -9.55 dB over corners) the
+stimulus is 5 mV peak to peak at venv, and about 200 mV at vamp. No stimulus,
+a dead amplifier or comparator, or a stimulus at half or twice the rate gives
+no pass. Lowering test_req resettles the amplifier and clears done and pass.
+
+Known limitations
+-----------------
+
+- Only the amplifier is drawn. The detector, the injection path, the
+  comparator and the bias are simulated from their schematics with estimated
+  wire loads.
+- The carrier at rf is about 105 mV at -28 dBm, so venv is 54 to 90 mV with a
+  2% step of 3.8 to 5.2 mV over corners.
+- The first correct bit comes at 194.5 us at the worst stream phase. The
+  stretch goal of 100 us is met only when the stream is aligned with release.
+- vamp's two levels are centred about 43 mV below vmid at 2% ASK (tt), a shift
+  that grows with the swing. The margins above hold with it, and the model's
+  SNR includes it.
+- At two crossings of the operating ranges the high-pass corner leaves its
+  0.8 to 3 kHz window (3.03 kHz at ff, 1.32 V, -40 C and 3.75 kHz at ss with
+  fast passives, 1.08 V, -40 C), and at fast transistors with slow passives,
+  1.32 V, 85 C the bias settles to 0.2% in 64 to 74 us instead of 50 us. The
+  chain was not run at these crossings.
+- The whole receiver fed from the carrier was run at tt for the first bit
+  only, on the amplifier before its last revision.
+- Noise figures are estimates from .noise. ngspice's devices are silent in
+  transient, so the transistor chain runs carry no noise.
+- rx_req and test_req must be synchronous to clk. settle can glitch for a
+  gate delay when en rises, far faster than the fast-settle switch.
+- The logic was timed with the platform's nominal parasitics at both corners,
+  and its GDS was not run through DRC or LVS.
+
+Source of the figures
+---------------------
+
+The electrical characteristics and the chain plot come from the CI run of
+commit 0b04f4c on a clean clone (2026-12-23, ``SIGNOFF PASS`` on both
+configurations). The amplifier curves come from benches/amp_curves.sp at tt
+on the same design (``make plots``), the bit error rate from the model bench's
+parameters of that run (``python3 -m achtag.ber``, as the second step of
+``make ber``), and the layout picture from ``make layout-plot``. The
+crossings in the known limitations come from ``make crossings`` at commit
+f69d0fe, whose circuits the later commit leaves unchanged. The design notes
+record every run outside CI with its command.

@@ -13,27 +13,43 @@ An NMOS voltage doubler with threshold-cancelling gate bias turns the carrier
 into an envelope. A capacitive-feedback amplifier with a balanced
 pseudo-resistor raises the ASK step about 40 times, and a continuous-time
 comparator slices it into a bit stream. demod_ctrl, in SystemVerilog, sequences
-enable and fast-settle on the tag's 100 kHz clock.
+enable and fast-settle on the tag's 100 kHz clock, and in test mode counts
+dout's edges. An event-free Verilog-A model of the receiver takes its
+parameters from the block benches. doc/datasheet.rst is the reference manual.
 
 ```
           off-chip             demod (analog macro)                               demod_ctrl
- 50 ohm --[L-match]-- rf --> envdet --venv--> bbamp --vamp--> comparator --dout--> synchroniser
+ 50 ohm --[L-match]-- rf --> envdet --venv--> bbamp --vamp--> comparator --dout--> synchroniser, edge counter --> done, pass
  source   Q = 30      1 pF      ^   Ro, Co      ^  Cg/Cf, pseudo-R  ^ vmid           settle timer --> en, settle, test_en
                                 |               |                   |
                tin --> inject (test_en)         +----- bias (en) ---+--- currents, vref, doubler bias
 ```
 
+## Production test
+
+The tester drives tin with a 5 kHz square wave of 15 mV peak to peak about
+0.21 V, through 1 kohm or less, and raises test_req. demod_ctrl closes the
+injection switch, turns the doubler's bias off, resettles the amplifier for
+50 us and then counts dout's edges for 1 ms. done rises at the end of the
+window, and pass with it when 8 to 12 edges were counted (the stimulus gives
+10). No stimulus, or a stimulus at half or twice the rate, gives no pass.
+
 ## Results
 
 The tables are spec/table.md of the two sign-off runs of `.ci/run` on a clean
-clone of commit 7044037 (2026-12-23). In every run of the receiver the
-baseband amplifier is its extracted layout (Magic, capacitance only, fingers
-merged), and envdet, inject, comparator and bias are their schematics with
-estimated wire loads. signoff marks a row "on the schematic" whenever any block
-of the run is a schematic, so here it means that the amplifier is extracted and
-the other blocks are not. No figure comes from the model, which is not built
-yet. "Worst" is the worst corner or sample. In this run amp_noise stopped at ss_hot (transient operating point, timestep too small); it was met in the CI run of d924ff7 on the same netlists (its figure was not kept), and the bench now steps at 0.5 us, which reads 28.13 uVrms at ss_hot (signoff sim, not a whole CI run). The rows marked missed or not
-measured stand in signoff/pending with their figures and reasons.
+clone of commit 0b04f4c (2026-12-23), which ended `SIGNOFF PASS` on both
+configurations in 74.5 minutes of wall time and 517 CPU minutes on 8 cores,
+well above the 30 minutes aimed at (see the design notes on CPU time). In
+every transistor run the baseband amplifier is its extracted layout (Magic,
+capacitance only, fingers merged), and envdet, inject, comparator and bias are
+their schematics with estimated wire loads. signoff marks a row "on the
+schematic" whenever any block of the run is a schematic, so here it means that
+the amplifier is extracted and the other blocks are not. The two model rows
+come from the Verilog-A model, whose parameters the model bench takes from
+transistor benches in the same run, and the logic bench runs demod_ctrl around
+that model. The reset row is an Icarus run and the slack and violation rows
+come from the OpenROAD flow. "Worst" is the worst corner or sample. The
+stretch row on the wake is missed and gates nothing.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -43,21 +59,21 @@ measured stand in signoff/pending with their figures and reasons.
 | First correct bit decided after enable (stretch) | at most 100 | 194.5 | us | tt | 194.5 | 194.5 | missed on the schematic (stretch) |
 | Receive current from vdd | at most 2.5 | 1.8937 | uA | tt | 1.8937 | 1.8937 | met on the schematic |
 | Power-down current from vdd | at most 100 | 36.674 | nA | ff_hot | 36.674 | 36.674 | met on the schematic |
-| Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 |  | uVrms |  |  |  | not measured |
+| Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 | 28.13 | uVrms | ss_hot | 28.13 | 28.13 | met on the schematic |
 | Phase margin of the amplifier loop, amplifying | at least 45 | 89.771 | deg | ss_hot | 89.771 | 93.314 | met on the schematic |
 | Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 65.641 | deg | ss_cold | 65.641 | 73.681 | met on the schematic |
 | Bias reference within 10% of its final current after enable | at most 50 | 11.565 | us | ss_hot | 8.6019 | 11.565 | met on the schematic |
 | Bias reference within 10% of its final current after the supply ramp | at most 50 | 26.519 | us | ss_cold | 19.637 | 26.519 | met on the schematic |
 | Transfer from test pin to doubler output, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.6262 | dB | ff_hot | -9.6262 | -9.5479 | met on the schematic |
-| Model against transistors: amplifier output amplitude for 2% ASK | at least -1.5, at most 1.5 |  | dB |  |  |  | not measured |
-| Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 |  | dB |  |  |  | not measured (stretch) |
-| Self-checking logic bench around the model | at least 0, at most 0 |  | failures |  |  |  | not measured |
-| Outputs unknown after reset, Icarus | at least 0, at most 0 |  | outputs |  |  |  | not measured |
-| Routed self-test logic: router and antenna violations | at least 0, at most 0 |  | violations |  |  |  | not measured |
-| Setup slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Setup slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Hold slack, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Model against transistors: amplifier output amplitude for 2% ASK | at least -1.5, at most 1.5 | -0.184 | dB | tt | -0.184 | -0.184 | met on the schematic |
+| Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 | 25.708 | dB | tt | 25.708 | 25.708 | met on the schematic (stretch) |
+| Self-checking logic bench around the model | at least 0, at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
+| Outputs unknown after reset, Icarus | at least 0, at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| Routed self-test logic: router and antenna violations | at least 0, at most 0 | 0 | violations | tt | 0 | 0 | met |
+| Setup slack, slow corner, 5% derate | at least 0 | 7997.1 | ns | tt | 7997.1 | 7997.1 | met |
+| Setup slack, fast corner, 5% derate | at least 0 | 7998.7 | ns | tt | 7998.7 | 7998.7 | met |
+| Hold slack, slow corner, 5% derate | at least 0 | 0.5251 | ns | tt | 0.5251 | 0.5251 | met |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.1877 | ns | tt | 0.1877 | 0.1877 | met |
 | Comparator hysteresis, the plan's 10 mV within a half either way | at least 5, at most 15 | 7.0419 | mV | ss_cold | 7.0419 | 8.5391 | met on the schematic |
 | Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.7729 | kHz | ff_hot | 1.3262 | 2.7729 | met on the schematic |
 | Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 30.756 | us | ss_cold | 20.66 | 30.756 | met on the schematic |
@@ -76,6 +92,15 @@ caught by LVS):
 |---|---|---|---|---|---|---|---|
 | Input-referred noise of the drawn amplifier, 1 to 50 kHz, estimate from .noise | at most 60 | 28.216 | uVrms | ss_hot | 28.216 | 28.216 | met |
 
+The three planted faults of the receiver were caught in the same run: three
+rhigh units in the injection resistor (inject_ratio), the comparator's
+cross-coupled loads drawn at twice their width (comparator_hysteresis, a
+figure that the model takes from its bench), and pass left out of the
+counter's reset (logic_reset).
+
+signoff/pending still lists the crossings where rows of the project's own
+miss (see the design notes).
+
 ![Drawn amplifier](doc/bbamp_layout.png)
 
 The picture shows the OTA (left) and bbamp_network (right) as drawn by
@@ -93,9 +118,10 @@ by `python3 -m achtag.plot` from that run's trace, as `make plots` does after
 ## Set-up
 
 The machine needs ngspice 45 with XSPICE, Icarus Verilog 13, KLayout with the
-kit's PCells, Magic and Netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and
-`signoff`, the project's sign-off tool. Only a run whose last line reads
-`SIGNOFF PASS` is signed off.
+kit's PCells, Magic and Netgen, OpenVAF, Yosys and OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 PDK under
+`$PDK_ROOT`, and `signoff`, the project's sign-off tool. Only a run whose last
+line reads `SIGNOFF PASS` is signed off.
 
 ```
 python3 -m pip install -r requirements.txt
@@ -103,17 +129,23 @@ make all
 ```
 
 `make all` builds the logic for d_cosim, draws the amplifier
-(build/layout/*.gds, from layout/bbamp.py) and writes the netlists that the
-benches simulate for it (build/pex/*.spice): Magic's extraction with
+(build/layout/*.gds, from layout/bbamp.py), writes the netlists that the
+benches simulate for it (build/pex/*.spice: Magic's extraction with
 capacitance, as `signoff extract` writes it, with the fingers of each device
-merged back into one instance by layout/fingers.py.
+merged back into one instance by layout/fingers.py) and compiles the receiver
+model (build/model/demod_model.osdi).
 
 ## Use
 
 `make chain` runs the chain bench at typical: the carrier stage, then the
 injection-driven chain with demod_ctrl in the loop. It prints the decoded bits
 of each case, the wake time and the analog figures beside them
-(`make chain CORNER=ss_cold` for another corner).
+(`make chain CORNER=ss_cold` for another corner). `make reset` runs the
+Icarus reset test of demod_ctrl, and `make flow` takes demod_ctrl through the
+OpenROAD flow into build/flow and prints its violations and slacks.
+`signoff sim signoff/demod.toml model --corner tt` fits the receiver model to
+the block benches and compares it with the transistors, and `signoff sim
+signoff/demod.toml logic --corner tt` runs the logic bench around the model.
 
 The test command, which CI runs through `.ci/run`, is:
 
@@ -133,7 +165,9 @@ doc/design_notes.rst:
 |---|---|---|
 | `make carrier` | the carrier bench with 10 us at each ASK level, at every corner | about 45 min a corner |
 | `make chain-carrier` | the whole receiver fed from the 50 ohm source at -28 dBm through the L-match, test_en low, both release polarities side by side; `CARRIER_BITS` sets the stream length | about 6.6 CPU hours for bit 0 in both polarities (see the design notes) |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | about 70 min |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 16 CPU min (the carrier stage of each crossing, when asked for with `signoff sim crossings/crossings.toml carrier --corner C`, 12 to 13 CPU min) |
+| `make ber` | the model bench at tt, then the model's bit error rate against ASK index and available power (build/ber) | about 27 CPU min |
+| `make plots` | doc/chain_tt.png from the trace of `make chain`, and doc/amp_curves.png from the amplifier's response and noise at tt | under 1 min after `make chain` |
 | `make layout-plot` | doc/bbamp_layout.png from the drawn amplifier | seconds |
 
 ## Layout of the repository
@@ -144,8 +178,11 @@ doc/design_notes.rst:
 | layout/ | the klayout.db script that draws the amplifier, its picture script and the finger merge |
 | benches/ | ngspice decks of the benches |
 | rtl/ | demod_ctrl and its d_cosim wrapper |
-| achtag/ | the chain bench driver, the Manchester decoder and the chain figures |
+| tb/ | the Icarus reset test of demod_ctrl |
+| flow/ | the OpenROAD flow configuration, constraints and timing scripts of demod_ctrl |
+| model/ | the Verilog-A model of the receiver and the subcircuit that joins its modules |
+| achtag/ | the command benches (chain, model, logic, flow), the Manchester decoder, the chain figures, the model fit and the bit error rate record |
 | tests/ | pytest tests, with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | runs/, crossings/ | configurations of the runs outside CI |
-| doc/ | design notes and the design review table |
+| doc/ | the datasheet, design notes, design review table and plots |

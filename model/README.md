@@ -30,7 +30,7 @@ release the output recentres through the high-pass pole.
 
     dh/dt = (w_hp + reset G w_lp) (venv - h)
     dy/dt = w_lp (-G (venv - h) - y)
-    vamp  = vmid + y
+    vamp  = vmid + y, saturating 0.1 V from either rail
 
 The comparator is a bistable state s with positive feedback of the hysteresis, which trips
 where vamp - vmid crosses offset - hysteresis/2 (dout rises) and offset + hysteresis/2
@@ -72,21 +72,22 @@ point, so it cannot include a carrier, and the figure is the detector's noise at
 
 The model states SNR = (Vs/Vn)^2 at the comparator input. Vs is the smaller distance from an
 ASK level to the trip point (vmid plus the offset), with the levels G k (A(1-m))^n and
-G k (A(1+m))^n centred on vmid. Vn is G times the root sum of squares of vn_det and vn_amp.
-BER = 0.5 exp(-SNR/2), which is 9.2e-4 at 11 dB.
+G k (A(1+m))^n. Vn is G times the root sum of squares of vn_det and vn_amp. BER =
+0.5 exp(-SNR/2), which is 9.2e-4 at 11 dB.
 
-| figure at -28 dBm, tt (model) | 2% ASK | 0.6% ASK |
+The transistor amplifier's levels are not centred on vmid. Their centre lies 43 mV below vmid
+at 2% ASK and 6.9 mV below at 0.6% in the model bench's chain cases at tt, a shift that grows
+with the swing. The model bench therefore also runs the transistor chain at 0.6% (tin levels
+from the detector law, since the carrier stage runs at 2% only), fits centre = c swing^p
+through the two points, and places the levels about that centre when it computes Vs.
+
+| figure at -28 dBm, tt (model, CI run of commit 0b04f4c) | 2% ASK | 0.6% ASK |
 |---|---|---|
 | vamp swing | 189 mV | 56.7 mV |
+| centre of the levels against vmid (transistor chain) | -43.3 mV | -6.9 mV |
 | Vn at the comparator input | 1.085 mV | 1.085 mV |
-| SNR | 38.8 dB | 28.3 dB |
-| BER | 2.2e-1639 | 2.0e-146 |
-
-Note that the transistor amplifier does not sit centred. In the model bench's chain case at
-tt its output averages 43 mV below vmid over the payload (2% ASK), which the model leaves
-out. At 2% that shortens Vs from about 94 mV to about 51 mV. If the same offset held at
-0.6%, the lower level would not reach the trip point. The transistor chain has not been run
-at 0.6%.
+| SNR | 32.5 dB | 25.7 dB |
+| BER | 4.3e-390 | 7.6e-82 |
 
 ## Model bench
 
@@ -117,9 +118,11 @@ so a test-mode bench needs only inject, loop and comparator.
 ## Bit error rate records
 
 `make ber` runs the model bench at tt, then `python3 -m achtag.ber` on its printout, and
-writes build/ber/ber.csv and build/ber/ber.png. It evaluates the SNR equation from 0.3% to 2%
-ASK at -28 dBm and from -40 to -26 dBm at 2%. Over both sweeps the equation's BER stays below
-1e-19 (19.6 dB at -40 dBm, 22.2 dB at 0.3%).
+writes build/ber/ber.csv and build/ber/ber.png (copied to doc/ber.png). It evaluates the SNR
+equation, with the centre law, from 0.3% to 2% ASK at -28 dBm and from -40 to -26 dBm at 2%.
+Over both sweeps the equation's BER stays below 1e-15 (18.6 dB at -40 dBm, 20.7 dB at 0.3%;
+`python3 -m achtag.ber` on the model bench's printout of the CI run of commit 0b04f4c, 6.5
+CPU minutes). The centre law is fitted at 0.6% and 2% and is extrapolated below 0.6%.
 
 Because those error rates cannot be simulated, the equation is checked at SNRs of 6 to 12 dB
 with seeded transients of the model, each of 20000 random Manchester bits. Band-limited
@@ -133,7 +136,7 @@ to it.
 |---|---|---|---|
 | 6 dB | 6.8e-2 | 7.9e-2 | 0.61 (m = 0.052%) |
 | 8 dB | 2.1e-2 | 3.8e-2 | 0.33 (m = 0.064%) |
-| 10 dB | 3.4e-3 | 1.2e-2 | 8.8e-2 (m = 0.079%) |
+| 10 dB | 3.4e-3 | 1.2e-2 | 8.7e-2 (m = 0.079%) |
 | 12 dB | 1.8e-4 | 3.6e-3 | 6.8e-3 (m = 0.097%) |
 
 With the noise raised, the sampled receiver errs more often than the equation says, by 1.2
@@ -142,10 +145,11 @@ after two equal half-bits (100 us against a time constant of 84 us), so the dist
 decision is less than half the midband swing. With the model's own noise the error rate is
 measurable only where the swing (4.9 to 9.2 mV) is about the comparator's hysteresis
 (7.9 mV), and there the hysteresis rather than the noise decides. The transients cost about
-8 CPU minutes and the whole target about 27, most of it the carrier stage.
+6.5 to 8 CPU minutes and the whole target about 27, most of it the carrier stage.
 
 ## Limits
 
-The model is linear from venv to vamp and does not clip at the rails. The comparator's delay
+The model is linear from venv to vamp up to its saturation 0.1 V from either rail, which is
+not fitted to the OTA's output range. The comparator's delay
 does not depend on its overdrive. The detector law is fitted at -28 dBm between the two ASK
 levels, so its use at other powers (`make ber`) is an extrapolation.
