@@ -575,10 +575,15 @@ The whole of `.ci/run` on commit 0b04f4c took 74.5 minutes of wall time and
 7044037 and the 30 minutes aimed at. The carrier stage is most of it. In that
 run each stage took 18 to 31 minutes of wall time with every core busy, and
 the stage runs once in each of the chain's 4 corners and 16 mismatch samples
-and once more in the model bench. Earlier runs measured 11 to 12 CPU minutes a
-stage. The new benches add little (model about 20 CPU minutes, most of it its
-own carrier stage, logic 1.3, flow 2, reset seconds). Why the stage now takes
-longer has not been found. Each injection-driven case takes about 20 to 30 s.
+and once more in the model bench. The deck of one mismatch sample's stage,
+run alone on an idle machine afterwards (ngspice on the CI run's deck, stopped
+by hand after 2.14 us of carrier), took 6.8 CPU minutes for those 2.14 us, so
+about 3.2 CPU minutes per microsecond and 15 CPU minutes for the stage's
+4.5 us. The 11 to 12 CPU minutes given for the stage before were measured
+before the amplifier was drawn, and with 20 stages at once on 8 cores each
+takes well over its CPU time in wall time. The new benches add little (model
+about 20 CPU minutes, most of it its own carrier stage, logic 1.3, flow 2,
+reset seconds). Each injection-driven case takes about 20 to 30 s.
 The loop, startup and noise benches take a minute or two each, because their
 operating points come from transients. Until the carrier stage is made
 cheaper, CI misses its 30 minutes.
