@@ -2,23 +2,18 @@
 
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 from achtag import model
-from achtag.chain import CONTROL, STDCELL, BenchError, bench_setting, run_deck
+from achtag.chain import CONTROL, ROOT, STDCELL, BenchError, bench_setting, run_deck
 from achtag.decode import edge_time
 from achtag.trace import TraceError, column, read_trace
 
-ROOT = Path(__file__).resolve().parents[1]
 LOGIC_DECK = ROOT / "benches" / "logic.sp"
 
 CLOCK_US = 10.0
 CLOCK_DELAY_US = 10.0
 SETTLE_CYCLES = 5
 WINDOW_CYCLES = 100
-
-# rx_req and test_req are synchronous to clk and never change at its edge; 1 us after
-# an edge lies inside the input delay of the flow's constraints
 
 # production tester's stimulus on tin, through its 1 kohm
 TIN_DC = 0.21
@@ -36,9 +31,10 @@ class Case:
     rate_hz: float
     passes: bool
     test_at_us: float = 2.0
-    carrier: float = 0.0
 
 
+# rx_req and test_req are synchronous to clk and never change at its edge; 1 us after
+# an edge lies inside the input delay of the flow's constraints
 CASES = {
     "tester stimulus": Case(TIN_RATE_HZ, True),
     "no stimulus": Case(0.0, False),
@@ -126,10 +122,10 @@ def logic_case(folder, case, parameters, vdd, header, netlist):
     stop_us = case.test_at_us + CLOCK_DELAY_US + (SETTLE_CYCLES + WINDOW_CYCLES + 6) * CLOCK_US
     trace = folder / "trace.txt"
     trace.unlink(missing_ok=True)
-    preload, instance = model.spice_lines(parameters, "xmodel carrier tin en settle test_en dout vamp vdd 0")
+    preload, instance = model.spice_lines(parameters)
     body = LOGIC_DECK.read_text().format(
         control=CONTROL, stdcell=STDCELL, half=vdd / 2, vdd=vdd, clock_delay=CLOCK_DELAY_US,
-        test_at=case.test_at_us, test_edge=case.test_at_us + 0.01, carrier=case.carrier,
+        test_at=case.test_at_us, test_edge=case.test_at_us + 0.01,
         tin=square_wave(case.rate_hz, TIN_DC, TIN_STEP, stop_us), model=instance, preload=preload,
         stop=f"{stop_us}u", trace=trace.name)
     run_deck(folder, "logic", body, header, netlist)

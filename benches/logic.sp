@@ -23,8 +23,8 @@ xbuf_test test_en test_drive vdd 0 sg13g2_buf_1
 vtin tin_source 0 pwl({tin})
 rtin tin_source tin 1k
 
-* carrier amplitude at rf, zero unless the case receives one
-vcarrier carrier 0 {carrier}
+* no carrier, so entering test mode from receive steps venv by the injected level
+vcarrier carrier 0 0
 
 vdd vdd 0 {vdd}
 {model}
