@@ -25,6 +25,7 @@ module demod_ctrl #(
 
     logic [1:0] dout_meta;
     logic [COUNT_WIDTH-1:0] settle_count;
+    logic [COUNT_WIDTH-1:0] settle_next;
     logic mode_change;
 
     logic dout_last;
@@ -57,13 +58,23 @@ module demod_ctrl #(
     assign mode_change = (rx_req != en) || (test_req != test_en);
 
     // settle timer, restarted on every change of en or test_en
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)                 settle_count <= COUNT_WIDTH'(SETTLE_CYCLES);
-        else if (mode_change)       settle_count <= COUNT_WIDTH'(SETTLE_CYCLES);
-        else if (settle_count != 0) settle_count <= settle_count - 1'b1;
+    always_comb begin
+        settle_next = settle_count;
+        if (mode_change)            settle_next = COUNT_WIDTH'(SETTLE_CYCLES);
+        else if (settle_count != 0) settle_next = settle_count - 1'b1;
     end
 
-    assign settle = (settle_count != 0) || !en;
+    // settle is a flop fed from the next count and the next en (rx_req). It keeps the
+    // cycle timing of (settle_count != 0) || !en and cannot glitch as en rises.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            settle_count <= COUNT_WIDTH'(SETTLE_CYCLES);
+            settle       <= 1'b1;
+        end else begin
+            settle_count <= settle_next;
+            settle       <= (settle_next != 0) || !rx_req;
+        end
+    end
 
     // edge counter, test mode only
     always_ff @(posedge clk or negedge rst_n) begin

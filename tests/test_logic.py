@@ -1,9 +1,17 @@
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from achtag.chain import BenchError
 from achtag.logic import CLOCK_US, SETTLE_CYCLES, WINDOW_CYCLES, Case, count_edges, judge, level, square_wave
 from achtag.trace import TraceError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
 
 VDD = 1.2
 VMID = 0.5
@@ -126,3 +134,54 @@ def test_judge_counts_a_missing_resettle_as_failures():
     missed = failed(judge(time, trace, Case(5e3, True, test_at_us=300.0), VDD, VMID)[0])
     assert "settle raised with test_en" in missed
     assert any(text.startswith("settle released 0.0 us") for text in missed)
+
+
+# icarus reset test
+
+def reset_test(folder, control_text):
+    """tb/reset.sh run in a scratch tree whose rtl/demod_ctrl.sv holds control_text, or is missing for None."""
+    for name in ("tb", "rtl", "out"):
+        (folder / name).mkdir()
+    for name in ("reset_tb.sv", "reset.sh"):
+        shutil.copy(ROOT / "tb" / name, folder / "tb" / name)
+    if control_text is not None:
+        (folder / "rtl" / "demod_ctrl.sv").write_text(control_text)
+    return subprocess.run(["sh", "tb/reset.sh"], cwd=folder, capture_output=True, text=True,
+                          env={**os.environ, "SIGNOFF_DIR": str(folder / "out")})
+
+
+def control_variant(old, new):
+    text = (ROOT / "rtl" / "demod_ctrl.sv").read_text()
+    assert text.count(old) == 1
+    return text.replace(old, new)
+
+
+def test_reset_test_passes_the_logic(tmp_path):
+    result = reset_test(tmp_path, (ROOT / "rtl" / "demod_ctrl.sv").read_text())
+    assert result.returncode == 0, result.stderr
+    assert "settle released 5 times, each 5 periods after en or test_en changed" in result.stdout
+    assert result.stdout.splitlines()[-1] == "unknown_outputs = 0"
+
+
+def test_reset_test_catches_a_combinational_settle(tmp_path):
+    result = reset_test(tmp_path, (CASES / "demod_ctrl_combinational_settle.sv").read_text())
+    assert result.returncode != 0
+    assert "settle followed en or the timer between clock edges" in result.stdout + result.stderr
+
+
+def test_reset_test_catches_a_settle_one_cycle_late(tmp_path):
+    late = control_variant("(settle_next != 0) || !rx_req", "(settle_count != 0) || !en")
+    result = reset_test(tmp_path, late)
+    assert result.returncode != 0
+    assert "60.0 us after en or test_en changed" in result.stdout + result.stderr
+
+
+def test_reset_test_catches_settle_low_in_reset(tmp_path):
+    low = control_variant("settle       <= 1'b1;", "settle       <= 1'b0;")
+    result = reset_test(tmp_path, low)
+    assert result.returncode != 0
+    assert "settle 0 at 2.0 us (reset, inputs x), reference 1" in result.stdout + result.stderr
+
+
+def test_reset_test_fails_without_the_logic(tmp_path):
+    assert reset_test(tmp_path, None).returncode != 0

@@ -28,7 +28,7 @@ The release of rst_n is assumed to come from logic on clk, so its recovery and r
 | FILL_CELLS | sg13g2_fill_1 sg13g2_fill_2 | no decap cells; fill.tcl places them before detailed routing |
 | OR_SEED | 7 | |
 
-The die is 113 um square, most of which is the platform's 17.5 um core margin for the TopMetal power ring.
+The die is about 116 um square, most of which is the platform's 17.5 um core margin for the TopMetal power ring.
 
 ## Results
 
