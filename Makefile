@@ -65,8 +65,18 @@ CARRIER_CORNERS := tt ss_cold ss_hot ff_hot
 .PHONY: carrier
 carrier: $(CARRIER_CORNERS:%=carrier-%)
 
-carrier-%: pex
+carrier-%: rtl pex
+	mkdir -p $(BUILD)/long
 	signoff sim $(LONG) carrier --corner $* --at hold=10u --at after=10u --out $(BUILD)/long/carrier_$* > $(BUILD)/long/carrier_$*.log 2>&1 || (tail -20 $(BUILD)/long/carrier_$*.log; false)
+
+# the chain's carrier stage at a 10 ps step, against which its 35 ps step is held
+.PHONY: carrier-reference
+carrier-reference: $(CARRIER_CORNERS:%=carrier-reference-%)
+
+carrier-reference-%: rtl pex
+	mkdir -p $(BUILD)/long
+	signoff sim $(LONG) carrier --corner $* --at max_step=10p --out $(BUILD)/long/reference_$* > $(BUILD)/long/reference_$*.log 2>&1 || (tail -20 $(BUILD)/long/reference_$*.log; false)
+	grep -E "=" $(BUILD)/long/reference_$*/spec/carrier/$*_max_step_10p/command.log
 
 # receive mode from the carrier at typical; CARRIER_BITS sets the stream length in bits
 CARRIER_BITS ?= 1

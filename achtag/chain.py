@@ -40,6 +40,8 @@ PHASES_US = {
 # release is slowest once the envelope has settled before release
 SAMPLE_PHASES = ("mid-bit edge 0.5 us before release", "mid-bit edge 20 us before release")
 
+CARRIER_FIGURES = ("rf_peak_mv", "venv_dc_mv", "venv_step_mv", "env_tau_us")
+
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
@@ -65,18 +67,37 @@ def run_deck(folder, name, body, header, netlist):
         code = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output,
                               stderr=subprocess.STDOUT).returncode
     text = log.read_text()
-    if code != 0 or re.search(r"error|simulation interrupted|aborted|timestep too small", text, re.I):
-        raise BenchError(f"ngspice failed on {deck}, see {log}")
+    failure = ngspice_failure(code, text, rest)
+    if failure:
+        raise BenchError(f"{failure} in {deck}, see {log}")
     return text
+
+
+def ngspice_failure(code, log, deck):
+    """Why an ngspice run must not be read, or None."""
+    if code != 0:
+        return f"ngspice exited with {code}"
+    match = re.search(r"error|simulation interrupted|aborted|timestep too small", log, re.I)
+    if match:
+        return f"ngspice reported '{match.group(0)}'"
+    # A failed operating point silently becomes a transient one, which can leave the
+    # doubler's floating gates or a latch in a false state, so only optran may ask for it.
+    if "Transient op started" in log and not re.search(r"^\s*optran\b", deck, re.M):
+        return "the operating point fell back to a transient"
+    return None
+
+
+def before_end(body, lines):
+    """The deck with lines placed just before its closing .end."""
+    head, end, tail = body.rpartition("\n.end")
+    if not end or tail.strip():
+        raise BenchError("deck does not close with .end")
+    return f"{head}{lines}{end}{tail}"
 
 
 def with_params(body, **params):
     """The deck with .param lines placed last, so they override its own values."""
-    head, end, tail = body.rpartition("\n.end")
-    if not end or tail.strip():
-        raise BenchError("deck does not close with .end")
-    lines = "".join(f"\n.param {name}={value}" for name, value in params.items())
-    return f"{head}{lines}{end}{tail}"
+    return before_end(body, "".join(f"\n.param {name}={value}" for name, value in params.items()))
 
 
 def figures_of(text, names):
@@ -148,6 +169,49 @@ def chain_case(folder, pattern_name, phase_us, carrier, vdd, header, netlist):
     return result, analog, release_us, delays
 
 
+def carrier_stage(folder, header, netlist, unbiased=False, **params):
+    """venv's level and step from the carrier, in two ngspice runs.
+
+    The first powers the receiver up without carrier and writes its node voltages.
+    The second takes them as .nodeset hints, so that Newton finds the operating point
+    that the power-up leads to, and runs the carrier at the small uniform step that it
+    needs from its first cycle to its last.
+    """
+    deck = CARRIER_DECK.read_text()
+    state = folder / "state.ic"
+    state.unlink(missing_ok=True)
+    run_deck(folder, "power_up", with_params(deck, part=1, **params), header, netlist)
+    hints = folder / "state.nodeset"
+    hints.write_text(nodeset_lines(state))
+    resumed = before_end(with_params(deck, part=2, resumed=1, start="1n", **params), f"\n.include {hints}")
+    figures = figures_of(run_deck(folder, "carrier", resumed, header, netlist), CARRIER_FIGURES)
+    if unbiased:
+        # this run steps by the error control, so it drives the carrier itself
+        text = run_deck(folder, "unbiased", with_params(deck, part=3, start="10u", en_level=0, drive="{carrier}",
+                                                        **params), header, netlist)
+        figures.update(figures_of(text, ["venv_off_mv"]))
+    return figures
+
+
+def nodeset_lines(state):
+    """The .ic lines that ngspice's wrnodev wrote, as .nodeset lines."""
+    try:
+        text = state.read_text()
+    except OSError:
+        raise BenchError(f"the power-up run wrote no {state}") from None
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+(v\([^()\s]+\))\s*=\s*([-+0-9.eE]+)\s*", line)
+        if not match:
+            raise BenchError(f"{state}: cannot read '{line}'")
+        lines.append(f".nodeset {match.group(1)}={match.group(2)}")
+    if not lines:
+        raise BenchError(f"{state} holds no node voltage")
+    return "\n".join(lines) + "\n"
+
+
 def bench_setting(bench):
     """Header, netlist, run folder and supply that signoff hands to a command bench."""
     try:
@@ -165,19 +229,12 @@ def bench_setting(bench):
 def main():
     header, netlist, folder, vdd = bench_setting("chain")
 
-    # a mismatch sample skips the unbiased doubler run, which no row reads
-    sample = os.environ.get("SIGNOFF_SEED", "")
-    carrier_deck = CARRIER_DECK.read_text()
-    names = ["rf_peak_mv", "venv_dc_mv", "venv_step_mv", "env_tau_us"]
-    if sample:
-        carrier_deck = with_params(carrier_deck, unbiased=0)
-    else:
-        names.append("venv_off_mv")
-    carrier = figures_of(run_deck(folder / "carrier", "carrier", carrier_deck, header, netlist), names)
+    # the unbiased doubler run is left to make carrier, since no row reads it
+    carrier = carrier_stage(folder / "carrier", header, netlist)
     for name, value in carrier.items():
         print(f"{name} = {value:.4g}")
 
-    phases = SAMPLE_PHASES if sample else tuple(PHASES_US)
+    phases = SAMPLE_PHASES if os.environ.get("SIGNOFF_SEED") else tuple(PHASES_US)
     cases = [(name, phase) for phase in phases for name in PATTERNS]
     workers = int(os.environ.get("CHAIN_WORKERS", len(cases)))
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
