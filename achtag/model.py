@@ -8,8 +8,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, fields, replace
 from pathlib import Path
 
-from achtag.chain import (INJECT_RATIO, ROOT, STDCELL, BenchError, bench_setting, chain_case, run_deck,
-                          stream_pwl, with_params)
+import numpy as np
+
+from achtag.chain import (CARRIER_FIGURES, INJECT_RATIO, ROOT, STDCELL, BenchError, bench_setting,
+                          carrier_stage, chain_case, run_deck, stream_pwl)
 from achtag.decode import PATTERNS, decode, edge_time
 from achtag.measure import chain_figures
 from achtag.trace import TraceError, column, read_trace
@@ -20,7 +22,16 @@ BENCHES = ROOT / "benches"
 
 MODULATION = 0.02
 LOW_MODULATION = 0.006
+
+# band of the input-referred noise figures and of the noise row
 BAND_HZ = (1e3, 50e3)
+
+# the decision band starts where the noise benches' density sweep starts; below 10 Hz the
+# density at the comparator is flat (9.3 uV/sqrt(Hz) at tt), so the part left out adds under
+# 0.1% to the rms
+DECISION_LOW_HZ = 10.0
+
+CENTRE_POWER = 1.5
 
 # the loop bench takes its corners exactly 3 dB below the peak, not at half power
 EDGE_DB = 3.0
@@ -40,18 +51,19 @@ class ModelError(ValueError):
 class Block:
     deck: Path
     figures: tuple
-    params: tuple = ()
+    density: str = None
 
 
-# the carrier stage skips its unbiased run, which the model does not use
+# the carrier stage is the chain's own, in its two runs, without the unbiased doubler
 BLOCKS = {
-    "carrier": Block(BENCHES / "carrier.sp", ("rf_peak_mv", "venv_dc_mv", "venv_step_mv", "env_tau_us"),
-                     (("unbiased", 0),)),
+    "carrier": Block(None, CARRIER_FIGURES),
     "loop": Block(BENCHES / "loop.sp", ("gain_db", "hp_khz", "lp_khz")),
-    "amp_noise": Block(BENCHES / "amp_noise.sp", ("vn_uvrms",)),
+    "amp_noise": Block(BENCHES / "amp_noise.sp", ("vn_uvrms", "vout_vmid_10hz_10mhz_uvrms"),
+                       density="amp_noise_density.txt"),
     "comparator": Block(BENCHES / "comparator.sp", ("hysteresis_mv", "offset_mv", "delay_rise_us", "delay_fall_us")),
     "inject": Block(BENCHES / "inject.sp", ("transfer_db",)),
-    "envdet_noise": Block(BENCHES / "envdet_noise.sp", ("vn_uvrms",)),
+    "envdet_noise": Block(BENCHES / "envdet_noise.sp", ("vn_uvrms", "venv_10hz_10mhz_uvrms"),
+                          density="envdet_noise_density.txt"),
 }
 
 
@@ -219,10 +231,120 @@ def signal_distance(swing_v, offset_v, centre_v=0.0):
 
 
 def comparator_noise(gain, vn_det, vn_amp):
-    """rms noise at the comparator input in the band, volts."""
+    """rms noise at the comparator input from the input-referred figures of 1 to 50 kHz, volts."""
     if min(vn_det, vn_amp) < 0 or gain <= 0:
         raise ModelError("noise and gain must be positive")
     return gain * math.hypot(vn_det, vn_amp)
+
+
+def read_density(path, names):
+    """(frequency, {name: density}) from the wrdata file of a .noise sweep, densities in V/sqrt(Hz)."""
+    path = Path(path)
+    if not path.exists():
+        raise ModelError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0][:1] != ["frequency"]:
+        raise ModelError(f"{path}: first line must name the columns, starting with frequency")
+    header = lines[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ModelError(f"{path} has no column {', '.join(missing)}")
+    try:
+        data = np.array([[float(field) for field in line] for line in lines[1:]])
+    except ValueError:
+        raise ModelError(f"{path}: a row is not numbers") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise ModelError(f"{path}: rows do not match the {len(header)} named columns, or fewer than two")
+    if not np.all(np.isfinite(data)) or np.any(data[:, 1:] < 0):
+        raise ModelError(f"{path}: densities must be finite and not negative")
+    frequency = data[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise ModelError(f"{path}: frequencies must be positive and rising")
+    return frequency, {name: data[:, header.index(name)] for name in names}
+
+
+def band_power(frequency, density, low, high):
+    """Integral of density^2 from low to high, in V^2 for a density in V/sqrt(Hz).
+
+    The power density runs as a power law between the points, as in ngspice's own total.
+    """
+    frequency = np.asarray(frequency, dtype=float)
+    power = np.asarray(density, dtype=float) ** 2
+    if frequency.ndim != 1 or frequency.shape != power.shape or frequency.size < 2:
+        raise ModelError("frequency and density must be matching lists of two points or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(power))) or np.any(np.diff(frequency) <= 0):
+        raise ModelError("frequencies must rise and densities be finite")
+    span = frequency[-1] - frequency[0]
+    if not frequency[0] - 1e-9 * span <= low < high <= frequency[-1] + 1e-9 * span:
+        raise ModelError(f"band {low:g} to {high:g} Hz is empty or outside the sweep, "
+                         f"{frequency[0]:g} to {frequency[-1]:g} Hz")
+    low, high = max(low, frequency[0]), min(high, frequency[-1])
+
+    def segment(f1, p1, f2, p2):
+        if p1 <= 0 or p2 <= 0:
+            return (f2 - f1) * (p1 + p2) / 2
+        slope = math.log(p2 / p1) / math.log(f2 / f1)
+        if abs(slope + 1) < 1e-9:
+            return p1 * f1 * math.log(f2 / f1)
+        return p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+
+    def at(f):
+        index = min(max(int(np.searchsorted(frequency, f)) - 1, 0), frequency.size - 2)
+        f1, f2, p1, p2 = frequency[index], frequency[index + 1], power[index], power[index + 1]
+        if p1 <= 0 or p2 <= 0:
+            return p1 + (p2 - p1) * (f - f1) / (f2 - f1)
+        return p1 * (p2 / p1) ** (math.log(f / f1) / math.log(f2 / f1))
+
+    inside = (frequency > low) & (frequency < high)
+    points = [(low, at(low))] + list(zip(frequency[inside], power[inside])) + [(high, at(high))]
+    return sum(segment(*first, *second) for first, second in zip(points, points[1:]))
+
+
+def comparator_band_hz(delay_rise, delay_fall):
+    """Upper edge of the decision band, 1/(2 t) for the shorter comparator delay t in seconds.
+
+    The comparator's input pair charges its latch nodes with a current set by the input
+    until the latch flips, so it averages its input over about its delay. An average over
+    t passes white noise as a band of 1/(2 t) would. The shorter delay gives the wider band.
+    """
+    if min(delay_rise, delay_fall) <= 0 or not math.isfinite(delay_rise + delay_fall):
+        raise ModelError("comparator delays must be positive")
+    return 1 / (2 * min(delay_rise, delay_fall))
+
+
+def decision_noise(frequency, amp_out, amp_in, detector, high_hz, low_hz=DECISION_LOW_HZ):
+    """(amplifier, detector) rms noise at the comparator input over the decision band, volts.
+
+    amp_out and amp_in are the amplifier's density at the comparator input and referred to
+    its input, on one frequency grid, so their ratio is its gain. detector is the density
+    at venv on the same grid.
+    """
+    amp_out, amp_in, detector = (np.asarray(values, dtype=float) for values in (amp_out, amp_in, detector))
+    if not amp_out.shape == amp_in.shape == detector.shape or np.any(amp_in <= 0):
+        raise ModelError("densities must share the grid, and the input-referred one be positive")
+    amplifier = band_power(frequency, amp_out, low_hz, high_hz)
+    carried = band_power(frequency, detector * amp_out / amp_in, low_hz, high_hz)
+    return math.sqrt(amplifier), math.sqrt(carried)
+
+
+def bench_densities(folder, figures):
+    """Densities of the two noise benches run in folder, checked against their printed totals.
+
+    Returns (frequency, amplifier at the comparator, amplifier input-referred, detector at venv).
+    """
+    amp_frequency, amp = read_density(folder / "amp_noise" / BLOCKS["amp_noise"].density,
+                                      ("onoise_spectrum", "inoise_spectrum"))
+    det_frequency, det = read_density(folder / "envdet_noise" / BLOCKS["envdet_noise"].density,
+                                      ("onoise_spectrum",))
+    if amp_frequency.shape != det_frequency.shape or not np.allclose(amp_frequency, det_frequency, rtol=1e-6):
+        raise ModelError("the two noise benches swept different frequencies")
+    for density, bench, name in ((amp["onoise_spectrum"], "amp_noise", "vout_vmid_10hz_10mhz_uvrms"),
+                                 (det["onoise_spectrum"], "envdet_noise", "venv_10hz_10mhz_uvrms")):
+        total = 1e6 * math.sqrt(band_power(amp_frequency, density, amp_frequency[0], amp_frequency[-1]))
+        printed = figures[bench][name]
+        if not math.isclose(total, printed, rel_tol=0.01):
+            raise ModelError(f"{bench}: density integrates to {total:.4g} uV, but {name} = {printed:.4g}")
+    return amp_frequency, amp["onoise_spectrum"], amp["inoise_spectrum"], det["onoise_spectrum"]
 
 
 def snr(distance_v, noise_v):
@@ -258,31 +380,33 @@ def ber_text(snr_ratio):
 
 
 def centre_law(first, second):
-    """(scale, power) of centre = scale swing^power, from two (swing, centre) pairs of vamp in volts.
+    """(c0, a) of centre = c0 + a swing^1.5, from two (swing, centre) pairs of vamp in volts.
 
-    The centre of vamp's two levels shifts from vmid by an amount that grows with the
-    swing, so it is taken from transistor runs at two ASK indices.
+    The centre of vamp's two levels moves from vmid with the swing, so it is taken from
+    transistor runs at two ASK indices. c0 and a may take either sign, and a centre may be zero.
     """
     (swing_a, centre_a), (swing_b, centre_b) = first, second
-    if min(swing_a, swing_b) <= 0 or swing_a == swing_b:
-        raise ModelError("the centre law needs two different positive swings")
-    if centre_a == 0 or centre_b == 0 or (centre_a > 0) != (centre_b > 0):
-        raise ModelError(f"centres {centre_a:g} and {centre_b:g} V do not share a sign")
-    power = math.log(centre_a / centre_b) / math.log(swing_a / swing_b)
-    return centre_a / swing_a ** power, power
+    if not all(math.isfinite(value) for value in (swing_a, centre_a, swing_b, centre_b)):
+        raise ModelError("the centre law needs finite swings and centres")
+    if min(swing_a, swing_b) <= 0 or math.isclose(swing_a, swing_b, rel_tol=1e-6):
+        raise ModelError(f"the centre law needs two different positive swings, got {swing_a:g} and {swing_b:g} V")
+    a = (centre_a - centre_b) / (swing_a ** CENTRE_POWER - swing_b ** CENTRE_POWER)
+    return centre_a - a * swing_a ** CENTRE_POWER, a
 
 
 def centre_at(centre, swing_v):
-    scale, power = centre
-    return scale * swing_v ** power
+    if swing_v < 0:
+        raise ModelError("swing must not be negative")
+    c0, a = centre
+    return c0 + a * swing_v ** CENTRE_POWER
 
 
-def link_snr(parameters, amplitude, modulation, centre=(0.0, 1.0)):
+def link_snr(parameters, amplitude, modulation, noise_v, centre=(0.0, 0.0)):
     """SNR at the comparator input for a carrier amplitude A and ASK index m, levels about the centre law."""
     p = parameters
     level = swing(p.law_k, p.law_n, p.gain, amplitude, modulation)
     distance = signal_distance(level, p.offset, centre_at(centre, level))
-    return snr(distance, comparator_noise(p.gain, p.vn_det, p.vn_amp))
+    return snr(distance, noise_v)
 
 
 def spice_lines(parameters, instance="xmodel carrier tin en settle test_en dout vamp vdd 0"):
@@ -304,8 +428,10 @@ def block_figures(folder, header, netlist, benches=tuple(BLOCKS), workers=None):
 
     def one(bench):
         block = BLOCKS[bench]
+        if block.deck is None:
+            return carrier_stage(folder / bench, header, netlist)
         title, _, rest = block.deck.read_text().partition("\n")
-        body = with_params(f"{title}\n.include {STDCELL}\n{rest}", **dict(block.params))
+        body = f"{title}\n.include {STDCELL}\n{rest}"
         text = run_deck(folder / bench, bench, body, header, netlist)
         return printed_figures(text, block.figures, bench)
 
@@ -463,16 +589,37 @@ def main():
     print(f"transistor_centre_0p6_mv = {low_transistor['dc_offset_mv']:.4g}")
     centre = centre_law((transistor["swing_mv"] * 1e-3, transistor["dc_offset_mv"] * 1e-3),
                         (low_transistor["swing_mv"] * 1e-3, low_transistor["dc_offset_mv"] * 1e-3))
-    print(f"centre_scale = {centre[0]:.6g}")
-    print(f"centre_power = {centre[1]:.6g}")
+    print("# centre law: centre = c0 + a swing^1.5 against vmid, centre and swing in volts, a in V^-0.5")
+    print(f"centre_law_c0_mv = {1e3 * centre[0]:.6g}")
+    print(f"centre_law_a = {centre[1]:.6g}")
+
+    # noise at the comparator input in both bands
+    band_high = comparator_band_hz(parameters.delay_rise, parameters.delay_fall)
+    frequency, amp_out, amp_in, detector = bench_densities(folder, figures)
+    amp_decision, det_decision = decision_noise(frequency, amp_out, amp_in, detector, band_high)
+    row_band = comparator_noise(parameters.gain, parameters.vn_det, parameters.vn_amp)
+    decision = math.hypot(amp_decision, det_decision)
+    delay_us = 1e6 * min(parameters.delay_rise, parameters.delay_fall)
+    print("# noise at the comparator input, vamp against vmid, in two bands")
+    print(f"# 1k_50k: the gain times vn_amp and vn_det, input-referred over {BAND_HZ[0] / 1e3:g} to "
+          f"{BAND_HZ[1] / 1e3:g} kHz as in the noise row")
+    print(f"# decision: amp_noise's density at the comparator and envdet_noise's through the amplifier's gain, "
+          f"from {DECISION_LOW_HZ:g} Hz to 1/(2 x {delay_us:.3g} us) = {band_high / 1e3:.4g} kHz, the comparator's "
+          f"bandwidth from its shorter delay")
+    print(f"decision_band_low_hz = {DECISION_LOW_HZ:g}")
+    print(f"decision_band_high_khz = {band_high / 1e3:.6g}")
+    print(f"vn_comparator_1k_50k_uvrms = {row_band * 1e6:.4g}")
+    print(f"vn_amp_comparator_decision_uvrms = {amp_decision * 1e6:.4g}")
+    print(f"vn_det_comparator_decision_uvrms = {det_decision * 1e6:.4g}")
+    print(f"vn_comparator_decision_uvrms = {decision * 1e6:.6g}")
 
     # snr and ber at -28 dBm
-    noise = comparator_noise(parameters.gain, parameters.vn_det, parameters.vn_amp)
-    print(f"vn_comparator_uvrms = {noise * 1e6:.4g}")
+    print("# snr and ber with the decision band; snr_*_1k_50k_db with the 1 to 50 kHz figures for comparison")
     for label, modulation in (("2p", MODULATION), ("0p6", LOW_MODULATION)):
-        ratio = link_snr(parameters, amplitude, modulation, centre)
+        ratio = link_snr(parameters, amplitude, modulation, decision, centre)
         level = swing(parameters.law_k, parameters.law_n, parameters.gain, amplitude, modulation)
         print(f"swing_{label}_mv = {1e3 * level:.4g}")
+        print(f"snr_{label}_1k_50k_db = {db(link_snr(parameters, amplitude, modulation, row_band, centre)):.3f}")
         print(f"snr_{label}_db = {db(ratio):.3f}")
         print(f"ber_{label} = {ber_text(ratio)}")
 

@@ -1,4 +1,4 @@
-baseband amplifier input-referred noise, 1 to 50 kHz
+baseband amplifier noise: input-referred over 1 to 50 kHz, density at the comparator to 10 MHz
 
 .include ip/bbamp.spice
 
@@ -50,6 +50,18 @@ noise v(vout) vsig dec 20 1k 50k
 * inoise_total integrates the output density divided by the gain at each frequency
 let vn = 1e6*inoise_total
 echo "vn_uvrms = $&vn"
+
+* density at the comparator input, vout against vmid, for the model's decision band
+* vmid carries the noise of vref, which the OTA's filtered reference does not, so the
+* difference is taken. The model bench integrates it up to the comparator's bandwidth
+* and takes the gain from vin as the ratio of the two spectra.
+noise v(vout,vmid) vsig dec 20 10 10meg
+let vout_total = 1e6*onoise_total
+echo "vout_vmid_10hz_10mhz_uvrms = $&vout_total"
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata amp_noise_density.txt onoise_spectrum inoise_spectrum
 .endc
 
 .end

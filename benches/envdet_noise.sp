@@ -1,4 +1,4 @@
-envelope detector output noise, 1 to 50 kHz, no carrier
+envelope detector output noise, 1 to 50 kHz and density to 10 MHz, no carrier
 
 .include ip/bbamp.spice
 
@@ -49,6 +49,15 @@ echo "venv_rest_mv = $&venv_op"
 noise v(venv) vtin dec 20 1k 50k
 let vn = 1e6*onoise_total
 echo "vn_uvrms = $&vn"
+
+* density at venv for the model's decision band, which applies the amplifier's gain to it
+noise v(venv) vtin dec 20 10 10meg
+let venv_total = 1e6*onoise_total
+echo "venv_10hz_10mhz_uvrms = $&venv_total"
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata envdet_noise_density.txt onoise_spectrum
 .endc
 
 .end

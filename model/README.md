@@ -72,22 +72,54 @@ point, so it cannot include a carrier, and the figure is the detector's noise at
 
 The model states SNR = (Vs/Vn)^2 at the comparator input. Vs is the smaller distance from an
 ASK level to the trip point (vmid plus the offset), with the levels G k (A(1-m))^n and
-G k (A(1+m))^n. Vn is G times the root sum of squares of vn_det and vn_amp. BER =
-0.5 exp(-SNR/2), which is 9.2e-4 at 11 dB.
+G k (A(1+m))^n placed about the centre law below. BER = 0.5 exp(-SNR/2), which is 9.2e-4 at
+11 dB.
 
-The transistor amplifier's levels are not centred on vmid. Their centre lies 43 mV below vmid
-at 2% ASK and 6.9 mV below at 0.6% in the model bench's chain cases at tt, a shift that grows
-with the swing. The model bench therefore also runs the transistor chain at 0.6% (tin levels
-from the detector law, since the carrier stage runs at 2% only), fits centre = c swing^p
-through the two points, and places the levels about that centre when it computes Vs.
+Vn is the rms of vamp against vmid over the decision band, from 10 Hz to the comparator's
+bandwidth. The amplifier's part is amp_noise's .noise density at v(vout, vmid), which holds
+the band-pass of the transistor amplifier and the noise that vref puts on vmid. The
+detector's part is envdet_noise's density at venv times the amplifier's gain, taken as the
+ratio of amp_noise's density at vout against vmid to its input-referred density. Both
+benches sweep 10 Hz to 10 MHz at 20 points a decade, and the model bench checks that each
+density integrates to the total that ngspice printed for it.
 
-| figure at -28 dBm, tt (model, CI run of commit 0b04f4c) | 2% ASK | 0.6% ASK |
+The band ends at 1/(2 t_d), with t_d the shorter of the comparator's two delays (442 kHz at
+tt). The comparator's input pair charges its latch nodes with a current set by the input
+until the latch flips, so it averages its input over about its delay, and an average over
+t_d passes white noise as a band of 1/(2 t_d) would. A noise excursion that flips the
+comparator overdrives it by little, so the delay at 10 mV of overdrive applies. Below 10 Hz
+the density is flat at 9.3 uV/sqrt(Hz) at tt, and the part left out adds under 0.1% to Vn.
+
+The input-referred figures of 1 to 50 kHz (vn_amp, vn_det and the noise row) miss most of
+this noise. Below 1 kHz, where the amplifier's gain falls, vamp still carries a flat
+9.3 uV/sqrt(Hz), about 0.3 mV rms. That is the size of kT/Cf for the 50 fF feedback
+capacitor, so it is most likely the pseudo-resistor's noise (the contributions of single
+devices were not listed). Above 50 kHz the band runs on to the amplifier's low-pass at
+178 kHz.
+The model bench prints both figures, and the SNR with each (snr_0p6_db with the decision
+band, which row model_snr_stretch reads, and snr_0p6_1k_50k_db).
+
+The transistor amplifier's levels are not centred on vmid. Their centre lies 43 mV below
+vmid at 2% ASK and 6.9 mV below at 0.6% in the model bench's chain cases at tt, a shift that
+grows with the swing. The model bench therefore also runs the transistor chain at 0.6% (tin
+levels from the detector law, since the carrier stage runs at 2% only), fits
+centre = c0 + a swing^1.5 through the two points, and places the levels about that centre
+when it computes Vs. c0 and a may take either sign, and a centre may be zero.
+
+| figure at -28 dBm, tt (model) | 2% ASK | 0.6% ASK |
 |---|---|---|
-| vamp swing | 189 mV | 56.7 mV |
+| vamp swing | 189.1 mV | 56.7 mV |
 | centre of the levels against vmid (transistor chain) | -43.3 mV | -6.9 mV |
-| Vn at the comparator input | 1.085 mV | 1.085 mV |
-| SNR | 32.5 dB | 25.7 dB |
-| BER | 4.3e-390 | 7.6e-82 |
+| Vn at the comparator input, decision band (10 Hz to 442 kHz) | 2.28 mV | 2.28 mV |
+| Vn at the comparator input, 1 to 50 kHz figures | 1.085 mV | 1.085 mV |
+| SNR, decision band | 26.09 dB | 19.24 dB |
+| SNR, 1 to 50 kHz figures | 32.55 dB | 25.70 dB |
+| BER, decision band | 2.5e-89 | 2.9e-19 |
+
+The centre law reads c0 = +0.35 mV and a = -0.598 V^-0.5. Of the 2.28 mV, the amplifier
+gives 2.17 mV and the detector 0.70 mV. The figures are from
+`signoff sim signoff/demod.toml model --corner tt`, with the amplifier extracted and the
+other blocks on their schematics.
 
 ## Model bench
 
@@ -119,37 +151,63 @@ so a test-mode bench needs only inject, loop and comparator.
 
 `make ber` runs the model bench at tt, then `python3 -m achtag.ber` on its printout, and
 writes build/ber/ber.csv and build/ber/ber.png (copied to doc/ber.png). It evaluates the SNR
-equation, with the centre law, from 0.3% to 2% ASK at -28 dBm and from -40 to -26 dBm at 2%.
-Over both sweeps the equation's BER stays below 1e-15 (18.6 dB at -40 dBm, 20.7 dB at 0.3%;
-`python3 -m achtag.ber` on the model bench's printout of the CI run of commit 0b04f4c, 6.5
-CPU minutes). The centre law is fitted at 0.6% and 2% and is extrapolated below 0.6%.
+equation with the decision-band noise and the centre law, from 0.1% to 2% ASK at -28 dBm
+and from -46 to -26 dBm at 2%, and plots the SNR against both with the 11 dB line at which
+the equation gives a bit error rate of 1e-3. It prints where each curve crosses that line,
+found by bisection.
 
-Because those error rates cannot be simulated, the equation is checked at SNRs of 6 to 12 dB
-with seeded transients of the model, each of 20000 random Manchester bits. Band-limited
-Gaussian noise (1 to 50 kHz, numpy seed, PWL through a file source) is added between the
-amplifier and the comparator, and dout is sampled at the centre of each half-bit. A bit is
-counted right only when both of its halves are. Two series were run: 2% ASK with the noise
-raised to the SNR wanted, and the model's own noise (1.085 mV) with the ASK index lowered
-to it.
+| figure (model at tt, decision band) | value |
+|---|---|
+| snr_11db_index_pct, ASK index at -28 dBm for 11 dB | 0.188% |
+| snr_11db_power_dbm, available power at 2% ASK for 11 dB | -41.0 dBm |
 
-| SNR | equation | 2% ASK, noise raised | own noise, index lowered |
-|---|---|---|---|
-| 6 dB | 6.8e-2 | 7.9e-2 | 0.61 (m = 0.052%) |
-| 8 dB | 2.1e-2 | 3.8e-2 | 0.33 (m = 0.064%) |
-| 10 dB | 3.4e-3 | 1.2e-2 | 8.7e-2 (m = 0.079%) |
-| 12 dB | 1.8e-4 | 3.6e-3 | 6.8e-3 (m = 0.097%) |
+With the 1 to 50 kHz figures the same crossings would lie at 0.086% and -45.3 dBm. The
+centre law is fitted at 0.6% and 2% and is extrapolated below 0.6%, and the detector law,
+fitted at -28 dBm, is extrapolated to other powers.
 
-With the noise raised, the sampled receiver errs more often than the equation says, by 1.2
-times at 6 dB and 20 times at 12 dB. The high-pass droops each level before the sample, most
-after two equal half-bits (100 us against a time constant of 84 us), so the distance at the
-decision is less than half the midband swing. With the model's own noise the error rate is
-measurable only where the swing (4.9 to 9.2 mV) is about the comparator's hysteresis
-(7.9 mV), and there the hysteresis rather than the noise decides. The transients cost about
-6.5 to 8 CPU minutes and the whole target about 27, most of it the carrier stage.
+The equation is checked at SNRs of 6 to 12 dB with seeded transients of the model, each of
+20000 random Manchester bits. Gaussian noise (numpy seed, PWL through a file source, sampled
+at 1 MHz) is shaped by the model's band-pass, cut to the decision band, and added between
+the amplifier and the comparator. dout is read at the centre of each half-bit, and a bit is
+counted right only when both of its halves are. Two series are run: 2% ASK with the noise
+raised to the SNR wanted, and the model's own noise (2.28 mV) with the ASK index lowered to
+it.
+
+| SNR | equation | half-bit estimate | 2% ASK, noise raised | own noise, index lowered |
+|---|---|---|---|---|
+| 6 dB | 6.8e-2 | 9.2e-2 | 2.9e-2 | 1.7e-3 (m = 0.102%) |
+| 8 dB | 2.1e-2 | 4.4e-2 | 1.05e-2 | 1.5e-4 (m = 0.127%) |
+| 10 dB | 3.4e-3 | 1.7e-2 | 3.4e-3 | 0 of 19991 (m = 0.159%) |
+| 12 dB | 1.8e-4 | 5.0e-3 | 3.0e-4 | 0 of 19991 (m = 0.198%) |
+
+The half-bit estimate (`sampled_ber`) is what the transients would count if every sample saw
+all of the noise. It takes the distance at each sample from the model's band-pass over a
+seeded stream and averages 1 - (1 - Q(d1/s))(1 - Q(d2/s)) over the bits. It lies above the
+equation for two reasons. dout is read twice in each bit, and the high-pass (84 us) droops a
+level before it is read, so the distance at a sample runs from 0.53 to 1.21 of the midband
+distance, lowest at the second of two equal half-bits. With noise of 1 to 50 kHz, as the
+record used before the decision band, the transients counted 7.9e-2, 3.8e-2, 1.2e-2 and
+3.6e-3, within a factor of 1.4 of this estimate. A decision that samples once per half-bit
+has no window over which excursions add up, so the estimate needs no more than that.
+
+With noise over the decision band the transients fall 3 to 16 times below the estimate and
+near the equation. The model's comparator latches within 10 ns, but dout follows the latch
+through a lag of delay/ln 2 (1.63 us for the rising edge, a 98 kHz pole), so an excursion
+shorter than about the delay never reaches dout. That lag passes 46% of the decision band's
+noise power, and with the noise scaled by it the estimate reads 2.3e-2, 7.4e-3, 1.6e-3 and
+1.7e-4, within a factor of 2.2 below the transients. With the model's own noise the swing
+(9.7 to 18.7 mV) lies close to the comparator's hysteresis (7.9 mV), which then decides
+rather than the noise, and the equation does not apply there. The record costs about
+10 CPU minutes (455 s user and 134 s system, two transients at a time), and the model bench
+another 10 (616 s).
 
 ## Limits
 
 The model is linear from venv to vamp up to its saturation 0.1 V from either rail, which is
-not fitted to the OTA's output range. The comparator's delay
-does not depend on its overdrive. The detector law is fitted at -28 dBm between the two ASK
-levels, so its use at other powers (`make ber`) is an extrapolation.
+not fitted to the OTA's output range. The comparator's delay does not depend on its
+overdrive, and its input noise is not counted in Vn. The top of the decision band is an
+estimate of how fast the transistor comparator averages its input. Ending it at the
+model's own output lag (about 154 kHz of noise bandwidth) would raise the SNR by 2.6 dB at
+tt, and leaving it open to 10 MHz would lower it by 0.9 dB. The detector law is fitted at
+-28 dBm between the two ASK levels, so its use at other powers (`make ber`) is an
+extrapolation.
