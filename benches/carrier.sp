@@ -4,7 +4,7 @@ carrier stage of the receiver chain
 .include benches/match.sp
 
 .param amplitude=25.2m modulation=0.02 edge=0.3u carrier=915meg
-.param part=1 resumed=0 start=60u hold=2.5u after=2u max_step=35p en_level={vdd}
+.param part=1 resumed=0 start=60u hold=2.5u after=2u max_step=40p en_level={vdd}
 .csparam part={part}
 .csparam start={start}
 .csparam hold={hold}
@@ -22,8 +22,8 @@ rtin tin 0 1k
 
 * -28 dbm available from 50 ohm, on at start, 2% ask step up after hold
 * The trapezoidal rule at a uniform step h answers a drive at f as the circuit answers
-* (1/(pi h)) tan(pi f h), which detunes the l-match by 0.3% at 35 ps and moves venv by
-* 2%. The source is therefore set to the frequency whose image is the carrier.
+* (1/(pi h)) tan(pi f h), which detunes the l-match by 0.44% at 40 ps and moves venv by
+* about 5%. The source is therefore set to the frequency whose image is the carrier.
 .param drive={atan(3.141593*carrier*max_step)/(3.141593*max_step)}
 venvelope envelope 0 pwl(0 0 {start} 0 {start+1n} {1-modulation} {start+hold} {1-modulation} {start+hold+edge} {1+modulation})
 bantenna antenna 0 v = amplitude*v(envelope)*sin(6.283185*drive*(time - start))
@@ -60,10 +60,11 @@ end
 
 * receive, from the operating point that the power-up leads to
 * The carrier is integrated by the trapezoidal rule in uniform steps, because gear
-* damps the l-match's q of 30. The envelope settles to 0.1% within 1.5 us of each
-* change, so 2 to 2.5 us at each amplitude reads within 1% of a 20 us stage.
+* damps and detunes the l-match's q of 30. Newton's reltol of 3e-4 reads the figures
+* as 1e-4 does. The envelope settles to 0.1% within 1.5 us of each change, so 2 to
+* 2.5 us at each amplitude reads within 1% of a 20 us stage.
 if part = 2
-  option method=trap
+  option method=trap reltol=3e-4
   let step_at = start + hold
   let end_time = step_at + after
   let before_start = step_at - 0.5u
