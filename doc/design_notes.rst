@@ -132,10 +132,303 @@ antenna side and a series 30.4 nH inductor with 5.83 ohm of loss (Q = 30) that
 resonates the pad and the chip. The inductor's loss appears at rf as
 Q/(omega C), about 4.9 kohm, which caps the carrier at about 125 mV for a
 lossless chip and about 112 mV with the doubler's 37 kohm. The carrier stage
-gives 105.6 mV at typical, so the plan's budget of 120 to 200 mV at rf and
+gives 104.1 mV at typical, so the plan's budget of 120 to 200 mV at rf and
 100 to 250 mV of venv is not reached. The doubler works in subthreshold with a
 carrier of about 4 UT, where each diode loses about
 UT ln(sqrt(2 pi A / UT)), so venv is about 0.67 A instead of 2 A.
+
+Carrier stage
+~~~~~~~~~~~~~
+
+The chain's carrier stage gives venv's DC level at the lower ASK level, its 2%
+step, the carrier at rf and the envelope time constant, from which the chain
+builds its tin stream. It simulates the doubler with what loads it: the match
+and pad, envdet, inject with its switch open, bbamp with settle high and the
+bias block. The comparator loads none of them and is left out. It runs in two
+ngspice processes (achtag.chain.carrier_stage, benches/carrier.sp). The first
+powers the receiver up from zero without carrier (supply ramped over 5 us, en
+at 10 us, settle high, the amplifier's gigaohm nodes at zero) for 60 us in the
+long steps that the error control allows, about 2 CPU seconds, and writes its
+node voltages with wrnodev. The second takes them as .nodeset hints, so that
+Newton finds the operating point that the power-up leads to, and holds the
+carrier for 2.5 us at 0.98 of its amplitude and 2 us at 1.02.
+
+The hints replace the first cut's bare Newton start, which failed at ss_cold on
+four of eight mismatch draws with other seeds, where ngspice's transient
+fallback left the doubler collapsed. A uic start from the written voltages was
+tried first and read venv 12% low and still rising: wrnodev writes only named
+nodes, so the PSP models' internal gate and source nodes started at zero, and
+the charge that they took from the floating gates g1 and g2 had not been
+restored after 2 us. Every bench whose deck takes its operating point from
+Newton now fails when ngspice falls back to a transient one: the command
+benches through achtag.chain.ngspice_failure, the drawn amplifier's noise deck
+through achtag.runlog after each run, and idd starts from the supply ramp
+instead. The decks that ask for a transient operating point (optran) say so
+beside it.
+
+The carrier is integrated by the trapezoidal rule in uniform steps of 40 ps,
+with Newton's reltol at 3e-4, and the antenna source runs at
+atan(pi f h)/(pi h), 910.97 MHz. The rule answers a drive at f as the circuit
+answers (1/(pi h)) tan(pi f h), so without this prewarp the Q = 30 match is
+detuned by 0.34% at 35 ps, which moved venv by 3.6% and the step by 3%. The
+reference is the same stage at 10 ps, also prewarped, with Newton's reltol at
+1e-4. The tables below give the attempts, all at tt with the
+amplifier extracted and the other blocks on their schematics, each one ngspice
+process on one core. The CPU times of the first eight were taken with eight to
+ten simulations on the eight cores and read 5 to 15% high against the others.
+
+.. list-table:: Carrier stage settings at tt against the reference
+   :header-rows: 1
+
+   * - setting
+     - CPU s
+     - rf_peak_mv
+     - venv_dc_mv
+     - venv_step_mv
+   * - reference: trapezoidal, uniform 10 ps, prewarped (make carrier-reference)
+     - 1174
+     - 104.10
+     - 68.348
+     - 4.4727
+   * - trapezoidal, uniform 10 ps, not prewarped
+     - 1239
+     - 104.31
+     - 68.573
+     - 4.4878
+   * - gear, reltol 1e-5 (the earlier reference)
+     - 1383
+     - 105.43
+     - 69.736
+     - 4.5210
+   * - gear, reltol 1e-4, error-controlled step (the signed-off stage)
+     - 536
+     - 105.71
+     - 70.103
+     - 4.5860
+   * - gear, reltol 5e-5
+     - 739
+     - 106.40
+     - 70.772
+     - 4.6261
+   * - gear, reltol 1e-5 with trtol 70 (Newton only tighter)
+     - 536
+     - 105.71
+     - 70.099
+     - 4.5886
+   * - gear, reltol 1e-4 with trtol 0.7 (error control only tighter)
+     - 1169
+     - 105.43
+     - 69.733
+     - 4.5228
+   * - gear, reltol 1e-4, KLU
+     - 523
+     - 105.71
+     - 70.100
+     - 4.5881
+   * - trapezoidal, reltol 3e-5, error-controlled step
+     - 580
+     - 105.84
+     - 70.155
+     - 4.5759
+   * - gear, uniform 25 ps
+     - 496
+     - 106.42
+     - 70.709
+     - 4.6033
+   * - gear, uniform 20 ps
+     - 614
+     - 106.15
+     - 70.449
+     - 4.5921
+   * - trapezoidal, uniform 15 ps
+     - 818
+     - 104.58
+     - 68.842
+     - 4.5012
+   * - trapezoidal, uniform 25 ps
+     - 516
+     - 105.41
+     - 69.679
+     - 4.5461
+   * - trapezoidal, uniform 25 ps, reltol 3e-4
+     - 461
+     - 105.40
+     - 69.688
+     - 4.5494
+   * - trapezoidal, uniform 30 ps
+     - 393
+     - 105.94
+     - 70.226
+     - 4.5751
+   * - trapezoidal, uniform 35 ps
+     - 337
+     - 106.54
+     - 70.839
+     - 4.6078
+   * - trapezoidal, uniform 35 ps, prewarped
+     - 338
+     - 104.11
+     - 68.346
+     - 4.4697
+   * - trapezoidal, uniform 35 ps, prewarped, reltol 3e-4
+     - 318
+     - 104.09
+     - 68.343
+     - 4.4739
+   * - trapezoidal, uniform 40 ps, prewarped, reltol 3e-4 (kept)
+     - 273
+     - 104.10
+     - 68.340
+     - 4.4732
+   * - trapezoidal, uniform 45 ps, prewarped
+     - 311
+     - 103.68
+     - 67.942
+     - 4.4495
+
+Gear's figures move with its tolerance in no steady direction, and the
+error-controlled runs at a tighter error control alone land on the earlier
+reference, while a tighter Newton tolerance alone changes nothing, so the error
+lies in the step and not in Newton. The trapezoidal rule at uniform steps
+converges as the square of the step (68.84, 69.68 and 70.84 mV at 15, 25 and
+35 ps extrapolate to 68.37 mV, which the 10 ps run reads within 0.3% and the
+prewarped runs within 0.03%). The earlier reference at reltol 1e-5 therefore
+reads the level 2% and the step 1% high, because gear damps and detunes the
+match, and the signed-off stage read them 2.6% and 2.5% high. The
+error-controlled runs at reltol 1e-4, 5e-5 and 3e-5, with KLU and with the
+split tolerances simulated the stage without the comparator, powered up in one
+process. The earlier reference, the uniform-step runs and the kept setting's
+row simulated the first cut's stage, with the comparator and from Newton's
+operating point, which converges at the nominal tt corner. The two forms read
+within 0.01% of each other at the same setting (69.674 and 69.679 mV,
+trapezoidal at 25 ps).
+
+.. list-table:: The kept stage against its reference at every corner (make carrier-reference)
+   :header-rows: 1
+
+   * - corner
+     - venv_dc_mv, 40 ps
+     - venv_dc_mv, 10 ps
+     - venv_step_mv, 40 ps
+     - venv_step_mv, 10 ps
+     - env_tau_us, 40 ps
+     - env_tau_us, 10 ps
+   * - tt
+     - 68.340
+     - 68.348
+     - 4.4732
+     - 4.4727
+     - 0.3493
+     - 0.3493
+   * - ss_cold
+     - 88.011
+     - 88.014
+     - 5.1458
+     - 5.1438
+     - 0.3168
+     - 0.3166
+   * - ss_hot
+     - 68.506
+     - 68.509
+     - 4.3999
+     - 4.3974
+     - 0.4037
+     - 0.4035
+   * - ff_hot
+     - 52.401
+     - 52.412
+     - 3.7027
+     - 3.6993
+     - 0.3239
+     - 0.3240
+
+The kept stage reads its reference within 0.02% on the level, 0.1% on the
+step and 0.1% on the time constant at every corner, and rf within 0.01%. The
+reference runs took 1169 to 1197 CPU seconds each, which includes the
+unbiased run of make carrier. The kept stage alone, as the chain runs it, took
+273 CPU seconds at tt and 272 at ff_hot with five to eight other simulations on
+the machine, about 2 of them in the power-up, against 536 seconds for the
+signed-off stage under a similar load.
+
+The mismatch draws on which the first cut's stage collapsed were run again
+after the mend (``signoff sim signoff/demod.toml chain --corner ss_cold
+--samples 4 --seed 99`` and ``--seed 7``, stage at 35 ps with Newton's reltol
+at 1e-4, the amplifier extracted and the other blocks on their schematics).
+Every draw powered up, found its operating point without a fallback and
+decoded every payload bit with a wake of 194.5 us.
+
+.. list-table:: Held-out mismatch draws at ss_cold after the mend
+   :header-rows: 1
+
+   * - sample
+     - rf_peak_mv
+     - venv_dc_mv
+     - venv_step_mv
+     - env_tau_us
+     - bit errors
+     - worst delay_us
+   * - 990001
+     - 102.0
+     - 86.56
+     - 5.261
+     - 0.334
+     - 0
+     - 7.706
+   * - 990002
+     - 99.96
+     - 79.74
+     - 5.265
+     - 0.368
+     - 0
+     - 6.952
+   * - 990003
+     - 97.13
+     - 82.80
+     - 4.691
+     - 0.260
+     - 0
+     - 4.499
+   * - 990004
+     - 104.1
+     - 87.91
+     - 5.227
+     - 0.347
+     - 0
+     - 6.895
+   * - 70001
+     - 106.3
+     - 81.64
+     - 5.376
+     - 0.434
+     - 0
+     - 8.074
+   * - 70002
+     - 99.12
+     - 85.46
+     - 5.038
+     - 0.277
+     - 0
+     - 6.397
+   * - 70003
+     - 103.8
+     - 86.09
+     - 4.954
+     - 0.371
+     - 0
+     - 4.116
+   * - 70004
+     - 96.14
+     - 78.95
+     - 5.095
+     - 0.305
+     - 0
+     - 5.540
+
+Draw 70001 has its slowest dout edge 8.07 us after the falling envelope edge
+at 130.2 us (fall stream, mid-bit edge 20 us before release), which is past the
+8 us of the delay rows. Those rows take their mismatch samples at tt and
+ss_hot, so the sign-off does not run this case, but it shows that the first
+return to the level held at release has no margin left at ss_cold either.
 
 Bias
 ----
@@ -306,10 +599,20 @@ path is a counter bit back to itself. Both
 corners are timed with the platform's single parasitic rule set, not its
 extremes, and the logic's GDS has not been through DRC or LVS here.
 
-settle is a combinational OR of the counter and en. At the edge where en rises
-with the counter at zero it can glitch low for a gate delay. The fast-settle
-switches are far slower than that, so the glitch has no effect on the
-amplifier, and it was kept.
+settle is driven by a flop of its own, fed from the next value of the settle
+counter and from rx_req, which is the next value of en. It keeps the cycle
+timing of the earlier combinational form, (settle_count != 0) || !en, and falls
+SETTLE_CYCLES clock periods after en or test_en changes, but it changes only at
+a clock edge and cannot glitch when en rises together with the counter. Reset
+sets it high. In the routed netlist the flop reaches the port through an
+inverter and the output buffer only.
+
+The reset test also compares settle at every cycle with the combinational form
+on the same registers, and requires each of the five releases in its sequence
+to fall exactly SETTLE_CYCLES periods after en or test_en changed. It forces en
+and the counter between clock edges, where a settle that still followed them
+would move. The earlier logic, kept as a test case in tests/cases, fails these
+checks.
 
 Receiver model
 --------------
@@ -323,17 +626,17 @@ output saturates 0.1 V from either rail. The comparator is a bistable with the
 hysteresis fed back and a first-order output lag. Each parameter comes from a
 transistor bench at the corner that the model bench runs at, in the same run.
 
-.. list-table:: Model parameters at tt, CI run of commit 0b04f4c
+.. list-table:: Model parameters at tt, model bench of make ber at commit 697d6ab
    :header-rows: 1
 
    * - parameter
      - value
      - bench
    * - law_n, law_k
-     - 1.584, 2.461
+     - 1.585, 2.465
      - carrier stage: rf_peak_mv, venv_dc_mv, venv_step_mv
    * - tau_env
-     - 0.352 us
+     - 0.349 us
      - carrier stage: env_tau_us
    * - inject_ratio
      - 0.3329
@@ -357,46 +660,65 @@ transistor bench at the corner that the model bench runs at, in the same run.
      - 8.03 uV
      - envdet_noise
    * - centre law
-     - -0.63 swing^1.53
+     - +0.20 mV - 0.593 swing^1.5
      - transistor chain at 2% and 0.6% ASK
+   * - noise at the comparator
+     - 2.28 mV, 10 Hz to 442 kHz
+     - amp_noise and envdet_noise densities, comparator delays
 
 The model's swing is compared with the transistor chain's on the same 2%
 stream through tin (amp_error_db, row model_match at tt). The model also runs
 from the carrier through its detector law, and both agree with the
 transistors within 0.2 dB.
 
-The SNR at the comparator input is (Vs/Vn)^2. Vn is the amplifier gain times
-the rms sum of the detector's noise at venv (envdet_noise, .noise at zero
-carrier with the amplifier's input as load) and the amplifier's input-referred
-noise, both over 1 to 50 kHz. Vs is the smaller distance from a level of vamp
-to the comparator's trip point. vamp's levels are not centred on vmid: the
-transistor chain puts their centre 43 mV below vmid at 2% ASK and 6.9 mV below
-at 0.6%, a shift of about -0.63 swing^1.53 (volts), so the model bench runs the
-transistor chain at both indices and takes that law from them. The 0.6% run
-feeds tin with the levels that the detector law gives for 0.6%, since the
-carrier stage runs at 2% only. BER = 0.5 exp(-SNR/2).
+The SNR at the comparator input is (Vs/Vn)^2. Vn is the rms of vamp against
+vmid over the band that reaches the comparator's decision, from 10 Hz to
+1/(2 t_d), where t_d is the shorter comparator delay (442 kHz at tt). The
+comparator's input pair charges its latch nodes with a current set by the input
+until the latch flips, so it averages its input over about its delay, and an
+average over t_d passes white noise as a band of 1/(2 t_d) would. The
+amplifier's part is the .noise density of amp_noise at v(vout, vmid), and the
+detector's part is the density of envdet_noise at venv times the amplifier's
+gain, taken as the ratio of amp_noise's output and input-referred densities.
+The input-referred figures of 1 to 50 kHz miss most of this noise: below 1 kHz
+vamp carries a flat 9.3 uV/sqrt(Hz) at tt, about 0.3 mV rms, and the band runs
+on above 50 kHz to the amplifier's low-pass. Ending the band at the model
+comparator's own output lag (about 154 kHz) would raise the SNR by 2.6 dB, and
+leaving it open to 10 MHz would lower it by 0.9 dB, so the band edge is the
+least certain input of the SNR.
 
-In the CI run of commit 0b04f4c at tt the transistor chain swings
-174.5 mV and the model 170.9 mV through tin and 171.1 mV from the
-carrier, so amp_error_db reads -0.184 dB. The noise at the comparator input is
-1.08 mV. At -28 dBm the model gives an SNR of 32.533 dB for 2% ASK and
-25.708 dB for 0.6% ASK (row model_snr_stretch, at least 11 dB). Left centred,
-the levels would give 38.8 and 28.3 dB. The transistor chain at 0.6% decoded
-every bit.
+Vs is the smaller distance from a level of vamp to the trip point. vamp's
+levels are not centred on vmid, so the model bench runs the transistor chain at
+2% and 0.6% ASK and places the levels about centre = c0 + a swing^1.5, with c0
+and a of either sign. The 0.6% run feeds tin with the levels that the detector
+law gives for 0.6%, since the carrier stage runs at 2% only.
+BER = 0.5 exp(-SNR/2).
 
-``make ber`` takes the same block runs at tt and computes the bit error rate
-against the ASK index and the available power. With the centre law the equation's BER stays below 1e-15
-over 0.3% to 2% ASK at -28 dBm and over -40 to -26 dBm at 2% (SNR 20.7 dB at
-0.3% and 18.6 dB at -40 dBm; ``python3 -m achtag.ber`` on the model bench's
-printout of the CI run of commit 0b04f4c, 6.5 CPU minutes). Seeded transients
-of the model, 20000 bits each, check the equation where errors can be counted:
-with 2% ASK and the noise raised to 6, 8, 10 and 12 dB they count 7.9e-2,
-3.8e-2, 1.2e-2 and 3.6e-3 against the equation's 6.8e-2, 2.1e-2, 3.4e-3 and
-1.8e-4, because the high-pass droops each level before dout is sampled at the
-centre of a half-bit. With the model's own noise and the index lowered until
-the swing meets the 7.9 mV hysteresis, the hysteresis decides rather than the
-noise, and the equation does not apply there. The transients run the model,
-whose output stays centred.
+The model bench of ``make ber`` at commit 697d6ab (``signoff sim
+signoff/demod.toml model --corner tt``, amplifier extracted, other blocks on
+their schematics) gives amp_error_db of -0.189 dB (row model_match) and a
+centre law of c0 = +0.20 mV and a = -0.593 V^-0.5. The noise at the comparator
+input is 2.28 mV over the decision band against 1.09 mV from the 1 to 50 kHz
+figures. At -28 dBm the model gives an SNR of 26.03 dB for 2% ASK and
+19.04 dB for 0.6% ASK (row model_snr_stretch, at least 11 dB), where the 1 to
+50 kHz figures give 32.49 and 25.50 dB.
+
+``make ber`` plots the SNR against the ASK index at -28 dBm and against the
+available power at 2% ASK, with the 11 dB line at which the equation gives
+1e-3. In the same run the curves cross 11 dB at 0.197% ASK and at -40.7 dBm
+(``python3 -m achtag.ber``, 837 CPU seconds with three workers). Below 0.6% the centre law, and away from -28 dBm the
+detector law, are extrapolated. Seeded transients of the model, 20000 bits
+each, check the equation where errors can be counted, with noise over the
+decision band added before the comparator and dout read at the centre of each
+half-bit. Because dout is read twice in each bit and the high-pass droops a
+level before it is read, a reading that saw all of the noise would err more
+often than the equation says. The model's dout follows its latch through a lag
+of delay/ln 2, which removes about half of that noise, so the transients fall
+near the equation: with 2% ASK and the noise raised to 6, 8, 10 and 12 dB
+they count 2.9e-2, 1.1e-2, 3.2e-3 and 3.0e-4 against the equation's 6.8e-2,
+2.1e-2, 3.4e-3 and 1.8e-4. With the model's own noise and the index lowered until the
+swing meets the 7.9 mV hysteresis, the hysteresis decides rather than the
+noise, and the equation does not apply there.
 
 Bench figures
 -------------

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design by readers who had no part in it and who
 worked failing cases through it by hand. A second reading of the plan added
 cases R10 to R14, and a reading of the first cut, with its chain run on cases
-it had not been tuned on, added R15 to R23. Each line gives the failing case, its severity, the fix that
+it had not been tuned on, added R15 to R23. A reading of the signed-off
+receiver, with its chain run on held-out cases and mismatch draws, added R24 to
+R29. Each line gives the failing case, its severity, the fix that
 the design carries, and the bench figure or test that covers it. Figures named
 ``bench.figure`` are printed by that bench at every corner of the sign-off run
 unless the line says otherwise.
@@ -42,7 +44,8 @@ unless the line says otherwise.
      - serious
      - M2's bias floats on the inner node through a capacitor and a replica
        diode fed by ibd that returns through M1. M1's bias is referred to vss.
-     - ``chain.venv_dc_mv`` and ``chain.venv_off_mv`` from the carrier stage
+     - ``chain.venv_dc_mv`` from the carrier stage; ``carrier.venv_off_mv``
+       in make carrier
    * - R4
      - Raising test_en while receiving steps venv by about 50 mV and rails the
        amplifier for milliseconds.
@@ -175,7 +178,7 @@ unless the line says otherwise.
      - Both start from zero with the supply on, and startup sets the hinted
        nodes to zero and checks that its start is discharged.
      - ``startup.settle_power_up_us`` (row startup_settle_power_up);
-       ``chain.venv_off_mv``
+       ``carrier.venv_off_mv`` in make carrier
    * - R21
      - idd held settle low in power-down, where demod_ctrl holds it high.
      - minor
@@ -194,3 +197,58 @@ unless the line says otherwise.
      - One bench include of the match and pad, used by the carrier stage, the
        injection chain and the full-carrier chain.
      - ``chain.rf_peak_mv``
+   * - R24
+     - The carrier stage took its operating point from Newton, and on four of
+       eight mismatch draws at ss_cold (seeds 99 and 7) gmin and source
+       stepping failed and ngspice's transient fallback left the doubler
+       collapsed (rf about 20 mV, venv about 3 mV), so two draws lost every
+       payload bit.
+     - serious
+     - The stage powers the receiver up from zero without carrier, writes its
+       node voltages, and takes them as .nodeset hints for the operating
+       point of the carrier run. Every command bench and the drawn
+       amplifier's noise bench fail when ngspice falls back to a transient
+       operating point that the deck did not ask for with optran, and idd
+       starts from the supply ramp.
+     - ``chain.venv_dc_mv`` and ``chain.bit_errors`` at ss_cold on seeds 99
+       and 7 (design notes); tests/test_chain.py
+   * - R25
+     - The sign-off took 40 to 75 minutes, 84% of it in the carrier stage,
+       and gear at reltol 1e-4 read the 2% step 1.4 to 2% high.
+     - serious
+     - The stage leaves out the comparator and the unbiased doubler run,
+       crosses the power-up in long steps and integrates the carrier by the
+       trapezoidal rule at a uniform 35 ps, with the source set where the
+       rule's frequency warping puts the carrier.
+     - the stage against its 10 ps reference at every corner, and the CPU
+       time of every bench (design notes); the CI wall time
+   * - R26
+     - The model's centre law raised when a centre was zero or the two
+       centres differed in sign, which would stop the model bench after a
+       mend of vamp's centre.
+     - minor
+     - centre = c0 + a swing^1.5, either sign.
+     - tests/test_model.py (opposite-sign and zero centres)
+   * - R27
+     - The model's SNR took the noise over 1 to 50 kHz, about half the rms
+       that reaches the comparator's decision, so it read up to 7.6 dB high.
+     - minor
+     - The SNR takes the noise of vamp against vmid from 10 Hz to the
+       comparator's bandwidth, 1/(2 t_d), and the 1 to 50 kHz figure stays
+       with the noise row. Each printed figure names its band.
+     - ``model.snr_0p6_db`` (row model_snr_stretch)
+   * - R28
+     - The bit error rate record plotted log10 BER down to -400 and did not
+       say why its transient points lay above the equation.
+     - minor
+     - The record plots the SNR against ASK index and available power with
+       the 11 dB line and states where it is crossed, and explains the
+       half-bit decisions.
+     - make ber (design notes)
+   * - R29
+     - settle was a combinational OR of registers and could glitch when en
+       rose.
+     - minor
+     - settle is driven by its own flop, fed from the next count and rx_req,
+       with the same cycle timing.
+     - the reset test's settle checks; row logic_reset; the logic bench
