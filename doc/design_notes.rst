@@ -611,7 +611,7 @@ The reset test also compares settle at every cycle with the combinational form
 on the same registers, and requires each of the five releases in its sequence
 to fall exactly SETTLE_CYCLES periods after en or test_en changed. It forces en
 and the counter between clock edges, where a settle that still followed them
-would move. The earlier logic, kept as a test case in tests/cases, fails these
+would move. The earlier logic, made from the current one by the logic tests, fails these
 checks.
 
 Receiver model

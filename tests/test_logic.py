@@ -11,7 +11,6 @@ from achtag.logic import CLOCK_US, SETTLE_CYCLES, WINDOW_CYCLES, Case, count_edg
 from achtag.trace import TraceError
 
 ROOT = Path(__file__).resolve().parents[1]
-CASES = Path(__file__).parent / "cases"
 
 VDD = 1.2
 VMID = 0.5
@@ -150,10 +149,13 @@ def reset_test(folder, control_text):
                           env={**os.environ, "SIGNOFF_DIR": str(folder / "out")})
 
 
-def control_variant(old, new):
+def control_variant(*changes):
+    """rtl/demod_ctrl.sv with each (old, new) pair of changes made once."""
     text = (ROOT / "rtl" / "demod_ctrl.sv").read_text()
-    assert text.count(old) == 1
-    return text.replace(old, new)
+    for old, new in changes:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
+    return text
 
 
 def test_reset_test_passes_the_logic(tmp_path):
@@ -164,20 +166,25 @@ def test_reset_test_passes_the_logic(tmp_path):
 
 
 def test_reset_test_catches_a_combinational_settle(tmp_path):
-    result = reset_test(tmp_path, (CASES / "demod_ctrl_combinational_settle.sv").read_text())
+    # the earlier logic: settle as a combinational OR of the timer and en
+    combinational = control_variant(
+        ("            settle       <= 1'b1;\n", ""),
+        ("            settle       <= (settle_next != 0) || !rx_req;\n", ""),
+        ("    // edge counter, test mode only", "    assign settle = (settle_count != 0) || !en;\n\n    // edge counter, test mode only"))
+    result = reset_test(tmp_path, combinational)
     assert result.returncode != 0
     assert "settle followed en or the timer between clock edges" in result.stdout + result.stderr
 
 
 def test_reset_test_catches_a_settle_one_cycle_late(tmp_path):
-    late = control_variant("(settle_next != 0) || !rx_req", "(settle_count != 0) || !en")
+    late = control_variant(("(settle_next != 0) || !rx_req", "(settle_count != 0) || !en"))
     result = reset_test(tmp_path, late)
     assert result.returncode != 0
     assert "60.0 us after en or test_en changed" in result.stdout + result.stderr
 
 
 def test_reset_test_catches_settle_low_in_reset(tmp_path):
-    low = control_variant("settle       <= 1'b1;", "settle       <= 1'b0;")
+    low = control_variant(("settle       <= 1'b1;", "settle       <= 1'b0;"))
     result = reset_test(tmp_path, low)
     assert result.returncode != 0
     assert "settle 0 at 2.0 us (reset, inputs x), reference 1" in result.stdout + result.stderr
