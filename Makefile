@@ -47,6 +47,8 @@ clean:
 
 .PHONY: check
 check: test signoff
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 
 # the datasheet's curves at typical; the chain plot reads the trace of `make chain`
 .PHONY: plots

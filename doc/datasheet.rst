@@ -131,7 +131,7 @@ OTA input pair, the Cg/Cf ratio and the comparator at tt and at ss_hot. Typical
 is tt. Transistor figures simulate the extracted amplifier with the other
 blocks on their schematics and estimated wire loads. Model figures come from
 the Verilog-A model with parameters from transistor benches at tt in the same
-run. Every figure is from the CI run of commit 0b04f4c (``.ci/run``, which
+run. Every figure is from the CI run of commit fe1175a (``.ci/run``, which
 calls ``signoff run`` on signoff/demod.toml and signoff/bbamp.toml). Rows
 marked goal are stretch goals and not guaranteed.
 
@@ -198,22 +198,22 @@ marked goal are stretch goals and not guaranteed.
    * - Envelope edge to dout edge after release
      - every corner
      - 1.8
-     - 3.93
-     - 5.65
+     - 3.98
+     - 5.64
      - us
      - at most 8
    * - Envelope edge to dout edge with mismatch
      - tt, 8 samples
-     - 2.33
+     - 2.31
      - -
-     - 5.48
+     - 5.49
      - us
      - at most 8
    * - Envelope edge to dout edge with mismatch
      - ss, 1.08 V, 85 C, 8 samples
-     - 3.07
+     - 3.06
      - -
-     - 7.31
+     - 7.35
      - us
      - at most 8
    * - Amplifier input noise, 1 to 50 kHz
@@ -289,14 +289,14 @@ marked goal are stretch goals and not guaranteed.
    * - Model against transistors, vamp swing at 2% ASK
      - tt
      - -
-     - -0.184
+     - -0.189
      - -
      - dB
      - -1.5 to 1.5
    * - Model SNR at the comparator, 0.6% ASK
-     - tt, -28 dBm
+     - tt, -28 dBm, noise from 10 Hz to 442 kHz
      - -
-     - 25.71
+     - 19.04
      - -
      - dB
      - at least 11 (goal)
@@ -322,24 +322,24 @@ are printed by the same benches beside the rows and carry no limit.
      - greatest
      - unit
    * - Carrier at rf, -28 dBm
-     - 103.6
-     - 105.7
-     - 106.0
+     - 102.4
+     - 104.1
+     - 104.1
      - mV
    * - Envelope DC level at venv
-     - 54.00
-     - 70.11
-     - 89.73
+     - 52.40
+     - 68.34
+     - 88.01
      - mV
    * - Envelope 2% ASK step
-     - 3.81
-     - 4.58
-     - 5.22
+     - 3.70
+     - 4.47
+     - 5.15
      - mV
    * - Envelope time constant
-     - 0.318
-     - 0.352
-     - 0.401
+     - 0.317
+     - 0.349
+     - 0.404
      - us
    * - Amplifier midband gain, vin to vout
      - 32.14
@@ -352,14 +352,14 @@ are printed by the same benches beside the rows and carry no limit.
      - 192.7
      - kHz
    * - vamp swing, 2% ASK
-     - 134.2
-     - 172.1 to 176.8
-     - 203.4
+     - 130.2
+     - 168.0 to 172.6
+     - 200.4
      - mV
    * - Centre of vamp's levels against vmid, 2% ASK
-     - -63.30
-     - -47.56 to -38.58
-     - -22.92
+     - -62.01
+     - -45.78 to -36.97
+     - -21.88
      - mV
    * - Comparator offset (no mismatch)
      - -0.311
@@ -384,7 +384,8 @@ Typical curves
 
    Chain at tt with the amplifier extracted: venv, vamp against vmid and
    dout, rising preamble with a mid-bit edge 0.5 us before release
-   (``make chain``, then ``make plots``).
+   (``python3 -m achtag.plot chain`` on that case's trace from the CI run of
+   commit fe1175a, as ``make plots`` does after ``make chain``).
 
 .. figure:: amp_curves.png
 
@@ -393,8 +394,12 @@ Typical curves
 
 .. figure:: ber.png
 
-   Bit error rate from the model at tt against ASK index at -28 dBm and
-   against available power at 2% ASK (``python3 -m achtag.ber`` on the model bench of the CI run of commit 0b04f4c).
+   SNR at the comparator input from the model at tt, against ASK index at
+   -28 dBm and against available power at 2% ASK, with the 11 dB line at which
+   0.5 exp(-SNR/2) gives a bit error rate of 1e-3. The curves cross it at
+   0.197% and -40.7 dBm. The third panel compares the equation with seeded
+   transients of the model (``make ber`` at commit 697d6ab, whose circuits and
+   model are those of the CI run).
 
 .. figure:: bbamp_layout.png
 
@@ -427,8 +432,15 @@ Known limitations
 - Only the amplifier is drawn. The detector, the injection path, the
   comparator and the bias are simulated from their schematics with estimated
   wire loads.
-- The carrier at rf is about 105 mV at -28 dBm, so venv is 54 to 90 mV with a
-  2% step of 3.8 to 5.2 mV over corners.
+- The carrier at rf is about 104 mV at -28 dBm, so venv is 52 to 88 mV with a
+  2% step of 3.7 to 5.1 mV over corners.
+- On the slowest mismatch samples the chain's carrier stage reads the 2% step
+  high (7.3% on ss_hot sample 7 against longer holds), because venv creeps for
+  microseconds after it settles, so those samples' chain runs see a larger
+  step than their doubler gives.
+- On a mismatch draw at ss_cold outside the sign-off's samples the slowest
+  dout edge comes 8.07 us after its envelope edge, past the 8 us of the delay
+  rows, though every bit still decodes.
 - The first correct bit comes at 194.5 us at the worst stream phase. The
   stretch goal of 100 us is met only when the stream is aligned with release.
 - vamp's two levels are centred about 43 mV below vmid at 2% ASK (tt), a shift
@@ -443,8 +455,10 @@ Known limitations
   only, on the amplifier before its last revision.
 - Noise figures are estimates from .noise. ngspice's devices are silent in
   transient, so the transistor chain runs carry no noise.
-- rx_req and test_req must be synchronous to clk. settle can glitch for a
-  gate delay when en rises, far faster than the fast-settle switch.
+- The model's SNR takes the noise at the comparator over the band that
+  reaches its decision, 10 Hz to 442 kHz at tt (2.28 mV rms). The 1 to 50 kHz
+  input noise of the amplifier row covers less than half of it in rms.
+- rx_req and test_req must be synchronous to clk.
 - The logic was timed with the platform's nominal parasitics at both corners,
   and its GDS was not run through DRC or LVS.
 
@@ -452,11 +466,11 @@ Source of the figures
 ---------------------
 
 The electrical characteristics and the chain plot come from the CI run of
-commit 0b04f4c on a clean clone (2026-12-23, ``SIGNOFF PASS`` on both
-configurations). The amplifier curves come from benches/amp_curves.sp at tt
-on the same design (``make plots``), the bit error rate from the model bench's
-parameters of that run (``python3 -m achtag.ber``, as the second step of
-``make ber``), and the layout picture from ``make layout-plot``. The
+commit fe1175a on a clean clone (2026-12-24, ``SIGNOFF PASS`` on both
+configurations). The amplifier curves come from benches/amp_curves.sp at tt on
+the circuits of commit 0b04f4c, which the amplifier still has (``make plots``),
+the SNR and bit error rate record from ``make ber`` at commit 697d6ab, and the
+layout picture from ``make layout-plot``. The
 crossings in the known limitations come from ``make crossings`` at commit
 f69d0fe, whose circuits the later commit leaves unchanged. The design notes
 record every run outside CI with its command.

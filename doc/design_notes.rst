@@ -185,7 +185,7 @@ ten simulations on the eight cores and read 5 to 15% high against the others.
      - rf_peak_mv
      - venv_dc_mv
      - venv_step_mv
-   * - reference: trapezoidal, uniform 10 ps, prewarped (make carrier-reference)
+   * - reference: trapezoidal, uniform 10 ps, prewarped
      - 1174
      - 104.10
      - 68.348
@@ -303,7 +303,7 @@ operating point, which converges at the nominal tt corner. The two forms read
 within 0.01% of each other at the same setting (69.674 and 69.679 mV,
 trapezoidal at 25 ps).
 
-.. list-table:: The kept stage against its reference at every corner (make carrier-reference)
+.. list-table:: The kept stage against its reference at every corner
    :header-rows: 1
 
    * - corner
@@ -342,13 +342,81 @@ trapezoidal at 25 ps).
      - 0.3239
      - 0.3240
 
+The 10 ps figures come from ``signoff sim signoff/demod.toml carrier --corner C
+--at max_step=10p`` (the command that make carrier-reference runs on
+runs/long.toml), the 40 ps figures at tt and ff_hot from the stage alone and at
+ss_cold and ss_hot from ``signoff sim signoff/demod.toml carrier --corner C``.
 The kept stage reads its reference within 0.02% on the level, 0.1% on the
-step and 0.1% on the time constant at every corner, and rf within 0.01%. The
+step and 0.1% on the time constant at every corner, and rf within 0.01%. Against
+the earlier reference, gear at reltol 1e-5 from Newton's operating point
+(103.57 to 105.51 mV of rf, 53.58 to 89.56 mV of level and 3.738 to 5.181 mV of
+step over the four corners), the kept stage reads the level 1.7 to 2.2% and
+the step 0.7 to 1.2% lower, so it misses 1% of that reference on the level.
+The earlier reference is taken as unconverged for the reasons above, and the
+10 ps trapezoidal stage stands in its place. At ss_cold that reference's
+Newton start fell back to a transient operating point, and the same setting
+from a power-up (89.54 mV, 5.190 mV) read within 0.2% of it. The
 reference runs took 1169 to 1197 CPU seconds each, which includes the
 unbiased run of make carrier. The kept stage alone, as the chain runs it, took
 273 CPU seconds at tt and 272 at ff_hot with five to eight other simulations on
 the machine, about 2 of them in the power-up, against 536 seconds for the
 signed-off stage under a similar load.
+
+The holds were checked on the two slowest mismatch samples of the CI run,
+ss_hot samples 7 and 3 (env_tau 0.484 and 0.467 us), by running each sample's
+stage again with longer holds (achtag.chain.carrier_stage on the header and
+netlist of that sample in the CI run of commit fe1175a, one core each, 371 to
+801 CPU seconds). The level at 0.98 of the carrier creeps up for microseconds
+after the first settling, and the creep between the two windows adds to the
+step.
+
+.. list-table:: Holds on the slowest mismatch samples at ss_hot (hold at 0.98, then at 1.02)
+   :header-rows: 1
+
+   * - sample, holds
+     - venv_dc_mv
+     - venv_step_mv
+     - env_tau_us
+   * - 7, 2.5 and 2 us (the stage)
+     - 59.24
+     - 4.475
+     - 0.484
+   * - 7, 3.5 and 3 us
+     - 59.58
+     - 4.403
+     - 0.531
+   * - 7, 4 and 3 us
+     - 59.67
+     - 4.345
+     - 0.525
+   * - 7, 5 and 4 us
+     - 59.80
+     - 4.295
+     - 0.528
+   * - 7, 8 and 6 us
+     - 59.97
+     - 4.172
+     - 0.512
+   * - 3, 2.5 and 2 us (the stage)
+     - 64.18
+     - 4.315
+     - 0.467
+   * - 3, 5 and 4 us
+     - 64.36
+     - 4.252
+     - 0.497
+
+On sample 7 the stage reads the step 7.3% above the 8 and 6 us holds, and the
+step has not settled even there, while on sample 3 it reads 1.5% above the 5
+and 4 us holds. At the nominal corners the 20 us runs of make carrier read the
+step within 1.8% of the stage. Longer holds do not mend this at a cost that the
+sign-off can carry, since the creep lasts for several microseconds, and the
+next step is a measurement that cancels it (a return to the lower level, with
+the step taken as the mean of the rise and the fall). Until then the chain's
+mismatch samples at ss_hot run with a step up to about 7% larger than their
+doubler gives in steady state, which makes their dout edges faster. The slowest
+of them, sample 7, has its worst delay at 5.26 us against the 8 us of the row.
+The case stands in signoff/pending.
 
 The mismatch draws on which the first cut's stage collapsed were run again
 after the mend (``signoff sim signoff/demod.toml chain --corner ss_cold
@@ -723,8 +791,8 @@ noise, and the equation does not apply there.
 Bench figures
 -------------
 
-The figures below are from `.ci/run` on a clean clone of commit 0b04f4c
-(`signoff run signoff/demod.toml`, 2026-12-23), with the amplifier extracted
+The figures below are from `.ci/run` on a clean clone of commit fe1175a
+(`signoff run signoff/demod.toml`, 2026-12-24), with the amplifier extracted
 and the other blocks on their schematics. The chain prints one set of analog
 figures for each of its ten cases and the table gives their range. idd runs at
 tt and ff_hot and amp_noise at ss_hot only, where their rows apply, so the
@@ -739,30 +807,25 @@ other cells are empty.
      - ss_hot
      - ff_hot
    * - chain.rf_peak_mv
-     - 105.7
-     - 103.6
-     - 104.8
-     - 106
+     - 104.1
+     - 102.4
+     - 103.5
+     - 104.1
    * - chain.venv_dc_mv
-     - 70.11
-     - 89.73
-     - 69.91
-     - 54
+     - 68.34
+     - 88.01
+     - 68.51
+     - 52.4
    * - chain.venv_step_mv
-     - 4.585
-     - 5.225
-     - 4.481
-     - 3.813
+     - 4.473
+     - 5.146
+     - 4.4
+     - 3.703
    * - chain.env_tau_us
-     - 0.3522
-     - 0.318
-     - 0.4009
-     - 0.3259
-   * - chain.venv_off_mv
-     - 0.5137
-     - 0.0534
-     - 0.4247
-     - 4.338
+     - 0.3493
+     - 0.3168
+     - 0.4037
+     - 0.3239
    * - chain.bit_errors
      - 0
      - 0
@@ -774,30 +837,30 @@ other cells are empty.
      - 194.5
      - 194.5
    * - chain.delay_us
-     - 2.791 to 3.997
-     - 3.641 to 5.65
-     - 3.572 to 5.56
-     - 1.8 to 2.175
+     - 2.779 to 3.983
+     - 3.63 to 5.639
+     - 3.585 to 5.561
+     - 1.796 to 2.169
    * - chain.swing_mv
-     - 172.1 to 176.8
-     - 197.2 to 203.4
-     - 169.5 to 175.7
-     - 134.2 to 135.8
+     - 168 to 172.6
+     - 194.3 to 200.4
+     - 166.5 to 172.7
+     - 130.2 to 131.8
    * - chain.release_offset_mv
-     - -126 to 136.4
-     - -137.8 to 129.9
-     - -106.1 to 123.5
-     - -106.9 to 124
+     - -122.7 to 133.6
+     - -135.7 to 128.5
+     - -103.9 to 121.5
+     - -103.5 to 120.7
    * - chain.bit1_offset_mv
-     - -60.35 to -5.744
-     - -76.34 to -5.402
-     - -58.58 to 13.37
-     - -35.68 to -14.04
+     - -58.48 to -5.291
+     - -74.98 to -4.811
+     - -57.32 to 13.33
+     - -34.17 to -13.36
    * - chain.dc_offset_mv
-     - -47.56 to -38.58
-     - -63.3 to -51.66
-     - -43.22 to -29.26
-     - -26.64 to -22.92
+     - -45.78 to -36.97
+     - -62.01 to -50.45
+     - -42.08 to -28.31
+     - -25.45 to -21.88
    * - loop.pm_amplify_deg
      - 91.33
      - 93.31
@@ -874,7 +937,7 @@ other cells are empty.
      - -
      - 2.346
    * - idd.pd_na
-     - 3.734
+     - 3.732
      - -
      - -
      - 36.67
@@ -884,31 +947,93 @@ other cells are empty.
      - 28.13
      - -
 
-The 2% step at venv is 3.8 to 5.2 mV and venv is 54 to 90 mV, below the plan's
-budget, because the carrier at rf is about 105 mV. Over the eight mismatch
-samples at tt and at ss_hot every payload bit decodes and the wake is 194.5 us.
-The worst delay over the samples is 5.48 us at tt and 7.31 us at ss_hot.
+The 2% step at venv is 3.7 to 5.1 mV and venv is 52 to 88 mV, below the plan's
+budget, because the carrier at rf is about 104 mV. These are 2 to 3% below
+the first cut's figures, which gear's damping of the match had raised (see the
+carrier stage above). Over the eight mismatch samples at tt and at ss_hot every
+payload bit decodes and the wake is 194.5 us. The worst delay over the samples
+is 5.49 us at tt and 7.35 us at ss_hot.
 
 CPU time
 ~~~~~~~~
 
-The whole of `.ci/run` on commit 0b04f4c took 74.5 minutes of wall time and
-517 CPU minutes on 8 cores, against 31.7 minutes and 205 CPU minutes on commit
-7044037 and the 30 minutes aimed at. The carrier stage is most of it. In that
-run each stage took 18 to 31 minutes of wall time with every core busy, and
-the stage runs once in each of the chain's 4 corners and 16 mismatch samples
-and once more in the model bench. The deck of one mismatch sample's stage,
-run alone on an idle machine afterwards (ngspice on the CI run's deck, stopped
-by hand after 2.14 us of carrier), took 6.8 CPU minutes for those 2.14 us, so
-about 3.2 CPU minutes per microsecond and 15 CPU minutes for the stage's
-4.5 us. The 11 to 12 CPU minutes given for the stage before were measured
-before the amplifier was drawn, and with 20 stages at once on 8 cores each
-takes well over its CPU time in wall time. The new benches add little (model
-about 20 CPU minutes, most of it its own carrier stage, logic 1.3, flow 2,
-reset seconds). Each injection-driven case takes about 20 to 30 s.
-The loop, startup and noise benches take a minute or two each, because their
-operating points come from transients. Until the carrier stage is made
-cheaper, CI misses its 30 minutes.
+The whole of `.ci/run` on a clean clone of commit fe1175a, alone on the
+8-core machine with an empty HOME, took 22.5 minutes of wall time and
+160.5 CPU minutes (9632 s of user and 76 s of system time), against 40.3
+minutes and 250 CPU minutes here, and 74.5 minutes and 517 CPU minutes on
+another machine, for commit 0b04f4c. signoff/bbamp.toml took under a minute
+and signoff/demod.toml's rows 21.8 minutes, its three planted faults 16 s.
+
+signoff queues the chain's corners and its tt samples first, then the other
+benches in the order of signoff/demod.toml, and the ss_hot samples last. The
+model bench, which runs its own carrier stage, is listed right after the chain
+so that it starts early and does not finish alone. In the CI run the eight
+corner and tt sample runs that started first ended after 7.7 to 8.7 minutes,
+the model bench ran from 10.4 to 16.5 minutes, and the ss_hot samples started
+between 11.2 and 16.5 minutes and ended between 17.2 and 21.8 minutes. The
+last of them started when the model bench ended and ran its last 1.4 minutes
+alone.
+
+Each bench alone at one corner (``signoff sim signoff/demod.toml BENCH
+--corner C --samples 0``, run side by side on the idle machine after the CI
+run, user CPU seconds):
+
+.. list-table:: CPU time of each bench at one corner
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - CPU s
+     - runs in CI
+   * - chain (carrier stage 273 s, ten injection cases about 20 s each)
+     - tt
+     - 476
+     - 4 corners; 16 samples of the stage and four cases
+   * - model (its own carrier stage, five block benches, two chain cases, two model runs)
+     - tt
+     - 388
+     - 1
+   * - logic
+     - tt
+     - 57
+     - 1
+   * - flow
+     - tt
+     - 68
+     - 1
+   * - startup
+     - tt
+     - 44
+     - 4
+   * - loop
+     - tt
+     - 36
+     - 4
+   * - idd
+     - tt
+     - 21
+     - 2
+   * - amp_noise
+     - ss_hot
+     - 14
+     - 1
+   * - inject
+     - tt
+     - 7.6
+     - 4, and 4 under its fault
+   * - comparator
+     - tt
+     - 7.4
+     - 4, and 4 under its fault
+   * - reset
+     - tt
+     - 0.7
+     - 1, and 1 under its fault
+
+The carrier stage runs 21 times (4 corners, 16 mismatch samples and the
+model bench), about 97 CPU minutes or 60% of the run, and the injection cases
+of the chain about 40 CPU minutes. With every core busy the CPU times of a run
+read about 10% higher than alone.
 
 Design failures
 ---------------
@@ -1091,6 +1216,28 @@ and the fix that the design now carries.
      - The model bench runs the transistor chain at both indices and takes the
        centre's power law from them, and the SNR holds the smaller distance
        from the shifted levels to the trip point.
+   * - The carrier stage collapsed on mismatch draws at ss_cold
+     - Newton, gmin and source stepping failed on the stage's operating point
+       and ngspice's silent transient fallback left the doubler's floating
+       gates in a false state.
+     - The stage powers up first and takes its node voltages as .nodeset
+       hints, and a fallback that the deck did not ask for fails the bench.
+   * - The carrier run resumed with uic from the power-up's node voltages read
+       venv 12% low and still rising
+     - wrnodev writes only named nodes, so the PSP models' internal nodes
+       started at zero and took charge from the floating gates.
+     - The written voltages serve as .nodeset hints for a Newton operating
+       point, which solves the internal nodes too.
+   * - The carrier stage read venv 2.6% and its step 2.5% high, and gear
+       moved them unevenly with its tolerance
+     - Gear damps and detunes the Q = 30 match, and the trapezoidal rule
+       detunes it by its frequency warping at a uniform step.
+     - Trapezoidal rule at a uniform 40 ps with the source prewarped to the
+       frequency whose image is the carrier, within 0.1% of a 10 ps reference.
+   * - The model's SNR read about 6.5 dB high
+     - The noise was taken over 1 to 50 kHz, while the comparator sees vamp's
+       noise from below 1 kHz to its own bandwidth.
+     - The SNR takes the noise of vamp against vmid from 10 Hz to 1/(2 t_d).
 
 Runs outside CI
 ---------------
@@ -1103,11 +1250,13 @@ loads, because they were started before the amplifier's layout was merged.
 Carrier bench, 20 us
 ~~~~~~~~~~~~~~~~~~~~
 
-``make carrier`` runs the carrier deck for 10 us at each ASK level
+``make carrier`` runs the chain's carrier stage for 10 us at each ASK level
 (``signoff sim runs/long.toml carrier --corner C --at hold=10u --at after=10u``)
-at every corner. The chain's own carrier stage holds each level for 2.5 us
-and 2 us. The figures of the chain's stage are from the CI run of the first
-cut (commit 2ffea9d).
+at every corner. The chain's own stage holds each level for 2.5 us and 2 us.
+The table below is from the first cut, when the stage still ran gear from a
+Newton start (20 us runs at commit a2c63cb, the chain's stage from the CI run
+of commit 2ffea9d), and make carrier has not been run on the stage of
+commit 697d6ab.
 
 .. list-table:: Carrier bench against the chain's stage (schematic)
    :header-rows: 1
@@ -1157,16 +1306,23 @@ truncation-error control keeps the step near 50 ps while the carrier is on,
 so the run took about as long, but it lets the full-carrier chain cross the
 50 us of settling without a carrier in a few CPU minutes.
 
-In the en-low part of the stage the receiver starts from zero with the supply
-on (uic), because Newton finds no operating point for it in power-down. With
-the carrier on from zero time, that start left a settling tail on venv through
-Cg, and venv_off_mv read -1.2 to -5.5 mV. The carrier now starts 5 us after the
-supply, which ngspice crosses in large steps, and the figure reads 0.5 mV at
-ff, 1.32 V, 85 C with wcs passives, against 0.0 to 5.2 mV from the operating
-point that the first cut used.
+In the en-low run of make carrier the receiver starts from zero with the
+supply ramping (uic), because Newton finds no operating point for it in
+power-down. With the carrier on from zero time, that start left a settling tail
+on venv through Cg, and venv_off_mv read -1.2 to -5.5 mV. The carrier now
+starts 10 us into the run, which ngspice crosses in large steps. The chain's
+stage no longer runs this case, since no row reads it. The stage's reference
+runs (``signoff sim signoff/demod.toml carrier --corner C --at max_step=10p``,
+which make carrier-reference runs on runs/long.toml) read venv_off_mv of 1.48,
+0.003, 1.10 and 4.69 mV at tt, ss_cold, ss_hot and ff_hot.
 
 Receive mode from the carrier
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/chain_carrier.sp still integrates the carrier by gear at reltol 1e-4
+with an error-controlled step, the setting that read the chain's stage 2.5%
+high on the level and the step, and has not been moved to the stage's uniform
+trapezoidal step and prewarped source. The runs below predate that finding.
 
 ``make chain-carrier CARRIER_MAX_STEP=1n`` (``signoff sim runs/long.toml
 chain_carrier --corner tt``, started at commit a2c63cb on the schematic) feeds

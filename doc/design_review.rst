@@ -6,7 +6,7 @@ worked failing cases through it by hand. A second reading of the plan added
 cases R10 to R14, and a reading of the first cut, with its chain run on cases
 it had not been tuned on, added R15 to R23. A reading of the signed-off
 receiver, with its chain run on held-out cases and mismatch draws, added R24 to
-R29. Each line gives the failing case, its severity, the fix that
+R30. Each line gives the failing case, its severity, the fix that
 the design carries, and the bench figure or test that covers it. Figures named
 ``bench.figure`` are printed by that bench at every corner of the sign-off run
 unless the line says otherwise.
@@ -252,3 +252,13 @@ unless the line says otherwise.
      - settle is driven by its own flop, fed from the next count and rx_req,
        with the same cycle timing.
      - the reset test's settle checks; row logic_reset; the logic bench
+   * - R30
+     - The doubler's minimum-size replicas move venv's level by up to 18% and
+       env_tau to 0.48 us over the samples, and on ss_hot sample 7 the
+       stage's holds read the step 7.3% above 8 and 6 us holds, because the
+       level creeps for microseconds.
+     - minor
+     - None yet. Longer holds cost too much for the creep's length; a return
+       to the lower level, with the step as the mean of rise and fall, would
+       cancel it. Listed in signoff/pending.
+     - the hold runs on ss_hot samples 7 and 3 (design notes)

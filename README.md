@@ -37,9 +37,9 @@ window, and pass with it when 8 to 12 edges were counted (the stimulus gives
 ## Results
 
 The tables are spec/table.md of the two sign-off runs of `.ci/run` on a clean
-clone of commit 0b04f4c (2026-12-23), which ended `SIGNOFF PASS` on both
-configurations in 74.5 minutes of wall time and 517 CPU minutes on 8 cores,
-well above the 30 minutes aimed at (see the design notes on CPU time). In
+clone of commit fe1175a (2026-12-24), which ended `SIGNOFF PASS` on both
+configurations in 22.5 minutes of wall time and 160.5 CPU minutes on 8 cores,
+with the machine otherwise idle. In
 every transistor run the baseband amplifier is its extracted layout (Magic,
 capacitance only, fingers merged), and envdet, inject, comparator and bias are
 their schematics with estimated wire loads. signoff marks a row "on the
@@ -47,7 +47,9 @@ schematic" whenever any block of the run is a schematic, so here it means that
 the amplifier is extracted and the other blocks are not. The two model rows
 come from the Verilog-A model, whose parameters the model bench takes from
 transistor benches in the same run, and the logic bench runs demod_ctrl around
-that model. The reset row is an Icarus run and the slack and violation rows
+that model. The model's SNR takes the noise that reaches the comparator's
+decision, from 10 Hz to 442 kHz at tt, and no longer the 1 to 50 kHz of the
+noise row. The reset row is an Icarus run and the slack and violation rows
 come from the OpenROAD flow. "Worst" is the worst corner or sample. The
 stretch row on the wake is missed and gates nothing.
 
@@ -58,31 +60,31 @@ stretch row on the wake is missed and gates nothing.
 | First correct bit decided after enable | at most 200 | 194.5 | us | tt | 194.5 | 194.5 | met on the schematic |
 | First correct bit decided after enable (stretch) | at most 100 | 194.5 | us | tt | 194.5 | 194.5 | missed on the schematic (stretch) |
 | Receive current from vdd | at most 2.5 | 1.8937 | uA | tt | 1.8937 | 1.8937 | met on the schematic |
-| Power-down current from vdd | at most 100 | 36.674 | nA | ff_hot | 36.674 | 36.674 | met on the schematic |
+| Power-down current from vdd | at most 100 | 36.671 | nA | ff_hot | 36.671 | 36.671 | met on the schematic |
 | Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 | 28.13 | uVrms | ss_hot | 28.13 | 28.13 | met on the schematic |
 | Phase margin of the amplifier loop, amplifying | at least 45 | 89.771 | deg | ss_hot | 89.771 | 93.314 | met on the schematic |
 | Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 65.641 | deg | ss_cold | 65.641 | 73.681 | met on the schematic |
 | Bias reference within 10% of its final current after enable | at most 50 | 11.565 | us | ss_hot | 8.6019 | 11.565 | met on the schematic |
 | Bias reference within 10% of its final current after the supply ramp | at most 50 | 26.519 | us | ss_cold | 19.637 | 26.519 | met on the schematic |
 | Transfer from test pin to doubler output, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.6262 | dB | ff_hot | -9.6262 | -9.5479 | met on the schematic |
-| Model against transistors: amplifier output amplitude for 2% ASK | at least -1.5, at most 1.5 | -0.184 | dB | tt | -0.184 | -0.184 | met on the schematic |
-| Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 | 25.708 | dB | tt | 25.708 | 25.708 | met on the schematic (stretch) |
+| Model against transistors: amplifier output amplitude for 2% ASK | at least -1.5, at most 1.5 | -0.189 | dB | tt | -0.189 | -0.189 | met on the schematic |
+| Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 | 19.037 | dB | tt | 19.037 | 19.037 | met on the schematic (stretch) |
 | Self-checking logic bench around the model | at least 0, at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
 | Outputs unknown after reset, Icarus | at least 0, at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routed self-test logic: router and antenna violations | at least 0, at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Setup slack, slow corner, 5% derate | at least 0 | 7997.1 | ns | tt | 7997.1 | 7997.1 | met |
 | Setup slack, fast corner, 5% derate | at least 0 | 7998.7 | ns | tt | 7998.7 | 7998.7 | met |
-| Hold slack, slow corner, 5% derate | at least 0 | 0.5251 | ns | tt | 0.5251 | 0.5251 | met |
-| Hold slack, fast corner, 5% derate | at least 0 | 0.1877 | ns | tt | 0.1877 | 0.1877 | met |
+| Hold slack, slow corner, 5% derate | at least 0 | 0.5223 | ns | tt | 0.5223 | 0.5223 | met |
+| Hold slack, fast corner, 5% derate | at least 0 | 0.1882 | ns | tt | 0.1882 | 0.1882 | met |
 | Comparator hysteresis, the plan's 10 mV within a half either way | at least 5, at most 15 | 7.0419 | mV | ss_cold | 7.0419 | 8.5391 | met on the schematic |
 | Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.7729 | kHz | ff_hot | 1.3262 | 2.7729 | met on the schematic |
 | Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 30.756 | us | ss_cold | 20.66 | 30.756 | met on the schematic |
 | Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 48.616 | us | ss_cold | 34.625 | 48.616 | met on the schematic |
 | First correct bit decided after enable, with mismatch of the amplifier and comparator | at most 200 | 194.5 | us | tt sample 1 | 194.5 | 194.5 | met on the schematic |
 | First correct bit decided after enable, with mismatch of the amplifier and comparator, slow, 85 C | at most 200 | 194.5 | us | ss_hot sample 1 | 194.5 | 194.5 | met on the schematic |
-| Worst delay from an envelope edge after release to the dout edge | at most 8 | 5.65 | us | ss_cold | 1.8 | 5.65 | met on the schematic |
-| Worst delay from an envelope edge after release to the dout edge, with mismatch | at most 8 | 5.484 | us | tt sample 1 | 2.325 | 5.484 | met on the schematic |
-| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 7.314 | us | ss_hot sample 1 | 3.07 | 7.314 | met on the schematic |
+| Worst delay from an envelope edge after release to the dout edge | at most 8 | 5.639 | us | ss_cold | 1.796 | 5.639 | met on the schematic |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch | at most 8 | 5.491 | us | tt sample 1 | 2.309 | 5.491 | met on the schematic |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 7.354 | us | ss_hot sample 1 | 3.06 | 7.354 | met on the schematic |
 
 The drawn amplifier alone (signoff/bbamp.toml, SIGNOFF PASS: DRC with zero
 errors, LVS matched, extraction with capacitance, the planted layout fault
@@ -98,8 +100,11 @@ cross-coupled loads drawn at twice their width (comparator_hysteresis, a
 figure that the model takes from its bench), and pass left out of the
 counter's reset (logic_reset).
 
-signoff/pending still lists the crossings where rows of the project's own
-miss (see the design notes).
+signoff/pending, which `make check` prints at its end, still lists the
+crossings where rows of the project's own miss, and a mismatch draw at ss_cold
+outside the sign-off's samples whose slowest dout edge misses the 8 us of the
+delay rows, and the carrier stage's holds, which read the step 7.3% high on the
+slowest mismatch sample (see the design notes).
 
 ![Drawn amplifier](doc/bbamp_layout.png)
 
