@@ -962,7 +962,12 @@ The whole of `.ci/run` on a clean clone of commit fe1175a, alone on the
 160.5 CPU minutes (9632 s of user and 76 s of system time), against 40.3
 minutes and 250 CPU minutes here, and 74.5 minutes and 517 CPU minutes on
 another machine, for commit 0b04f4c. signoff/bbamp.toml took under a minute
-and signoff/demod.toml's rows 21.8 minutes, its three planted faults 16 s.
+and signoff/demod.toml's rows 21.8 minutes, its three planted faults 16 s. A
+second run on a clean clone of commit b4e3696, which changes only documents,
+the pending list, a logic test and make check's printing of the pending list,
+ended green in 19.6 minutes of wall time and 139.6 CPU minutes with the same
+results table. The difference of 21 CPU minutes between the two runs of the
+same circuits and benches was not traced.
 
 signoff queues the chain's corners and its tt samples first, then the other
 benches in the order of signoff/demod.toml, and the ss_hot samples last. The
