@@ -71,7 +71,7 @@ carrier-%: rtl pex
 	mkdir -p $(BUILD)/long
 	signoff sim $(LONG) carrier --corner $* --at hold=10u --at after=10u --out $(BUILD)/long/carrier_$* > $(BUILD)/long/carrier_$*.log 2>&1 || (tail -20 $(BUILD)/long/carrier_$*.log; false)
 
-# the chain's carrier stage at a 10 ps step, against which its 35 ps step is held
+# the chain's carrier stage at a 10 ps step, against which its 40 ps step is held
 .PHONY: carrier-reference
 carrier-reference: $(CARRIER_CORNERS:%=carrier-reference-%)
 

@@ -61,8 +61,9 @@ end
 * receive, from the operating point that the power-up leads to
 * The carrier is integrated by the trapezoidal rule in uniform steps, because gear
 * damps and detunes the l-match's q of 30. Newton's reltol of 3e-4 reads the figures
-* as 1e-4 does. The envelope settles to 0.1% within 1.5 us of each change, so 2 to
-* 2.5 us at each amplitude reads within 1% of a 20 us stage.
+* as 1e-4 does. On the first cut, holds of 2.5 and 2 us read the step within 1.8% of
+* 20 us holds at the nominal corners, but on the slowest mismatch samples venv creeps
+* for microseconds and the step reads up to 7% high.
 if part = 2
   option method=trap reltol=3e-4
   let step_at = start + hold

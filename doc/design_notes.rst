@@ -297,9 +297,11 @@ reads the level 2% and the step 1% high, because gear damps and detunes the
 match, and the signed-off stage read them 2.6% and 2.5% high. The
 error-controlled runs at reltol 1e-4, 5e-5 and 3e-5, with KLU and with the
 split tolerances simulated the stage without the comparator, powered up in one
-process. The earlier reference, the uniform-step runs and the kept setting's
-row simulated the first cut's stage, with the comparator and from Newton's
-operating point, which converges at the nominal tt corner. The two forms read
+process. The earlier reference and the uniform-step runs up to the prewarped
+35 ps one simulated the first cut's stage, with the comparator and from
+Newton's operating point, which converges at the nominal tt corner. The two
+rows with Newton's reltol at 3e-4 and the 10 ps reference ran the stage as the
+chain now does, in its two processes. The forms read
 within 0.01% of each other at the same setting (69.674 and 69.679 mV,
 trapezoidal at 25 ps).
 

@@ -171,7 +171,7 @@ doc/design_notes.rst:
 | target | what it runs | CPU time |
 |---|---|---|
 | `make carrier` | the chain's carrier stage with 10 us at each ASK level, and the unbiased doubler, at every corner | about 25 CPU min a corner (estimate from the 4.5 us stage) |
-| `make carrier-reference` | the chain's carrier stage at a 10 ps step, the reference for its 35 ps, at every corner | about 20 CPU min a corner |
+| `make carrier-reference` | the chain's carrier stage at a 10 ps step, the reference for its 40 ps, at every corner | about 20 CPU min a corner |
 | `make chain-carrier` | the whole receiver fed from the 50 ohm source at -28 dBm through the L-match, test_en low, both release polarities side by side; `CARRIER_BITS` sets the stream length | about 6.6 CPU hours for bit 0 in both polarities (see the design notes) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 16 CPU min (the carrier stage of each crossing, when asked for with `signoff sim crossings/crossings.toml carrier --corner C`, about 6 CPU min each, estimated from the chain's stage) |
 | `make ber` | the model bench at tt, then the model's bit error rate against ASK index and available power (build/ber) | about 27 CPU min |
