@@ -71,6 +71,14 @@ carrier-%: rtl pex
 	mkdir -p $(BUILD)/long
 	signoff sim $(LONG) carrier --corner $* --at hold=10u --at after=10u --out $(BUILD)/long/carrier_$* > $(BUILD)/long/carrier_$*.log 2>&1 || (tail -20 $(BUILD)/long/carrier_$*.log; false)
 
+# centre of vamp's levels on the amplifier alone, square and sine, growing amplitude
+.PHONY: centre
+centre: rtl pex
+	mkdir -p $(BUILD)/long
+	signoff sim -j 4 $(LONG) centre --corner tt,ss_cold,ss_hot,ff_hot --at amplitude=1m,2.2m,4.4m,8.8m --at square=0,1 \
+		--out $(BUILD)/long/centre > $(BUILD)/long/centre.log 2>&1 || (tail -20 $(BUILD)/long/centre.log; false)
+	grep "^centre " $(BUILD)/long/centre.log
+
 # the chain's carrier stage at a 10 ps step, against which its 40 ps step is held
 .PHONY: carrier-reference
 carrier-reference: $(CARRIER_CORNERS:%=carrier-reference-%)

@@ -40,6 +40,12 @@ PHASES_US = {
 # release is slowest once the envelope has settled before release
 SAMPLE_PHASES = ("mid-bit edge 0.5 us before release", "mid-bit edge 20 us before release")
 
+# a deep-modulation case at each corner, whose figures print under their own names,
+# since the amplifier clips there and the rows of the 2% stream do not apply
+DEEP_MODULATION = 0.2
+DEEP_PHASE = "mid-bit edge 20 us before release"
+DEEP_SUFFIX = "ask20"
+
 CARRIER_FIGURES = ("rf_peak_mv", "venv_dc_mv", "venv_step_mv", "env_tau_us")
 
 FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -169,6 +175,12 @@ def chain_case(folder, pattern_name, phase_us, carrier, vdd, header, netlist):
     return result, analog, release_us, delays
 
 
+def deep_levels(carrier, modulation=DEEP_MODULATION):
+    """venv's level and step at another ASK index, from the detector law of the carrier stage."""
+    from achtag.model import low_index_levels
+    return low_index_levels(carrier, modulation)
+
+
 def carrier_stage(folder, header, netlist, unbiased=False, **params):
     """venv's level and step from the carrier, in two ngspice runs.
 
@@ -234,16 +246,32 @@ def main():
     for name, value in carrier.items():
         print(f"{name} = {value:.4g}")
 
-    phases = SAMPLE_PHASES if os.environ.get("SIGNOFF_SEED") else tuple(PHASES_US)
-    cases = [(name, phase) for phase in phases for name in PATTERNS]
+    sampled = bool(os.environ.get("SIGNOFF_SEED"))
+    phases = SAMPLE_PHASES if sampled else tuple(PHASES_US)
+    cases = [(name, phase, "") for phase in phases for name in PATTERNS]
+    if not sampled:
+        cases += [(name, DEEP_PHASE, DEEP_SUFFIX) for name in PATTERNS]
+    levels = {"": carrier, DEEP_SUFFIX: deep_levels(carrier)}
+    print(f"# {100 * DEEP_MODULATION:g}% ASK levels from the detector law: "
+          f"venv {levels[DEEP_SUFFIX]['venv_dc_mv']:.2f} mV, step {levels[DEEP_SUFFIX]['venv_step_mv']:.2f} mV")
     workers = int(os.environ.get("CHAIN_WORKERS", len(cases)))
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
-        jobs = {case: pool.submit(chain_case, folder / f"{case[0]}_{PHASES_US[case[1]]:g}", case[0],
-                                  PHASES_US[case[1]], carrier, vdd, header, netlist) for case in cases}
+        jobs = {case: pool.submit(chain_case, folder / "_".join(filter(None, (case[0], f"{PHASES_US[case[1]]:g}", case[2]))),
+                                  case[0], PHASES_US[case[1]], levels[case[2]], vdd, header, netlist)
+                for case in cases}
         outcomes = {case: job.result() for case, job in jobs.items()}
 
     wakes = []
-    for (name, phase), (result, analog, release_us, delays) in outcomes.items():
+    for (name, phase, suffix), (result, analog, release_us, delays) in outcomes.items():
+        if suffix:
+            slowest = max(delays, key=lambda item: item[1])
+            print(f"# {name}, {phase}, {100 * DEEP_MODULATION:g}% ASK: wake {result.wake_us:.1f} us, "
+                  f"slowest dout edge {slowest[1]:.2f} us after the envelope edge at {slowest[0]:.1f} us")
+            print(f"bit_errors_{suffix} = {result.bit_errors}")
+            for figure, value in analog.items():
+                print(f"{figure.removesuffix('_mv')}_{suffix}_mv = {value:.4g}")
+            print(f"delay_{suffix}_us = {slowest[1]:.3f}")
+            continue
         decided = " ".join(f"{bit.index}:{'ok' if bit.counts else 'x'}" for bit in result.bits)
         slowest = max(delays, key=lambda item: item[1])
         print(f"# {name}, {phase} (phase {PHASES_US[phase]:g} us): release {release_us:.2f} us, "

@@ -13,6 +13,9 @@ rtimer vdd timer 10meg
 ctimer timer 0 5p
 bsettle settle_drive 0 v = v(vdd)*0.5*(1 - tanh((v(timer) - 0.7*v(vdd))/0.01))
 rsettle settle_drive settle 1k
+* settle's wire load; without it the amplifier noise bench's optran stopped at
+* ff, 1.32 V, -40 C once settle also drove the bias block's release timer
+csettle settle 0 10f
 
 * input from a zero-impedance source
 * The envelope detector and the injection path stay on vin as the receiver's load.
@@ -26,7 +29,7 @@ xenv rf vin ibd en test_en vdd 0 envdet
 xinj tin vin test_en vdd 0 inject
 
 * amplifier with the bias block and the comparator as its load
-xbias en vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
+xbias en settle vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
 xamp vin vout vref vmid settle ibias_ota ipr vdd 0 bbamp
 xcmp vmid vout en ibias_cmp dout vdd 0 comparator
 xlogic dout_logic dout vdd 0 sg13g2_buf_1

@@ -10,7 +10,7 @@ vsettle settle 0 0
 vsig vin 0 dc 0.15 ac 1
 
 * bias block and the other consumers of its currents
-xbias en vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
+xbias en settle vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
 xdiode ibd ibd vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 
 * operating-point hints

@@ -35,7 +35,7 @@ xmatch ant rf offchip_match
 xenv rf venv ibd en test_en vdd 0 envdet
 xinj tin venv test_en vdd 0 inject
 xamp venv vamp vref vmid settle ibias_ota ipr vdd 0 bbamp
-xbias en vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
+xbias en settle vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
 * the amplifier's .nodeset hints would otherwise be its start under uic
 .if (resumed == 0)
 .ic v(xamp.vg)=0 v(vamp)=0 v(xamp.vfilter)=0 v(vref)=0

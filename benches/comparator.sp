@@ -9,7 +9,7 @@ vsupply vdd 0 pwl(0 0 20u {vdd})
 ven en 0 pwl(0 0 25u 0 25.01u {vdd})
 
 * bias block for ibias_cmp and vref
-xbias en vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
+xbias en 0 vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
 
 * inp from vref through the 30 kohm link and wire load of the amplifier
 rlink vref inp 30k

@@ -8,10 +8,10 @@ receive and power-down supply current
 vsupply vdd 0 pwl(0 0 5u {vdd})
 vlogic vlogic 0 pwl(0 0 5u {vdd})
 
-* en high from 10 us to 265 us, settle released 60 us after en
+* en high from 10 us to 365 us, settle released 60 us after en
 * settle is high whenever en is low, as demod_ctrl drives it
-ven en_drive 0 pwl(0 0 10u 0 10.001u {vdd} 265u {vdd} 265.001u 0)
-vsettle settle_drive 0 pwl(0 0 5u {vdd} 70u {vdd} 70.001u 0 265u 0 265.001u {vdd})
+ven en_drive 0 pwl(0 0 10u 0 10.001u {vdd} 365u {vdd} 365.001u 0)
+vsettle settle_drive 0 pwl(0 0 5u {vdd} 70u {vdd} 70.001u 0 365u 0 365.001u {vdd})
 xbuf_en en en_drive vlogic 0 sg13g2_buf_1
 xbuf_settle settle settle_drive vlogic 0 sg13g2_buf_1
 xbuf_test test_en 0 vlogic 0 sg13g2_buf_1
@@ -31,17 +31,24 @@ cdout dout 0 5f
 .control
 set num_threads=1
 save i(vsupply)
-tran 50n 405u uic
+tran 50n 505u uic
 
 * uniform steps make the mean a time average
 linearize i(vsupply)
 let idd = -i(vsupply)
-let receive = (time ge 160u) and (time le 260u)
-let down = (time ge 345u) and (time le 405u)
+
+* steady receive after the release boost, which ends within 65 us of release
+let receive = (time ge 260u) and (time le 360u)
+let down = (time ge 445u) and (time le 505u)
+let wake = (time ge 10u) and (time le 210u)
 let rx_ua = mean(idd*receive)/mean(receive)*1e6
 let pd_na = mean(idd*down)/mean(down)*1e9
 echo "rx_ua = $&rx_ua"
 echo "pd_na = $&pd_na"
+
+* charge of a wake, the first 200 us after en with every boost in it
+let wake_pc = mean(idd*wake)*length(idd)*(time[1] - time[0])*1e12
+echo "wake_pc = $&wake_pc"
 .endc
 
 .end

@@ -20,6 +20,9 @@ rtimer timer_supply timer 10meg
 ctimer timer 0 5p
 bsettle settle_drive 0 v = v(vdd)*0.5*(1 - tanh((v(timer) - 0.7*v(vdd))/0.01))
 rsettle settle_drive settle 1k
+* settle's wire load; without it the amplifier noise bench's optran stopped at
+* ff, 1.32 V, -40 C once settle also drove the bias block's release timer
+csettle settle 0 10f
 
 * antenna port at rest, pad, esd and package at rf
 * Below a few megahertz the l-match is a 56 ohm path to ground, so a 50 ohm resistor
@@ -34,7 +37,7 @@ rtin tin_source tin 1k
 * receiver around the opened amplifier
 xenv rf vin ibd en test_en vdd 0 envdet
 xinj tin vin test_en vdd 0 inject
-xbias en vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
+xbias en settle vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
 xota vfilter vg_ota vout ibias_ota vdd 0 ota
 xnetwork vin vg vout vref vfilter vmid settle ipr vdd 0 bbamp_network
 xcmp vmid vout en ibias_cmp dout vdd 0 comparator

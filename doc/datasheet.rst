@@ -3,7 +3,7 @@ achtag-demod ASK receiver
 
 achtag-demod is a tag-to-tag ASK receiver for battery-less condition-monitoring
 tags, in IHP SG13G2. It decodes Manchester-coded 2% ASK at 10 kbps from a
-915 MHz carrier of -28 dBm, draws about 1.9 uA from 1.2 V in receive mode,
+915 MHz carrier of -28 dBm, draws about 1.2 uA from 1.2 V in receive mode,
 and decides its first correct bit within 200 us of enable at every stream
 phase. A production tester checks it through the tin pin without an RF
 source. The IP is an analog macro (demod) with its controller demod_ctrl in
@@ -113,8 +113,10 @@ Operation
 rx_req raises en at the next clock edge. demod_ctrl holds settle high for five
 clock cycles (50 us) after en rises and after every change of en or test_en.
 While settle is high the amplifier's output sits at vmid and dout carries no
-data. After release the amplifier recentres through its high-pass corner and
-dout follows the carrier's Manchester stream. The first bit whose mid-bit
+data. After release the amplifier recentres through its high-pass corner, at
+2.5 times its steady rate until a timer in the bias block ends the release
+boost 53 to 61 us after release, and dout follows the carrier's Manchester
+stream. The first bit whose mid-bit
 transition follows release is decided within 145 us of release at any stream
 phase (195 us from en), and the bits after it follow with a delay from
 envelope edge to dout edge of at most 5.7 us at the corners and 7.3 us
@@ -443,9 +445,11 @@ Known limitations
   rows, though every bit still decodes.
 - The first correct bit comes at 194.5 us at the worst stream phase. The
   stretch goal of 100 us is met only when the stream is aligned with release.
-- vamp's two levels are centred about 43 mV below vmid at 2% ASK (tt), a shift
-  that grows with the swing. The margins above hold with it, and the model's
-  SNR includes it.
+- vamp's two levels are centred up to CENTRE mV below vmid at 2% ASK (at
+  ss_cold), a shift that grows faster than the swing. At 20% ASK, where the
+  amplifier clips, the centre lies between ASK20 mV of vmid over the corners
+  and both polarities, and every bit decodes. The model's SNR includes the
+  shift at 2%.
 - At two crossings of the operating ranges the high-pass corner leaves its
   0.8 to 3 kHz window (3.03 kHz at ff, 1.32 V, -40 C and 3.75 kHz at ss with
   fast passives, 1.08 V, -40 C), and at fast transistors with slow passives,

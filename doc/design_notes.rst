@@ -36,9 +36,10 @@ OTA thermal noise at ss_hot (358 K, B = 49 kHz, kappa = 0.7), which needs
 gm1 of at least 4.6 uS, 6.1 uS with the noise gain, and about 7 to 8 uS with
 folding devices in moderate inversion. The first cut gave each input device
 0.35 uA, which gives gm1 = kappa I / UT of about 8 uS at 85 C. The input pair
-is 40/2 um (80 um2 each) for flicker noise. The amplifier now runs at 1.5 times
-that current (0.53 uA a device), because its low-pass, not its noise, sets the
-slowest dout edge after release (see the rows met after several attempts).
+is 40/2 um (80 um2 each) for flicker noise. The signed-off receiver ran it at
+0.53 uA a device to speed the slowest dout edge after release. It now runs at
+0.28 uA, within the receive budget, and the release boost of the pseudo-resistor
+bias speeds that edge instead (see Bias).
 
 Current split
 ~~~~~~~~~~~~~
@@ -50,39 +51,218 @@ Current split
      - current
      - reason
    * - input pair
-     - 2 x 0.53 uA
-     - gm1 for the noise limit
+     - 2 x 0.28 uA
+     - gm1 for the noise limit, within the receive budget
    * - cascode branches
-     - 2 x 112 nA
+     - 2 x 60 nA
      - ratio 4.7 to the input devices, which sets the excess noise m against
        the phase margin
    * - reference and cascode bias
-     - 75 nA and 38 nA
+     - 40 nA and 20 nA
      - ibias_ota from the bias block, and the PMOS cascode bias
    * - pseudo-resistor bias
-     - 10 nA, and 40 nA in the nref diode
+     - 13 nA, and 52 nA in the nref diode, 2.5 times both from en until the
+       release timer trips
      - ipr from the bias block, shared by three replica cells; the nref diode
        charges the gates of the nine sink stacks
 
 The folding stage is a self-cascode NMOS mirror, so the cascode branch
 current is a PMOS copy of ibias_ota. In the first cut, at 50 nA of ibias_ota,
-it held 73 to 75 nA at every corner.
+it held 73 to 75 nA at every corner. The signed-off receiver ran ibias_ota at
+75 nA (1.41 uA in the OTA, 1.89 uA in all at tt), and the cut to 40 nA brings
+the OTA to about 0.75 uA and the receiver to 1.17 uA at tt, within the
+specification's budget of 1.25 uA (OTA 0.90, comparator 0.20, bias 0.15 uA,
+with the pseudo-resistor bias and the doubler replicas counted in).
 
 Feedback element and reference filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The high-pass element is two balanced PMOS pairs (0.15/1 um). Each pair has
-its wells and sources on its middle node and its gates held one replica Vsg
-below that node, so it conducts alike in both directions and does not rectify
-the swing. The OTA's non-inverting input is an internal node (vfilter) with
-4 pF, fed from vref through a pseudo-resistor and bypassed while settle is
-high. The comparator takes vref through a 30 kohm link (vmid).
+The high-pass element is two balanced PMOS pairs (0.15/1 um) in series, from
+vg through centre to vout. Each pair has its wells and sources on its middle
+node and its gates held one replica Vsg below that node, so that it conducts
+alike in both directions. Two 5.8 um MIM units, from centre to vout and from
+centre to vss, split vout's swing equally over the two pairs. The OTA's
+non-inverting input is an internal node (vfilter) with 4 pF, fed from vref
+through a pseudo-resistor and bypassed while settle is high. The comparator
+takes vref through a 30 kohm link (vmid).
+
+Centre of the levels
+~~~~~~~~~~~~~~~~~~~~
+
+At the amplifier's output swing of 150 to 200 mV each pair is current-limited,
+at tens of picoamperes, in either direction. Its middle node follows the
+higher terminal quickly through the forward device but returns only through
+the limited one, and its gate bias follows the middle node up through the
+replica and down through a 2.5 nA sink. Each cycle the charge of those nodes
+is therefore pumped from vout while it is high into centre, which acts as
+extra conduction in that direction. Because the element is current-limited
+at that swing, only a large shift of the levels against vg balances even a
+small pumped current, and the shift grows faster than the swing. The signed-off
+receiver's levels sat 38 to 63 mV below vmid at 2% ASK. A square through the
+chain's source impedance shows it twice as large as a sine of the same
+amplitude, and an ideal resistor in the element's place leaves only a static
+shift of about -9 mV at typical. That shift is the gate current of the OTA's
+input pair through the element, since it halves with a resistor of half the
+value.
+
+The bench benches/centre.sp (``make centre``) drives the amplifier alone, with
+the bias block and the comparator, from a 10 kHz square or sine through
+278 kohm, and prints the centre of the two levels against vmid. The table
+gives the centre at a peak-to-peak input of 4.4 mV (5.2 mV at ss_cold, 3.7 mV
+at ff_hot, the corners' 2% steps). The first rows come from scratch copies of
+that bench's netlist with one change each.
+
+.. list-table:: Centre of the levels on the amplifier alone, mV
+   :header-rows: 1
+
+   * - amplifier
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - signed-off schematic, 1.05 uA tail
+     - -22.6
+     -
+     -
+     -
+   * - same, ideal 1.6 Gohm resistors in place of the pairs
+     - -8.7
+     -
+     -
+     -
+   * - signed-off layout, extracted
+     - -46.6
+     -
+     -
+     -
+   * - extracted, follower and copy 0.15/1 um in place of 1/4 um
+     - -36.0
+     -
+     -
+     -
+   * - extracted, that and the wiring of gate1/2 and middle1/2 deleted
+     - -13.3
+     -
+     -
+     -
+   * - redrawn bias cells, follower 0.15/1 um, cut OTA
+     - -13.8
+     - -30.3
+     -
+     -
+   * - drawn divider on centre, follower 0.3/1 um, ipr 10 nA
+     - -11.0
+     - -20.7
+     - -7.5
+     - -6.4
+
+``make centre`` on the final circuit, after ipr went to 13 nA (amplifier
+extracted, 32 runs), shows the shift growing with the
+swing, and about twice as large for a square as for a sine:
+
+.. list-table:: Centre of the levels on the amplifier alone, this design, mV (make centre)
+   :header-rows: 1
+
+   * - input, peak to peak
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - 1 mV square
+     - -2.3
+     - -1.4
+     - -1.0
+     - -2.8
+   * - 1 mV sine
+     - -2.1
+     - -1.2
+     - -0.8
+     - -2.7
+   * - 2.2 mV square
+     - -3.4
+     - -2.7
+     - -1.8
+     - -3.7
+   * - 2.2 mV sine
+     - -2.5
+     - -1.7
+     - -1.1
+     - -3.0
+   * - 4.4 mV square
+     - -8.6
+     - -10.6
+     - -5.6
+     - -7.3
+   * - 4.4 mV sine
+     - -4.2
+     - -3.9
+     - -2.3
+     - -4.2
+   * - 8.8 mV square
+     - -42.8
+     - -68.2
+     - -25.7
+     - -24.9
+   * - 8.8 mV sine
+     - -11.8
+     - -17.4
+     - -7.3
+     - -9.3
+
+The first mend is the follower and copy of each pair's bias cell, whose gate
+sits on the middle node. At 1/4 um it was most of that node's capacitance.
+The 0.15/1 um unit raised the high-pass corner at ff_hot to 3.3 kHz, over its
+limit, so the pair is 0.3/1 um. The second is the layout: each replica, its
+follower and copy, its copy source and its gate sinks now sit beside their
+pair, so that gate1/2, copy1/2, follow1/2, middle1/2 and centre need no spine.
+The extracted wiring on gate1/2 went from 83 and 78 fF to 27 and 28 fF, on
+the middle nodes from 14 and 15 fF to 6 fF, and on centre from 10 to 9 fF,
+with the divider's plates. The third is the divider, which halves the swing
+that each pair sees and keeps both further from their limits. It adds about
+25 fF to vout, which lowered the low-pass corner by 3.5% at tt. With these
+three the chain's centre still read -21.8 mV at ss_cold (the signoff run of
+the working tree before ipr was raised, rows met everywhere else), so ipr
+went from 10 to 13 nA, which speeds the element at every corner and leaves
+the high-pass corner at 2.81 kHz at ff_hot.
+
+In the chain the centre also carries what is left, in the payload, of the
+levels' offset at release, which has opposite signs for the two polarities.
+The release boost speeds that recentring, but it ends with the centre
+displaced by the half-bit in which it ends, and the slow steady element then
+carries that into the payload. Scratch chain runs at ss_cold (the redrawn
+bias cells with the divider added to the extracted netlist, ipr 10 nA, eight
+cases at four phases) gave these centres for boosts of different length:
+
+.. list-table:: Chain centre at ss_cold against the length of the release boost
+   :header-rows: 1
+
+   * - timer capacitor
+     - boost after release
+     - least and greatest centre, mV
+   * - none
+     - 0
+     - -28.0 to 2.6
+   * - 9 x 9 um
+     - about 30 us
+     - -25.3 to -5.8
+   * - 12 x 12 um (this design)
+     - 53 to 61 us
+     - -24.6 to -6.0
+   * - 15 x 15 um
+     - 77 to 90 us
+     - -26.9 to -2.1
+   * - 17 x 17 um
+     - about 105 us
+     - -30.8 to 2.7
+   * - 19 x 19 um
+     - 125 to 145 us
+     - -37.0 to 6.3
 
 Layout of the amplifier
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 The amplifier is drawn as two cells that abut, ota (104 x 215 um) and
-bbamp_network (139 x 324 um), by layout/bbamp.py from the kit's PCells, and
+bbamp_network (214 x 304 um), by layout/bbamp.py from the kit's PCells, and
 bbamp is their parent in the netlist. The loop bench opens the loop between
 them. The OTA input pair sits in common centroid over two rows with dummies,
 and the mirror and cascode pairs are interleaved with their sources side by
@@ -90,7 +270,10 @@ side. The 40 Cg units and Cf share one array with Cf at its centre, a ring of
 dummy units and four corner dummies, since 41 units do not fill a rectangle.
 The Cg top plates sit on vg, so that vg is one top-metal plane with Cf's top
 plate and the bottom plates' substrate capacitance falls on vin. The two
-pseudo-resistor pairs sit side by side in one row on the lowest tracks. vg and
+pseudo-resistor pairs sit side by side in one row on the lowest tracks, each
+with its replica beside it and a row of its bias devices hung over the same
+channel, and the divider's two units lie over centre's track between the
+filter row and vg. vg and
 vfilter (inn and inp of the OTA) run between vss shield tracks.
 
 signoff/bbamp.toml holds the drawn cells to DRC, LVS, extraction with
@@ -500,6 +683,28 @@ at 130.2 us (fall stream, mid-bit edge 20 us before release), which is past the
 ss_hot, so the sign-off does not run this case, but it shows that the first
 return to the level held at release has no margin left at ss_cold either.
 
+After the current cut, the release boost and the centre mend the same four
+draws (``signoff sim signoff/demod.toml chain --corner ss_cold --samples 4
+--seed 7``, with the nominal corner's ten cases in the same run) decode every
+bit with a wake of 194.5 us, and their slowest dout edge is 4.11 us (draw
+70001). Their centres read -40.4, -17.0, -10.7 and -28.8 mV (draws 70001 to
+70004), against -18.2 mV at the nominal corner, so two of them miss the
+centre rows' 20 mV. The sign-off's samples run at tt and ss_hot only, where
+the worst centre is -16.9 mV. This stands in signoff/pending as
+heldout-centre-ss-cold.
+
+The OTA's cut from 75 to 40 nA of bias moved the stage's step at tt from
+4.473 to 4.258 mV and env_tau from 0.349 to 0.428 us, with the level within
+0.3% (a stage run with ibias_ota put back to 75 nA read 4.473 mV again). While
+settle is high the OTA holds vg through the switch, and at the lower current
+it takes longer to return the charge that the carrier's onset pushes through
+Cg, so venv is still moving within the 2.5 and 2 us holds. The same stage
+with 8 and 6 us holds read 4.400 mV and 68.43 mV at tt (both runs on the
+amplifier's layout before its bias cells were redrawn, scratch runs of
+achtag.chain.carrier_stage with hold=8u after=6u), so the kept stage
+reads the step 3.2% low there, which leaves the chain's margins on the safe
+side. This is added to the holds' entry in signoff/pending.
+
 Bias
 ----
 
@@ -511,6 +716,25 @@ the current moves by -17% and +27%, where a PTAT core would move by -46% and
 current. vref is built from five stages, each adding VSG(P) - VGS(N) with the
 PMOS wells on their own sources, so that the process shifts of the two devices
 largely cancel. Its output follower runs at 40 nA for 0.7 to 1.0 Mohm.
+
+The slowest dout edge is the first return to the level held at release. Cg
+holds one level at release, and after one half-bit the output has recentred
+only a third of the swing, so the return edge crosses vmid with little
+overdrive. A release boost adds 20 nA to ipr's 13 nA, and so raises the nref
+diode and the three replica cells 2.5 times, from en until a timer trips 53
+to 61 us after settle falls. settle clears the timer, and two 5 nA units in series charge its
+0.22 pF, so the length tracks the core current. The boost's end moves no
+output level, because it changes only how fast the element conducts, and it
+leaves no static current. A steady raise of ipr must stay under the
+high-pass limit of 3 kHz at ff_hot: ipr went from 10 to 13 nA (2.54 to
+2.81 kHz there) to speed the recentring that sets the centre at ss_cold, and
+15 nA gave 3.37 kHz. A boost of five times lost the first return at ss_cold, and a longer boost ends with the levels' centre displaced
+by the last half-bit, which the payload then carries (see the chain's centre
+against the boost's length in the runs outside CI).
+
+An OTA boost while settle is high was tried and dropped. It restored the
+carrier stage's step reading, but the OTA's offset moves by about 1.9 mV
+between 75 and 40 nA, so its end at release moved vamp by about 78 mV.
 
 Comparator
 ----------
@@ -1245,6 +1469,38 @@ and the fix that the design now carries.
      - The noise was taken over 1 to 50 kHz, while the comparator sees vamp's
        noise from below 1 kHz to its own bandwidth.
      - The SNR takes the noise of vamp against vmid from 10 Hz to 1/(2 t_d).
+   * - vamp's levels centred 38 to 63 mV below vmid at 2% ASK
+     - Each pseudo-resistor pair is current-limited at the output swing, and
+       its middle, gate and copy nodes pump charge from vout into centre.
+     - Follower and copy at 0.3/1 um, each element's bias drawn beside its
+       pair, a compensated MIM divider on centre, ipr at 13 nA (see Centre of
+       the levels).
+   * - Follower and copy at 0.15/1 um raised the high-pass corner at ff_hot
+       to 3.3 kHz
+     - The smaller pair shifts the replica bias of the element, not only the
+       middle node's capacitance.
+     - 0.3/1 um, 2.54 kHz at ff_hot before ipr was raised.
+   * - An OTA boost while settle was high moved vamp by about 78 mV at release
+     - The OTA's offset moves by about 1.9 mV between 75 and 40 nA of bias,
+       and the closed loop gains it 41 times when the boost ends.
+     - Dropped. Only the pseudo-resistor bias is boosted, whose end moves no
+       level.
+   * - A release boost of five times lost the first return at ss_cold, and
+       one of 125 to 145 us left up to 37 mV of centre offset in the payload
+     - The output recentred past vmid within the half-bit, and a long boost
+       ends with the centre displaced by its last half-bit.
+     - 2.5 times, ending 53 to 61 us after release.
+   * - The amplifier noise bench's optran stopped at ff, 1.32 V, -40 C
+     - Timestep too small at settle, once settle also drove the release
+       timer's clear switch, since the bench drove it through 1 kohm with no
+       capacitance.
+     - 10 fF of wire load on settle in the four benches that drive it so.
+   * - The planted comparator and inject faults stopped at ss_cold
+     - Timestep too small at the bias block's enb and in the inject bench's
+       transient operating point, after ipr went to 13 nA. The faults were
+       not caught, because their runs gave no value.
+     - 10 fF of wire load on enb, which drives gates across the block. Both
+       faults fail their rows at every corner again.
 
 Runs outside CI
 ---------------
@@ -1546,6 +1802,75 @@ read 63.7 and 74.1 us at ff_wcs_hot_hi.
 The receive current of 2.72 uA at ss_bcs_cold_lo lies above the 2.5 uA that
 the specification sets at typical only, because every bias current follows
 the VGS/R core current, which runs highest there.
+
+After the current cut and the centre mend the crossings were run once more
+(``make crossings`` on the working tree of that revision, with ipr at 13 nA,
+before the 10 fF wire loads on settle and enb were added, 12.9 CPU minutes and
+10.8 minutes of wall time beside another run). The noise bench stopped at
+ff_cold_hi with timestep too small at settle, and the noise line comes from
+``signoff sim crossings/crossings.toml amp_noise`` after the settle load was
+added. The receive current now stays under 2.5 uA at every crossing. The
+high-pass corner misses at the same two crossings, further than before,
+because ipr went from 10 to 13 nA to mend the centre at ss_cold, and the
+settling rows still miss at ff_wcs_hot_hi.
+
+.. list-table:: Crossings after the current cut and the centre mend
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_lo
+     - ff_hot_lo
+     - ff_cold_hi
+     - ss_bcs_cold_lo
+     - ff_wcs_hot_hi
+   * - idd.rx_ua (row 2.5)
+     - 0.985
+     - 1.426
+     - 1.447
+     - 1.735
+     - 1.443
+   * - idd.pd_na
+     - 2.37
+     - 34.3
+     - 3.15
+     - 2.38
+     - 37.7
+   * - amp_noise.vn_uvrms
+     - 25.5
+     - 36.2
+     - 26.8
+     - 29.1
+     - 37.9
+   * - loop.pm_amplify_deg, pm_settle_deg
+     - 83.8, 64.5
+     - 86.1, 70.3
+     - 88.0, 70.6
+     - 91.3, 55.3
+     - 89.0, 76.1
+   * - loop.hp_khz (row 0.8 to 3)
+     - 2.22
+     - 2.96
+     - 3.07, missed
+     - 4.74, missed
+     - 1.72
+   * - startup.enable_us, power_up_us
+     - 9.6, 26.9
+     - 9.6, 16.5
+     - 6.8, 19.2
+     - 6.5, 24.5
+     - 24.3, 34.7
+   * - startup.settle_enable_us, settle_power_up_us (row 50)
+     - 30.9, 48.8
+     - 23.9, 34.5
+     - 26.8, 34.7
+     - 20.2, 40.1
+     - 64.8, 75.3, missed
+   * - inject.transfer_db
+     - -9.548
+     - -9.615
+     - -9.560
+     - -9.551
+     - -9.670
 
 Rows met after several attempts
 -------------------------------

@@ -6,7 +6,7 @@ worked failing cases through it by hand. A second reading of the plan added
 cases R10 to R14, and a reading of the first cut, with its chain run on cases
 it had not been tuned on, added R15 to R23. A reading of the signed-off
 receiver, with its chain run on held-out cases and mismatch draws, added R24 to
-R30. Each line gives the failing case, its severity, the fix that
+R33. Each line gives the failing case, its severity, the fix that
 the design carries, and the bench figure or test that covers it. Figures named
 ``bench.figure`` are printed by that bench at every corner of the sign-off run
 unless the line says otherwise.
@@ -218,7 +218,7 @@ unless the line says otherwise.
      - serious
      - The stage leaves out the comparator and the unbiased doubler run,
        crosses the power-up in long steps and integrates the carrier by the
-       trapezoidal rule at a uniform 35 ps, with the source set where the
+       trapezoidal rule at a uniform 40 ps, with the source set where the
        rule's frequency warping puts the carrier.
      - the stage against its 10 ps reference at every corner, and the CPU
        time of every bench (design notes); the CI wall time
@@ -262,3 +262,43 @@ unless the line says otherwise.
        to the lower level, with the step as the mean of rise and fall, would
        cancel it. Listed in signoff/pending.
      - the hold runs on ss_hot samples 7 and 3 (design notes)
+   * - R31
+     - The receiver drew 1.89 uA at tt against the specification's budget of
+       1.25 uA, 2.35 uA at ff_hot and 2.72 uA at the ss, bcs, 1.08 V, -40 C
+       crossing. The OTA ran at 1.41 uA to speed the first return to the
+       level held at release, and a flat cut would have taken that edge past
+       8 us at ss_hot.
+     - serious
+     - ibias_ota is cut from 75 to 40 nA (OTA about 0.75 uA). A release
+       boost raises ipr, the nref diode and the replica cells 2.5 times from
+       en until a timer trips 53 to 61 us after release, so the output
+       recentres faster over the first half-bits. Its end moves no output
+       level and leaves no static current. idd averages after the boost and
+       prints the charge of the first 200 us after en.
+     - rows rx_current_budget (``idd.rx_ua`` at most 1.25 uA at tt) and
+       rx_current_corners (2.5 uA at every corner); ``idd.wake_pc``; the
+       delay rows over the samples; idd at every crossing (make crossings)
+   * - R32
+     - vamp's levels centred 38 to 63 mV below vmid at 2% ASK and 150 to 200
+       mV below at 20% ASK. Each pseudo-resistor pair is current-limited at
+       the output swing, and its floating middle, gate and copy nodes pump
+       charge from vout while it is high into centre, so the levels shift
+       until the limited currents balance.
+     - serious
+     - Follower and copy of each bias cell at 0.3/1 um in place of 1/4 um,
+       each element's bias cells redrawn beside its pair with short tracks,
+       and two equal MIM units from centre to vout and vss that split the
+       swing over the two pairs.
+     - rows centre, centre_mismatch and centre_mismatch_ss_hot
+       (``chain.dc_offset_mv`` within 20 mV of vmid); row decode_ask20 and
+       ``chain.dc_offset_ask20_mv``; make centre (amplifier alone, square
+       and sine)
+   * - R33
+     - A steady raise of the recentring was capped by the high-pass row
+       (2.77 kHz at ff_hot against 3 kHz) and bought about 0.3 us on the
+       slowest edge.
+     - minor
+     - The recentring is raised only by the release boost, which ends
+       53 to 61 us after release. ipr is 13 nA, with the high-pass corner at
+       ff_hot held under 3 kHz.
+     - row hp_corner; the delay rows over the samples at ss_hot

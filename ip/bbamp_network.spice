@@ -67,6 +67,14 @@ xpa2 centre gate2 middle2 middle2 sg13_lv_pmos w=0.15u l=1u ng=1 $ small gate ar
 xpb2 vout gate2 middle2 middle2 sg13_lv_pmos w=0.15u l=1u ng=1 $ small gate area limits tunnelling
 xbias2 middle2 gate2 ipr nref vdd vss pseudo_bias
 
+* centre divider
+* The two caps split vout's swing equally over the two pairs, so that neither pair runs
+* as far into its current limit. They must stay equal, with centre's own wiring small
+* beside them. Both top plates are on centre, so the bottom plates' substrate and wiring
+* capacitance falls on vout and vss and the plates shield centre from the wiring below.
+xcd1 centre vout cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+xcd2 centre vss cap_cmim w=5.8u l=5.8u $ unit, about 50 ff
+
 * settle inverter
 xinvp settleb settle vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ minimum, drives two gates
 xinvn settleb settle vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum, drives two gates
@@ -116,8 +124,8 @@ xlink vref vmid vss rhigh w=0.5e-6 l=10e-6 b=0 $ short link, about 30 kohm
 * Holds gate one replica vsg below node without drawing current from node. The
 * nmos follower and its matched copy carry equal currents, so copy follows node.
 .subckt pseudo_bias node gate ipr nref vdd vss
-xfollower vdd node follow vss sg13_lv_nmos w=1u l=4u ng=1 $ matched to xcopy
-xcopy copy copy follow vss sg13_lv_nmos w=1u l=4u ng=1 $ matched to xfollower
+xfollower vdd node follow vss sg13_lv_nmos w=0.3u l=1u ng=1 $ small gate load on the gigaohm node, and 0.15u put the high-pass corner at ff_hot over 3 khz
+xcopy copy copy follow vss sg13_lv_nmos w=0.3u l=1u ng=1 $ matched to xfollower
 xreplica gate gate copy copy sg13_lv_pmos w=3.75u l=1u ng=25 $ 25 fingers of the pseudo-resistor device
 xsource copy ipr vdd vdd sg13_lv_pmos w=1u l=5u ng=2 $ 2 units: 5 na
 

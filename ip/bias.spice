@@ -1,4 +1,4 @@
-.subckt bias en vref ibias_ota ibias_cmp ibd ipr vdd vss
+.subckt bias en settle vref ibias_ota ibias_cmp ibd ipr vdd vss
 
 * enable inverter
 xinvp enb en vdd vdd sg13_lv_pmos w=0.3u l=1u ng=1 $ long pmos: low leakage with en high
@@ -76,13 +76,13 @@ xsm gm d2 vdc vdd sg13_lv_pmos w=1u l=10u ng=2 $ two fingers, 10 na
 xmo gm gm vss vss sg13_lv_nmos w=1u l=8u ng=2 $ master of two 5 na units
 xoff5 gm enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xoff1
 xota1 ibias_ota en s1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum size stacked switch: least leakage into the pin
-xota2 s1 gm vss vss sg13_lv_nmos w=7.5u l=8u ng=15 $ fifteen units, 75 na: the amplifier's low-pass sets the slowest dout edge
+xota2 s1 gm vss vss sg13_lv_nmos w=4u l=8u ng=8 $ eight units, 40 na: an ota of about 0.75 ua keeps the receiver within 1.25 ua
 xcmp1 ibias_cmp en s2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1
 xcmp2 s2 gm vss vss sg13_lv_nmos w=2.5u l=8u ng=5 $ five units, 25 na
 xbd1 ibd en s3 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1
 xbd2 s3 gm vss vss sg13_lv_nmos w=2u l=8u ng=4 $ four units, 20 na
 xpr1 ipr en s4 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1
-xpr2 s4 gm vss vss sg13_lv_nmos w=1u l=8u ng=2 $ two units, 10 na
+xpr2 s4 gm vss vss sg13_lv_nmos w=1.3u l=8u ng=2 $ 13 na: wider fingers than the unit, for a high-pass corner under 3 kHz at ff_hot
 
 * ota start-up boost
 * At power-up the amplifier output slews 0.5 V onto Cg, and that current lifts venv
@@ -100,6 +100,25 @@ xbsw ibias_ota bon bsw vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1
 xben bsw en bs vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1: bon is not held low in power-down
 xboost bs gm vss vss sg13_lv_nmos w=10u l=4u ng=20 $ forty units of xmo at half length, at least the ota bias again
 
+* release boost
+* settle clears the timer, so the pseudo-resistor bias runs at 2.5 times its
+* current from en until the timer trips after release. The output then recentres
+* faster over the first half-bits, which speeds the first return to the level held
+* at release, and no static current is left. The boost ends with the levels'
+* centre displaced by the last half-bit, so a longer one leaves more offset in the
+* payload, and five times the current lost the first return at ss_cold.
+xrtsense1 rt d2 vdc vdd sg13_lv_pmos w=0.5u l=10u ng=1 $ two units in series: about 2.5 na that tracks the core
+xrtsense2 rtimer d2 rt vdd sg13_lv_pmos w=0.5u l=10u ng=1 $ as xrtsense1
+xcrtimer rtimer vss cap_cmim w=12e-6 l=12e-6 $ 0.22 pf: trips 53 to 61 us after release over the corners
+xrtclr rtimer settle vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum: clears in under a microsecond
+xrbinvp rbon rtimer vdc vdd sg13_lv_pmos w=0.15u l=4u ng=1 $ as xboninvp
+xrbinvn rbon rtimer vss vss sg13_lv_nmos w=0.15u l=4u ng=1 $ as xboninvn
+
+* boost units on ipr
+xrsw ipr rbon rs1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1
+xren rs1 en rs2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xben
+xrboost rs2 gm vss vss sg13_lv_nmos w=2u l=8u ng=4 $ four units, 20 na on the 13 na of ipr
+
 * wire load
 cwg g vss 20f
 cwd1 d1 vss 10f
@@ -107,4 +126,6 @@ cwd2 d2 vss 10f
 cwgm gm vss 20f
 cwgl gl vss 20f
 cwvref vref vss 20f
+cwrt rtimer vss 10f
+cwenb enb vss 10f
 .ends bias

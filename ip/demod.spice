@@ -6,5 +6,5 @@ xinj tin venv test_en vdd vss inject
 xamp venv vamp vref vmid settle ibias_ota ipr vdd vss bbamp
 * the amplifier inverts, so vamp drives the inverting input and dout is high for a high carrier
 xcmp vmid vamp en ibias_cmp dout vdd vss comparator
-xbias en vref ibias_ota ibias_cmp ibd ipr vdd vss bias
+xbias en settle vref ibias_ota ibias_cmp ibd ipr vdd vss bias
 .ends demod

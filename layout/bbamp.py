@@ -93,6 +93,11 @@ class Device:
         if kind == "ntap":
             self.well = nets["b"]
 
+    def terminals(self):
+        if self.kind in ("nmos", "pmos"):
+            return [self.nets["d"], self.nets["g"]] + ([] if self.nets["join"] else [self.nets["s"]])
+        return [] if self.nets.get("tie") else [self.nets[k] for k in ("a", "b") if k in self.nets]
+
     def extent(self):
         """Lowest and highest y of the drawn slot, relative to the PCell origin."""
         if self.kind in ("nmos", "pmos"):
@@ -169,10 +174,13 @@ class Device:
             square(cell, "cont", cx, gate_y, 0.16)
         box(cell, "m1", x, gate_y - 0.13, x1, gate_y + 0.13)
 
-        xs, xg, xd = x + 0.3, x + 0.3 + STUB, x + 0.3 + 2 * STUB
-        if self.nets.get("join"):
-            # source bar run on to the left neighbour's, which carries the stub
-            box(cell, "m1", x - GAP - 0.1, source_y[0], x + 0.1, source_y[1])
+        # turned terminals take their stubs at the right end of the slot
+        xs, xg, xd = (x + x1 - p if t in self.nets["turn"] else p
+                      for t, p in zip("sgd", (x + 0.3, x + 0.3 + STUB, x + 0.3 + 2 * STUB)))
+        if self.nets["join"]:
+            # source bar run on to the neighbour's (left at -1, right at +1), which carries the stub
+            edge = x - GAP - 0.1 if self.nets["join"] < 0 else x1 + GAP + 0.1
+            box(cell, "m1", min(x, edge), source_y[0], max(x1, edge), source_y[1])
         else:
             via12(cell, xs, sum(source_y) / 2)
             via23(cell, xs, sum(source_y) / 2)
@@ -181,7 +189,7 @@ class Device:
         square(cell, "via2", xd, drain_y, 0.19)
         box(cell, "m3", xd - 0.13, drain_y - 0.3, xd + 0.13, drain_y + 0.3)
         points = [(self.nets["g"], xg, gate_y), (self.nets["d"], xd, drain_y)]
-        if not self.nets.get("join"):
+        if not self.nets["join"]:
             points.append((self.nets["s"], xs, sum(source_y) / 2))
         return points
 
@@ -193,34 +201,52 @@ class Device:
             for j in (-0.34, 0, 0.34):
                 square(cell, "cont", cx + i, cy + j, 0.16)
         box(cell, "m1", cx - 0.42, cy - 0.47, cx + 0.42, cy + 0.47)
+        if self.nets["tie"]:
+            # a second tap of a long well: tied to its neighbour's source bar, with no stub
+            # that would stretch the well net's track
+            edge = x - GAP - 0.1 if self.nets["tie"] < 0 else x + self.width + GAP + 0.1
+            box(cell, "m1", cx - 0.42, y - 0.46, cx + 0.42, cy)
+            box(cell, "m1", min(cx, edge), y - 0.46, max(cx, edge), y - 0.2)
+            return []
         via12(cell, cx, cy)
         via23(cell, cx, cy)
         return [(self.nets["b"], cx, cy)]
 
 
-def mos(kind, d, g, s, b, w, l, ng=1, join=False):
-    return Device(kind, {"d": d, "g": g, "s": s, "b": b, "join": join}, w=w * 1e-6, l=l * 1e-6, ng=ng)
+def mos(kind, d, g, s, b, w, l, ng=1, join=0, turn=""):
+    return Device(kind, {"d": d, "g": g, "s": s, "b": b, "join": join, "turn": turn},
+                  w=w * 1e-6, l=l * 1e-6, ng=ng)
 
 
 def ptap():
     return Device("ptap1", {"b": "vss"}, w=1e-6, l=1e-6)
 
 
-def ntap(net):
-    return Device("ntap", {"b": net})
+def ntap(net, tie=0):
+    return Device("ntap", {"b": net, "tie": tie})
 
 
 class Sheet:
-    """A leaf cell built from rows of devices, each row with a channel of metal4 tracks above it."""
+    """A leaf cell built from rows of devices, each row with a channel of metal4 tracks above it.
 
-    def __init__(self, name, quiet, low=()):
+    A hung row has no channel of its own. It sits over the channel of the row before it,
+    and its stubs run down into that channel.
+    """
+
+    def __init__(self, name, quiet, low=(), local=()):
         self.cell = layout.create_cell(name)
         self.quiet = quiet
         self.low = low
+        self.local = local
         self.rows = []
+        self.hung = set()
+        self.starts = {}
 
-    def row(self, devices, taps=True):
+    def row(self, devices, taps=True, hang=False, start=0.0):
         """Adds a row, with a tap at each end and wherever a device would lie over 18 um from one."""
+        if hang:
+            self.hung.add(len(self.rows))
+        self.starts[len(self.rows)] = start
         if not taps:
             self.rows.append(devices)
             return
@@ -244,35 +270,55 @@ class Sheet:
         tapped.append(ntap(well) if devices[-1].kind == "pmos" else ptap())
         self.rows.append(tapped)
 
+    def place(self, devices, x, y):
+        """Draws a row with its lowest edge at y; returns its stub points and its top edge."""
+        low = min(d.extent()[0] for d in devices)
+        high = max(d.extent()[1] for d in devices)
+        origin = y - low
+        points = []
+        wells = []
+        previous = None
+        for device in devices:
+            if previous is not None:
+                x += WELL_GAP if (previous.well != device.well and (previous.well or device.well)) else GAP
+            points += device.draw(self.cell, x, origin)
+            if device.well:
+                wells.append((device.well, x, x + device.width, origin + device.bbox.bottom / 1000,
+                              origin + device.bbox.top / 1000))
+            x += device.width
+            previous = device
+        self.nwells(wells)
+        self.right = max(self.right, x)
+        return points, origin + high
+
     def build(self, x0=0.0, y0=0.0):
         cell = self.cell
         y = y0
-        right = x0
+        self.right = x0
         layout_rows = []
-        for devices in self.rows:
-            low = min(d.extent()[0] for d in devices)
-            high = max(d.extent()[1] for d in devices)
-            origin = y - low
-            x = x0
-            points = []
-            wells = []
-            previous = None
-            for device in devices:
-                if previous is not None:
-                    x += WELL_GAP if (previous.well != device.well and (previous.well or device.well)) else GAP
-                points += device.draw(cell, x, origin)
-                if device.well:
-                    wells.append((device.well, x, x + device.width, origin + device.bbox.bottom / 1000,
-                                  origin + device.bbox.top / 1000))
-                x += device.width
-                previous = device
-            self.nwells(wells)
-            right = max(right, x)
-            channel = origin + high + 0.6
+        for index, devices in enumerate(self.rows):
+            if index in self.hung:
+                continue
+            points, top = self.place(devices, x0 + self.starts[index], y)
+            channel = top + 0.6
+            hung = self.rows[index + 1] if index + 1 in self.hung else []
             nets = sorted({net for net, _, _ in points})
-            # gigaohm nets take the lowest free tracks, where their own stubs are shortest
+            above = sorted({net for device in hung for net in device.terminals()})
+            shared = [net for net in self.local if net in nets and net in above]
             low = [net for net in self.low if net in nets]
-            nets = low + [net for net in nets if net not in low]
+            nets = [net for net in nets if net not in low and net not in shared]
+
+            # The gigaohm nets take the lowest tracks, below even the quiet nets, where their
+            # stubs are shortest; nets that do not overlap share a track.
+            lanes = []
+            for net in low:
+                xs = [px for name, px, _ in points if name == net]
+                a, b = min(xs) - 1.0, max(xs) + 1.0
+                lane = next((lane for lane in lanes if all(b < lo or a > hi for _, lo, hi in lane)), None)
+                if lane is None:
+                    lane = []
+                    lanes.append(lane)
+                lane.append((net, a, b))
             quiet = [net for net in self.quiet if net in nets]
             if quiet:
                 # the amplifier inputs get a vss track on either side
@@ -281,14 +327,31 @@ class Sheet:
                     nets.remove(net)
                     order += [net, f"shield{k}"]
                 nets = order + nets
-            tracks = {net: channel + 0.35 + k * TRACK for k, net in enumerate(nets)}
+
+            # a hung row's own nets lie above the shared ones, its local nets nearest to it
+            upper = [net for net in above if net not in shared and net not in self.local]
+            upper += [net for net in self.local if net in above and net not in shared]
+            levels = [[net for net, _, _ in lane] for lane in lanes] + [[net] for net in nets + shared]
+            tracks = {net: channel + 0.35 + k * TRACK for k, level in enumerate(levels) for net in level}
+            hung_tracks = {net: channel + 0.35 + (len(levels) + k) * TRACK for k, net in enumerate(upper)}
             for net, px, py in points:
                 box(cell, "m3", px - 0.1, py, px + 0.1, tracks[net] + 0.15)
                 via34(cell, px, tracks[net])
+            y = channel + (len(levels) + len(upper)) * TRACK + 0.9
+            if not hung:
+                layout_rows.append((points, tracks))
+                continue
+
+            hung_points, top = self.place(hung, x0 + self.starts[index + 1], y)
+            for net, px, py in hung_points:
+                ty = tracks[net] if net in shared else hung_tracks[net]
+                box(cell, "m3", px - 0.1, ty - 0.15, px + 0.1, py)
+                via34(cell, px, ty)
+            points += [p for p in hung_points if p[0] in shared]
             layout_rows.append((points, tracks))
-            y = channel + len(nets) * TRACK + 0.9
+            layout_rows.append(([p for p in hung_points if p[0] not in shared], hung_tracks))
+            y = top + 2.0
         self.top = y
-        self.right = right
         return layout_rows
 
     def nwells(self, wells):
@@ -495,21 +558,59 @@ def unit_array(cell, x0, y0):
     return {"vin": vin, "vg": (gx, gy), "vout": (cx, cy - 1.3)}
 
 
-def network():
-    sheet = Sheet("bbamp_network", ["vg", "vfilter"], ["centre", "middle1", "middle2"])
-    bias = [("middle1", "gate1"), ("middle2", "gate2"), ("vref", "gate3")]
+def divider(cell, rows):
+    """Centre's two caps over its own track, in the band between the filter row's tracks and
+    vg, where no quiet net runs under a plate."""
+    points, tracks = rows[-2]
+    xs = [x for net, x, _ in points if net == "centre"]
+    gap = (min(xs) + max(xs)) / 2
+    left = gap - (PITCH + UNIT) / 2
+    y = (max(rows[-3][1].values()) + tracks["vg"] - UNIT) / 2
+    unit = pcell("cmim", w=UNIT * 1e-6, l=UNIT * 1e-6)
+    place(cell, unit, left, y)
+    place(cell, unit, left + PITCH, y)
 
-    # pseudo-resistor bias cells, sink stacks
-    for k, (node, gate) in enumerate(bias, 1):
-        f = [f"follow{k}", f"f1_{k}", f"f2_{k}", f"f3_{k}", "vss"]
-        g = [gate, f"g1_{k}", f"g2_{k}", f"g3_{k}", "vss"]
-        sheet.row([mos("nmos", f[n], "nref", f[n + 1], "vss", 0.3, 20, 2) for n in (0, 1)])
-        sheet.row([mos("nmos", f[n], "nref", f[n + 1], "vss", 0.3, 20, 2) for n in (2, 3)])
-        sheet.row([mos("nmos", g[n], "nref", g[n + 1], "vss", 0.15, 20) for n in range(4)])
+    # top plates joined over the gap, down to centre's track
+    box(cell, "tm1", left + 5.32, y + 0.38, left + PITCH + 0.48, y + 5.42)
+    square(cell, "topvia1", gap, tracks["centre"], 0.42)
+    square(cell, "m5", gap, tracks["centre"], 0.62)
+    square(cell, "via4", gap, tracks["centre"], 0.19)
+    square(cell, "m4", gap, tracks["centre"], 0.4)
+
+    # vss plate onto the shield below vg
+    square(cell, "via4", left + UNIT / 2, tracks["shield0"], 0.19)
+    square(cell, "m4", left + UNIT / 2, tracks["shield0"], 0.4)
+
+    # vout plate onto a vout stub under it
+    vx = next(x for net, x, _ in points if net == "vout" and left + PITCH < x < left + PITCH + UNIT)
+    vy = (tracks["centre"] + tracks["shield0"]) / 2
+    via34(cell, vx, vy)
+    square(cell, "via4", vx, vy, 0.19)
+    square(cell, "m4", vx, vy, 0.4)
+
+
+def sink(stack, k, n, turn=""):
+    """Device n of the follow ("f") or gate ("g") sink stack of bias cell k."""
+    nodes = [f"follow{k}" if stack == "f" else f"gate{k}"] + [f"{stack}{m}_{k}" for m in (1, 2, 3)] + ["vss"]
+    w, ng = (0.3, 2) if stack == "f" else (0.15, 1)
+    return mos("nmos", nodes[n], "nref", nodes[n + 1], "vss", w, 20, ng, turn=turn)
+
+
+def network():
+    sheet = Sheet("bbamp_network", ["vg", "vfilter"], ["middle1", "middle2", "centre"],
+                  ["gate1", "gate2", "copy1", "copy2", "follow1", "follow2"])
+
+    # sink stacks; the first two start next to their pseudo-resistor pairs
+    for k in (1, 2):
+        sheet.row([sink("f", k, 1), sink("f", k, 2)])
+        sheet.row([sink("f", k, 3)] + [sink("g", k, n) for n in (1, 2, 3)])
+    sheet.row([sink("f", 3, 0), sink("f", 3, 1)])
+    sheet.row([sink("f", 3, 2), sink("f", 3, 3)])
+    sheet.row([sink("g", 3, n) for n in range(4)])
 
     # third follower beside its copy, nref diode
-    sheet.row([mos("nmos", "vdd", "vref", "follow3", "vss", 1, 4),
-               mos("nmos", "copy3", "copy3", "follow3", "vss", 1, 4),
+    sheet.row([mos("nmos", "vdd", "vref", "follow3", "vss", 0.3, 1),
+               mos("nmos", "copy3", "copy3", "follow3", "vss", 0.3, 1),
                mos("nmos", "nref", "nref", "vss", "vss", 0.6, 20, 4)])
 
     # settle inverter, reference bypass, comparator link
@@ -517,47 +618,55 @@ def network():
                mos("nmos", "vref", "settle", "vfilter", "vss", 0.5, 0.13),
                rhigh("vref", "vmid", 0.5, 10)])
 
-    # replicas, each on a well of its own
-    sheet.row([mos("pmos", f"gate{k}", f"gate{k}", f"copy{k}", f"copy{k}", 3.75, 1, 25) for k in (1, 2)])
+    # third replica, current sources; the nref source is four copies of the ipr diode
     sheet.row([mos("pmos", "gate3", "gate3", "copy3", "copy3", 3.75, 1, 25)])
-
-    # current sources; the nref source is four copies of the ipr diode, with taps between
     sheet.row([mos("pmos", "ipr", "ipr", "vdd", "vdd", 2, 5, 4)]
               + [mos("pmos", "nref", "ipr", "vdd", "vdd", 2, 5, 4) for _ in range(4)]
-              + [mos("pmos", f"copy{k}", "ipr", "vdd", "vdd", 1, 5, 2) for k in (1, 2, 3)]
-              + [mos("pmos", "settleb", "settle", "vdd", "vdd", 0.3, 0.13)])
+              + [mos("pmos", "copy3", "ipr", "vdd", "vdd", 1, 5, 2),
+                 mos("pmos", "settleb", "settle", "vdd", "vdd", 0.3, 0.13)])
 
     # filter element and bypass
     sheet.row([mos("pmos", "vfilter", "gate3", "vref", "vref", 0.15, 2),
                mos("pmos", "vref", "settleb", "vfilter", "vref", 0.5, 0.13)])
 
-    # Every device on the middle and centre nodes sits in this row, so that those
-    # gigaohm nodes keep short tracks and no spine. Their capacitance turns the
-    # pseudo-resistor into an RC line that lifts the gain near the high-pass corner.
-    sheet.row([ptap(),
-               mos("nmos", "vdd", "middle1", "follow1", "vss", 1, 4),
-               mos("nmos", "copy1", "copy1", "follow1", "vss", 1, 4),
-               mos("nmos", "middle1", "settle", "vout", "vss", 0.15, 0.13),
-               mos("nmos", "centre", "settle", "vout", "vss", 0.15, 0.13),
-               mos("nmos", "vg", "settle", "vout", "vss", 0.5, 0.13),
-               ptap(), ntap("vout"),
-               mos("pmos", "middle1", "settleb", "vout", "vout", 0.15, 0.13),
-               mos("pmos", "centre", "settleb", "vout", "vout", 0.15, 0.13),
-               mos("pmos", "vg", "settleb", "vout", "vout", 0.5, 0.13),
-               ntap("vout"), ntap("middle1"),
+    # Every device on the middle and centre nodes sits in this row, so that those gigaohm nodes
+    # share the lowest track and keep the shortest stubs. Their wiring capacitance lags the
+    # output swing and moves the centre of the two output levels below vmid. The rest of each
+    # bias cell hangs over the same channel, so none of its nets needs a spine. The row starts
+    # 14 um in to bring each follower under its copy.
+    sheet.row([ntap("copy1", tie=1),
+               mos("pmos", "gate1", "gate1", "copy1", "copy1", 3.75, 1, 25, turn="sgd"),
+               ntap("copy1", tie=-1),
+               ntap("vout"), mos("pmos", "middle1", "settleb", "vout", "vout", 0.15, 0.13),
+               ptap(), mos("nmos", "middle1", "settle", "vout", "vss", 0.15, 0.13),
+               mos("nmos", "vdd", "middle1", "follow1", "vss", 0.3, 1),
                mos("pmos", "vg", "gate1", "middle1", "middle1", 0.15, 1),
-               mos("pmos", "centre", "gate1", "middle1", "middle1", 0.15, 1, join=True),
-               mos("pmos", "centre", "gate2", "middle2", "middle2", 0.15, 1),
-               mos("pmos", "vout", "gate2", "middle2", "middle2", 0.15, 1, join=True),
-               ntap("middle2"), ntap("vout"),
-               mos("pmos", "middle2", "settleb", "vout", "vout", 0.15, 0.13),
-               ntap("vout"), ptap(),
-               mos("nmos", "middle2", "settle", "vout", "vss", 0.15, 0.13),
-               mos("nmos", "copy2", "copy2", "follow2", "vss", 1, 4),
-               mos("nmos", "vdd", "middle2", "follow2", "vss", 1, 4),
-               ptap()], taps=False)
+               mos("pmos", "centre", "gate1", "middle1", "middle1", 0.15, 1, join=-1),
+               ntap("middle1", tie=-1),
+               mos("nmos", "centre", "settle", "vout", "vss", 0.15, 0.13),
+               mos("pmos", "centre", "settleb", "vout", "vout", 0.15, 0.13), ntap("vout"),
+               ntap("middle2", tie=1),
+               mos("pmos", "centre", "gate2", "middle2", "middle2", 0.15, 1, join=1),
+               mos("pmos", "vout", "gate2", "middle2", "middle2", 0.15, 1, turn="s"),
+               mos("nmos", "vdd", "middle2", "follow2", "vss", 0.3, 1),
+               mos("nmos", "middle2", "settle", "vout", "vss", 0.15, 0.13), ptap(),
+               mos("pmos", "middle2", "settleb", "vout", "vout", 0.15, 0.13), ntap("vout"),
+               ntap("copy2", tie=1),
+               mos("pmos", "gate2", "gate2", "copy2", "copy2", 3.75, 1, 25),
+               ntap("copy2", tie=-1),
+               ptap(), mos("nmos", "vg", "settle", "vout", "vss", 0.5, 0.13),
+               ntap("vout"), mos("pmos", "vg", "settleb", "vout", "vout", 0.5, 0.13), ntap("vout")],
+              taps=False, start=14.0)
+    sheet.row([ptap(), sink("f", 1, 0, turn="sgd"), ptap(), sink("g", 1, 0, turn="sgd"), ptap(),
+               mos("nmos", "copy1", "copy1", "follow1", "vss", 0.3, 1),
+               mos("pmos", "copy1", "ipr", "vdd", "vdd", 1, 5, 2), ntap("vdd", tie=-1),
+               ntap("vdd", tie=1), mos("pmos", "copy2", "ipr", "vdd", "vdd", 1, 5, 2, turn="sgd"),
+               mos("nmos", "copy2", "copy2", "follow2", "vss", 0.3, 1),
+               ptap(), sink("g", 2, 0), ptap(), sink("f", 2, 0), ptap()],
+              taps=False, hang=True)
 
     rows = sheet.build()
+    divider(sheet.cell, rows)
     array_y = sheet.top + 4.0
     points = unit_array(sheet.cell, 3.0, array_y)
 

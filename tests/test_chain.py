@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from achtag.chain import BenchError, figures_of, ngspice_failure, nodeset_lines, with_params
+from achtag.chain import BenchError, deep_levels, figures_of, ngspice_failure, nodeset_lines, with_params
+from achtag.model import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -137,3 +138,27 @@ def test_run_log_check_fails_on_a_fallback(tmp_path):
 
 def test_run_log_check_fails_without_a_log(tmp_path):
     assert run_log_check(tmp_path, None).returncode != 0
+
+
+# levels of the deep-modulation case
+
+def test_deep_levels_follow_the_detector_law():
+    # venv = k A^n with n = 1.5, so the 2% step of 60 mV is 60 ((1.02/0.98)^1.5 - 1)
+    step = 60.0 * ((1.02 / 0.98) ** 1.5 - 1)
+    levels = deep_levels({"rf_peak_mv": 98.0, "venv_dc_mv": 60.0, "venv_step_mv": step}, 0.2)
+    assert levels["venv_dc_mv"] == pytest.approx(60.0 * (0.8 / 0.98) ** 1.5, rel=1e-9)
+    assert levels["venv_step_mv"] == pytest.approx(60.0 * ((1.2 / 0.98) ** 1.5 - (0.8 / 0.98) ** 1.5), rel=1e-9)
+
+
+def test_deep_levels_grow_with_the_index():
+    carrier = {"rf_peak_mv": 104.1, "venv_dc_mv": 68.34, "venv_step_mv": 4.473}
+    shallow, deep = deep_levels(carrier, 0.1), deep_levels(carrier, 0.2)
+    assert deep["venv_step_mv"] > shallow["venv_step_mv"] > carrier["venv_step_mv"]
+    assert deep["venv_dc_mv"] < shallow["venv_dc_mv"] < carrier["venv_dc_mv"]
+
+
+@pytest.mark.parametrize("carrier", [{"rf_peak_mv": 104.1, "venv_dc_mv": 68.34},
+                                     {"rf_peak_mv": 104.1, "venv_dc_mv": 68.34, "venv_step_mv": -4.4}])
+def test_deep_levels_need_a_whole_carrier(carrier):
+    with pytest.raises((KeyError, ModelError)):
+        deep_levels(carrier)
