@@ -119,7 +119,7 @@ boost 53 to 61 us after release, and dout follows the carrier's Manchester
 stream. The first bit whose mid-bit
 transition follows release is decided within 145 us of release at any stream
 phase (195 us from en), and the bits after it follow with a delay from
-envelope edge to dout edge of at most 5.7 us at the corners and 7.3 us
+envelope edge to dout edge of at most 3.6 us at the corners and 4.6 us
 over the mismatch samples. en low puts every block into power-down with dout
 low.
 
@@ -133,7 +133,7 @@ OTA input pair, the Cg/Cf ratio and the comparator at tt and at ss_hot. Typical
 is tt. Transistor figures simulate the extracted amplifier with the other
 blocks on their schematics and estimated wire loads. Model figures come from
 the Verilog-A model with parameters from transistor benches at tt in the same
-run. Every figure is from the CI run of commit fe1175a (``.ci/run``, which
+run. Every figure is from the CI run of commit 247a44f (``.ci/run``, which
 calls ``signoff run`` on signoff/demod.toml and signoff/bbamp.toml). Rows
 marked goal are stretch goals and not guaranteed.
 
@@ -151,17 +151,52 @@ marked goal are stretch goals and not guaranteed.
    * - Receive current
      - tt, 1.2 V, 27 C
      - -
-     - 1.89
+     - 1.19
      - -
      - uA
-     - at most 2.5
+     - at most 2.5 (budget 1.25)
    * - Power-down current
      - ff, 1.32 V, 85 C
      - -
-     - 36.67
+     - 37.93
      - -
      - nA
      - at most 100
+   * - Receive current
+     - every corner
+     - 0.98
+     - 1.19
+     - 1.53
+     - uA
+     - at most 2.5
+   * - Centre of vamp's levels against vmid, 2% ASK
+     - every corner, ten cases
+     - -18.19
+     - -12.01 to -2.21
+     - -0.71
+     - mV
+     - -20 to 20
+   * - Centre of vamp's levels with mismatch
+     - tt, 8 samples
+     - -16.88
+     - -
+     - 5.80
+     - mV
+     - -20 to 20
+   * - Centre of vamp's levels with mismatch
+     - ss, 1.08 V, 85 C, 8 samples
+     - -16.83
+     - -
+     - 2.52
+     - mV
+     - -20 to 20
+   * - Payload bit errors at 20% ASK
+     - every corner, both polarities
+     - 0
+     - 0
+     - 0
+     - bits
+     - 0
    * - Payload bit errors, chain from tin
      - every corner, ten cases
      - 0
@@ -199,79 +234,79 @@ marked goal are stretch goals and not guaranteed.
      - at most 200
    * - Envelope edge to dout edge after release
      - every corner
-     - 1.8
-     - 3.98
-     - 5.64
+     - 1.83
+     - 2.63
+     - 3.55
      - us
      - at most 8
    * - Envelope edge to dout edge with mismatch
      - tt, 8 samples
-     - 2.31
+     - 1.92
      - -
-     - 5.49
+     - 3.38
      - us
      - at most 8
    * - Envelope edge to dout edge with mismatch
      - ss, 1.08 V, 85 C, 8 samples
-     - 3.06
+     - 2.69
      - -
-     - 7.35
+     - 4.56
      - us
      - at most 8
    * - Amplifier input noise, 1 to 50 kHz
      - ss, 1.08 V, 85 C
      - -
-     - 28.13
+     - 35.47
      - -
      - uVrms
      - at most 60
    * - Amplifier phase margin, amplifying
      - every corner
-     - 89.77
-     - 91.33
-     - 93.31
+     - 83.85
+     - 85.90
+     - 86.26
      - deg
      - at least 45
    * - Amplifier phase margin, settle closed
      - every corner
-     - 65.64
-     - 73.40
-     - 73.68
+     - 64.53
+     - 69.53
+     - 70.37
      - deg
      - at least 45
    * - Amplifier high-pass corner
      - every corner
-     - 1.33
-     - 1.87
-     - 2.77
+     - 1.63
+     - 2.12
+     - 2.81
      - kHz
      - 0.8 to 3
    * - Bias within 10% after en
      - every corner
-     - 8.6
-     - 8.6
-     - 11.57
+     - 8.92
+     - 8.92
+     - 11.90
      - us
      - at most 50
    * - Bias within 10% after a 20 us supply ramp
      - every corner
-     - 19.64
-     - 23.17
-     - 26.52
+     - 20.27
+     - 23.44
+     - 26.91
      - us
      - at most 50
    * - Bias, vref, vmid, doubler bias within 0.2% after en
      - every corner
-     - 20.66
-     - 20.66
-     - 30.76
+     - 20.95
+     - 20.95
+     - 30.90
      - us
      - at most 50
    * - Bias, vref, vmid, doubler bias within 0.2% after the ramp
      - every corner
-     - 34.63
-     - 36.94
-     - 48.62
+     - 35.03
+     - 37.19
+     - 48.79
      - us
      - at most 50
    * - Transfer from tin to venv
@@ -283,7 +318,7 @@ marked goal are stretch goals and not guaranteed.
      - -10.54 to -8.54
    * - Comparator hysteresis
      - every corner
-     - 7.04
+     - 7.05
      - 7.86
      - 8.54
      - mV
@@ -291,14 +326,14 @@ marked goal are stretch goals and not guaranteed.
    * - Model against transistors, vamp swing at 2% ASK
      - tt
      - -
-     - -0.189
+     - -0.359
      - -
      - dB
      - -1.5 to 1.5
    * - Model SNR at the comparator, 0.6% ASK
      - tt, -28 dBm, noise from 10 Hz to 442 kHz
      - -
-     - 19.04
+     - 20.29
      - -
      - dB
      - at least 11 (goal)
@@ -310,7 +345,7 @@ marked goal are stretch goals and not guaranteed.
      - us
      - at most 100 (goal)
 
-The amplifier alone on its extracted layout reads 28.2 uVrms of input noise
+The amplifier alone on its extracted layout reads 35.7 uVrms of input noise
 from 1 to 50 kHz at ss_hot (signoff/bbamp.toml, same run). The figures below
 are printed by the same benches beside the rows and carry no limit.
 
@@ -326,58 +361,68 @@ are printed by the same benches beside the rows and carry no limit.
    * - Carrier at rf, -28 dBm
      - 102.4
      - 104.1
-     - 104.1
+     - 104.2
      - mV
    * - Envelope DC level at venv
-     - 52.40
-     - 68.34
-     - 88.01
+     - 52.52
+     - 68.50
+     - 88.30
      - mV
    * - Envelope 2% ASK step
-     - 3.70
-     - 4.47
-     - 5.15
+     - 3.54
+     - 4.26
+     - 4.83
      - mV
    * - Envelope time constant
-     - 0.317
-     - 0.349
-     - 0.404
+     - 0.143
+     - 0.427
+     - 0.427
      - us
    * - Amplifier midband gain, vin to vout
-     - 32.14
-     - 32.21
-     - 32.23
+     - 31.53
+     - 31.60
+     - 31.64
      - dB
    * - Amplifier low-pass corner
-     - 125.5
-     - 181.2
-     - 192.7
+     - 75.2
+     - 111.0
+     - 128.5
      - kHz
    * - vamp swing, 2% ASK
-     - 130.2
-     - 168.0 to 172.6
-     - 200.4
+     - 115.4
+     - 153.2 to 154.5
+     - 178.6
      - mV
    * - Centre of vamp's levels against vmid, 2% ASK
-     - -62.01
-     - -45.78 to -36.97
-     - -21.88
+     - -18.19
+     - -12.01 to -2.21
+     - -0.71
      - mV
    * - Comparator offset (no mismatch)
-     - -0.311
+     - -0.308
      - -0.282
-     - -0.242
+     - -0.240
      - mV
    * - Comparator delay, dout rising, 10 mV overdrive
      - 1.01
      - 1.13
-     - 1.32
+     - 1.33
      - us
    * - Comparator delay, dout falling, 10 mV overdrive
      - 1.21
      - 1.48
-     - 1.7
+     - 1.70
      - us
+   * - Charge drawn in the first 200 us after en
+     - 248.3
+     - 296.5
+     - 392.7
+     - pC
+   * - Centre of vamp's levels against vmid, 20% ASK
+     - -187.5
+     - -143.9 to 45.5
+     - 81.6
+     - mV
 
 Typical curves
 --------------
@@ -387,21 +432,21 @@ Typical curves
    Chain at tt with the amplifier extracted: venv, vamp against vmid and
    dout, rising preamble with a mid-bit edge 0.5 us before release
    (``python3 -m achtag.plot chain`` on that case's trace from the CI run of
-   commit fe1175a, as ``make plots`` does after ``make chain``).
+   commit 247a44f, as ``make plots`` does after ``make chain``).
 
 .. figure:: amp_curves.png
 
    Amplifier at tt, extracted: closed-loop response from vin and
-   input-referred noise density (``make plots`` on the circuits of commit 0b04f4c, benches/amp_curves.sp at tt).
+   input-referred noise density (benches/amp_curves.sp at tt on the circuits of commit 247a44f, plotted as ``make plots`` does).
 
 .. figure:: ber.png
 
    SNR at the comparator input from the model at tt, against ASK index at
    -28 dBm and against available power at 2% ASK, with the 11 dB line at which
    0.5 exp(-SNR/2) gives a bit error rate of 1e-3. The curves cross it at
-   0.197% and -40.7 dBm. The third panel compares the equation with seeded
-   transients of the model (``make ber`` at commit 697d6ab, whose circuits and
-   model are those of the CI run).
+   0.220% and -40.7 dBm. The third panel compares the equation with seeded
+   transients of the model (``python3 -m achtag.ber`` on the model bench's log
+   of the CI run of commit 247a44f, the second step of ``make ber``).
 
 .. figure:: bbamp_layout.png
 
@@ -435,32 +480,34 @@ Known limitations
   comparator and the bias are simulated from their schematics with estimated
   wire loads.
 - The carrier at rf is about 104 mV at -28 dBm, so venv is 52 to 88 mV with a
-  2% step of 3.7 to 5.1 mV over corners.
-- On the slowest mismatch samples the chain's carrier stage reads the 2% step
-  high (7.3% on ss_hot sample 7 against longer holds), because venv creeps for
-  microseconds after it settles, so those samples' chain runs see a larger
-  step than their doubler gives.
-- On a mismatch draw at ss_cold outside the sign-off's samples the slowest
-  dout edge comes 8.07 us after its envelope edge, past the 8 us of the delay
-  rows, though every bit still decodes.
+  2% step of 3.5 to 4.8 mV over corners.
+- The chain's carrier stage reads the 2% step 3.2% below longer holds at tt
+  and, on the slowest mismatch sample of an earlier revision, 7.3% above them,
+  because venv is still settling within its holds.
+- On two mismatch draws at ss_cold outside the sign-off's samples vamp's
+  levels centre 28.8 and 40.4 mV below vmid, past the 20 mV of the centre
+  rows, though every bit decodes and the slowest dout edge comes within
+  4.1 us.
+- The receive current is taken without carrier, where dout rests high. With
+  dout low the comparator's second stage adds about 70 nA.
 - The first correct bit comes at 194.5 us at the worst stream phase. The
   stretch goal of 100 us is met only when the stream is aligned with release.
-- vamp's two levels are centred up to CENTRE mV below vmid at 2% ASK (at
+- vamp's two levels are centred up to 18.2 mV below vmid at 2% ASK (at
   ss_cold), a shift that grows faster than the swing. At 20% ASK, where the
-  amplifier clips, the centre lies between ASK20 mV of vmid over the corners
-  and both polarities, and every bit decodes. The model's SNR includes the
+  amplifier clips, the centre lies between -187.5 and +81.6 mV of vmid over
+  the corners and both polarities, and every bit decodes. The model's SNR includes the
   shift at 2%.
 - At two crossings of the operating ranges the high-pass corner leaves its
-  0.8 to 3 kHz window (3.03 kHz at ff, 1.32 V, -40 C and 3.75 kHz at ss with
+  0.8 to 3 kHz window (3.07 kHz at ff, 1.32 V, -40 C and 4.74 kHz at ss with
   fast passives, 1.08 V, -40 C), and at fast transistors with slow passives,
-  1.32 V, 85 C the bias settles to 0.2% in 64 to 74 us instead of 50 us. The
+  1.32 V, 85 C the bias settles to 0.2% in 65 to 75 us instead of 50 us. The
   chain was not run at these crossings.
 - The whole receiver fed from the carrier was run at tt for the first bit
-  only, on the amplifier before its last revision.
+  only, on the amplifier of two revisions before this one.
 - Noise figures are estimates from .noise. ngspice's devices are silent in
   transient, so the transistor chain runs carry no noise.
 - The model's SNR takes the noise at the comparator over the band that
-  reaches its decision, 10 Hz to 442 kHz at tt (2.28 mV rms). The 1 to 50 kHz
+  reaches its decision, 10 Hz to 442 kHz at tt (2.23 mV rms). The 1 to 50 kHz
   input noise of the amplifier row covers less than half of it in rms.
 - rx_req and test_req must be synchronous to clk.
 - The logic was timed with the platform's nominal parasitics at both corners,
@@ -470,11 +517,13 @@ Source of the figures
 ---------------------
 
 The electrical characteristics and the chain plot come from the CI run of
-commit fe1175a on a clean clone (2026-12-24, ``SIGNOFF PASS`` on both
+commit 247a44f on a clean clone (2026-12-24, ``SIGNOFF PASS`` on both
 configurations). The amplifier curves come from benches/amp_curves.sp at tt on
-the circuits of commit 0b04f4c, which the amplifier still has (``make plots``),
-the SNR and bit error rate record from ``make ber`` at commit 697d6ab, and the
+the circuits of commit 247a44f (the commands of ``make plots``), the SNR and
+bit error rate record from ``python3 -m achtag.ber`` on the model bench's log
+of that CI run (the second step of ``make ber``), and the
 layout picture from ``make layout-plot``. The
-crossings in the known limitations come from ``make crossings`` at commit
-f69d0fe, whose circuits the later commit leaves unchanged. The design notes
+crossings in the known limitations come from ``make crossings`` on the
+working tree of commit 247a44f before the wire loads on settle and enb were
+added (the noise bench at the crossings after them). The design notes
 record every run outside CI with its command.

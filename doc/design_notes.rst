@@ -70,9 +70,10 @@ The folding stage is a self-cascode NMOS mirror, so the cascode branch
 current is a PMOS copy of ibias_ota. In the first cut, at 50 nA of ibias_ota,
 it held 73 to 75 nA at every corner. The signed-off receiver ran ibias_ota at
 75 nA (1.41 uA in the OTA, 1.89 uA in all at tt), and the cut to 40 nA brings
-the OTA to about 0.75 uA and the receiver to 1.17 uA at tt, within the
-specification's budget of 1.25 uA (OTA 0.90, comparator 0.20, bias 0.15 uA,
-with the pseudo-resistor bias and the doubler replicas counted in).
+the OTA to about 0.75 uA and the receiver to 1.19 uA at tt (CI run of commit
+247a44f), within the specification's budget of 1.25 uA (OTA 0.90, comparator
+0.20, bias 0.15 uA, with the pseudo-resistor bias and the doubler replicas
+counted in).
 
 Feedback element and reference filter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -997,10 +998,20 @@ figures. At -28 dBm the model gives an SNR of 26.03 dB for 2% ASK and
 19.04 dB for 0.6% ASK (row model_snr_stretch, at least 11 dB), where the 1 to
 50 kHz figures give 32.49 and 25.50 dB.
 
+After the current cut and the centre mend, the model bench of the CI run of
+commit 247a44f gives amp_error_db of -0.359 dB, a centre law of c0 = -1.30 mV
+and a = -0.068 V^-0.5, 2.23 mV of noise over the decision band and an SNR of
+30.79 dB for 2% ASK and 20.29 dB for 0.6% ASK. The centre at 2% is thus about
+-5.9 mV in the model's law against about -41 mV before.
+
 ``make ber`` plots the SNR against the ASK index at -28 dBm and against the
 available power at 2% ASK, with the 11 dB line at which the equation gives
 1e-3. In the same run the curves cross 11 dB at 0.197% ASK and at -40.7 dBm
-(``python3 -m achtag.ber``, 837 CPU seconds with three workers). Below 0.6% the centre law, and away from -28 dBm the
+(``python3 -m achtag.ber``, 837 CPU seconds with three workers). Its second
+step on the model bench's log of the CI run of commit 247a44f (``python3 -m
+achtag.ber build/signoff/demod/spec/model/tt/command.log build/ber``, 7.5 CPU
+minutes) puts the crossings at 0.220% ASK and -40.7 dBm, and doc/ber.png is
+that run's plot. Below 0.6% the centre law, and away from -28 dBm the
 detector law, are extrapolated. Seeded transients of the model, 20000 bits
 each, check the equation where errors can be counted, with noise over the
 decision band added before the comparator and dout read at the centre of each
@@ -1017,12 +1028,12 @@ noise, and the equation does not apply there.
 Bench figures
 -------------
 
-The figures below are from `.ci/run` on a clean clone of commit fe1175a
+The figures below are from `.ci/run` on a clean clone of commit 247a44f
 (`signoff run signoff/demod.toml`, 2026-12-24), with the amplifier extracted
 and the other blocks on their schematics. The chain prints one set of analog
-figures for each of its ten cases and the table gives their range. idd runs at
-tt and ff_hot and amp_noise at ss_hot only, where their rows apply, so the
-other cells are empty.
+figures for each of its ten cases at 2% ASK and two at 20% ASK, and the table
+gives their range. amp_noise runs at ss_hot only, where its row applies, so
+the other cells are empty.
 
 .. list-table:: Sign-off figures (amplifier extracted)
    :header-rows: 1
@@ -1036,22 +1047,22 @@ other cells are empty.
      - 104.1
      - 102.4
      - 103.5
-     - 104.1
+     - 104.2
    * - chain.venv_dc_mv
-     - 68.34
-     - 88.01
-     - 68.51
-     - 52.4
+     - 68.5
+     - 88.3
+     - 68.24
+     - 52.52
    * - chain.venv_step_mv
-     - 4.473
-     - 5.146
-     - 4.4
-     - 3.703
+     - 4.257
+     - 4.827
+     - 4.508
+     - 3.539
    * - chain.env_tau_us
-     - 0.3493
-     - 0.3168
-     - 0.4037
-     - 0.3239
+     - 0.4271
+     - 0.4012
+     - 0.1432
+     - 0.3892
    * - chain.bit_errors
      - 0
      - 0
@@ -1063,125 +1074,158 @@ other cells are empty.
      - 194.5
      - 194.5
    * - chain.delay_us
-     - 2.779 to 3.983
-     - 3.63 to 5.639
-     - 3.585 to 5.561
-     - 1.796 to 2.169
+     - 2.255 to 2.627
+     - 2.604 to 3.24
+     - 3.055 to 3.548
+     - 1.832 to 2.018
    * - chain.swing_mv
-     - 168 to 172.6
-     - 194.3 to 200.4
-     - 166.5 to 172.7
-     - 130.2 to 131.8
+     - 153.2 to 154.5
+     - 176.9 to 178.6
+     - 165.5 to 167.1
+     - 115.4 to 116.2
    * - chain.release_offset_mv
-     - -122.7 to 133.6
-     - -135.7 to 128.5
-     - -103.9 to 121.5
-     - -103.5 to 120.7
+     - -103.5 to 98.08
+     - -108.6 to 104.5
+     - -89.33 to 88.66
+     - -92.72 to 84.81
    * - chain.bit1_offset_mv
-     - -58.48 to -5.291
-     - -74.98 to -4.811
-     - -57.32 to 13.33
-     - -34.17 to -13.36
+     - -18.71 to 5.364
+     - -34.89 to 3.363
+     - -20.84 to 8.737
+     - -13.3 to 1.971
    * - chain.dc_offset_mv
-     - -45.78 to -36.97
-     - -62.01 to -50.45
-     - -42.08 to -28.31
-     - -25.45 to -21.88
+     - -12.01 to -2.209
+     - -18.19 to -7.448
+     - -10.73 to -0.7114
+     - -6.963 to -3.351
+   * - chain.bit_errors_ask20
+     - 0
+     - 0
+     - 0
+     - 0
+   * - chain.dc_offset_ask20_mv
+     - -143.9 to 45.47
+     - -187.5 to 61.51
+     - 72.11 to 81.61
+     - 57.45 to 63.92
+   * - chain.delay_ask20_us
+     - 4.128 to 4.25
+     - 5.219 to 5.344
+     - 3.319 to 5.716
+     - 1.815 to 1.983
    * - loop.pm_amplify_deg
-     - 91.33
-     - 93.31
-     - 89.77
-     - 90.77
+     - 85.9
+     - 83.85
+     - 85.11
+     - 86.26
    * - loop.pm_settle_deg
-     - 73.4
-     - 65.64
-     - 71.79
-     - 73.68
+     - 69.53
+     - 64.53
+     - 67.55
+     - 70.37
    * - loop.gain_db
-     - 32.21
-     - 32.23
-     - 32.14
-     - 32.19
+     - 31.6
+     - 31.64
+     - 31.57
+     - 31.53
    * - loop.hp_khz
-     - 1.867
-     - 1.726
-     - 1.326
-     - 2.773
+     - 2.122
+     - 2.224
+     - 1.627
+     - 2.811
    * - loop.lp_khz
-     - 181.2
-     - 155.6
-     - 125.5
-     - 192.7
+     - 111
+     - 76.55
+     - 75.22
+     - 128.5
    * - startup.enable_us
-     - 8.602
-     - 9.219
-     - 11.57
-     - 9.285
+     - 8.922
+     - 9.639
+     - 11.9
+     - 9.552
    * - startup.power_up_us
-     - 23.17
-     - 26.52
-     - 26.34
-     - 19.64
+     - 23.44
+     - 26.9
+     - 26.91
+     - 20.27
    * - startup.settle_enable_us
-     - 20.66
-     - 30.76
-     - 30.43
-     - 23.71
+     - 20.95
+     - 30.89
+     - 30.9
+     - 24.09
    * - startup.settle_power_up_us
-     - 36.94
-     - 48.62
-     - 47.85
-     - 34.63
+     - 37.19
+     - 48.79
+     - 48.26
+     - 35.03
    * - inject.transfer_db
      - -9.554
      - -9.548
      - -9.555
      - -9.626
    * - comparator.hysteresis_mv
-     - 7.856
-     - 7.042
-     - 8.539
-     - 8.145
+     - 7.855
+     - 7.047
+     - 8.536
+     - 8.146
    * - comparator.offset_mv
-     - -0.2823
-     - -0.3106
-     - -0.2416
-     - -0.2451
+     - -0.2818
+     - -0.3082
+     - -0.2402
+     - -0.2457
    * - comparator.delay_rise_us
-     - 1.13
+     - 1.131
      - 1.179
-     - 1.324
+     - 1.325
      - 1.006
    * - comparator.delay_fall_us
      - 1.48
-     - 1.671
+     - 1.67
      - 1.702
      - 1.212
    * - idd.rx_ua
-     - 1.894
-     - -
-     - -
-     - 2.346
+     - 1.185
+     - 0.9846
+     - 1.026
+     - 1.531
    * - idd.pd_na
-     - 3.732
-     - -
-     - -
-     - 36.67
+     - 3.75
+     - 2.371
+     - 5.026
+     - 37.93
+   * - idd.wake_pc
+     - 296.5
+     - 248.3
+     - 257.5
+     - 392.7
    * - amp_noise.vn_uvrms
-     - -
-     - -
-     - 28.13
-     - -
+     -
+     -
+     - 35.47
+     -
 
-The 2% step at venv is 3.7 to 5.1 mV and venv is 52 to 88 mV, below the plan's
-budget, because the carrier at rf is about 104 mV. These are 2 to 3% below
-the first cut's figures, which gear's damping of the match had raised (see the
-carrier stage above). Over the eight mismatch samples at tt and at ss_hot every
+The 2% step at venv is 3.5 to 4.8 mV and venv is 52 to 88 mV. The step reads
+4 to 6% below the signed-off receiver's at tt, ss_cold and ff_hot, because the
+carrier stage reads it within holds that the slower OTA leaves less settled
+(see the carrier stage above), and 2.5% above it at ss_hot. Over the eight mismatch samples at tt and at ss_hot every
 payload bit decodes and the wake is 194.5 us. The worst delay over the samples
-is 5.49 us at tt and 7.35 us at ss_hot.
+is 3.38 us at tt and 4.56 us at ss_hot, against 5.49 and 7.35 us before the
+release boost, and the centre of the levels lies between -16.9 and 5.8 mV.
+The model bench's centre law moved from c0 = +0.20 mV and a = -0.593 to
+c0 = -1.30 mV and a = -0.068 (swing in volts to the power 1.5, centre in
+volts), and model_match reads -0.359 dB.
 
 CPU time
 ~~~~~~~~
+
+The whole of `.ci/run` on a clean clone of commit 247a44f, alone on the
+8-core machine with an empty HOME, took 22.7 minutes of wall time and
+160.9 CPU minutes (9586 s of user and 68 s of system time). signoff/demod.toml's
+rows took 22.0 minutes and its three planted faults 19 s. Against the runs
+below, the chain runs two more cases at each corner (20% ASK), idd runs at
+every corner for the row rx_current_corners and simulates 100 us more to
+average after the release boost. The CPU time of each bench was not measured
+again, so the table below is that of commit fe1175a.
 
 The whole of `.ci/run` on a clean clone of commit fe1175a, alone on the
 8-core machine with an empty HOME, took 22.5 minutes of wall time and
@@ -1972,5 +2016,10 @@ grows by 100 us.
    vmid on average over the payload (chain.dc_offset_mv), as it did before.
    The model bench later showed that this shift grows with the swing (43 mV
    at 2% and 6.9 mV at 0.6% ASK at tt), which points at a rectification in
-   the amplifier rather than an offset. Its cause in the circuit has not been
-   studied, and the margins above hold with it.
+   the amplifier rather than an offset. Its cause, the current-limited
+   pseudo-resistor pumping charge through its floating nodes, was found and
+   mended later (see Centre of the levels). The revision that mended it also
+   cut the OTA back to about 0.75 uA and speeds the first return with a
+   release boost of the pseudo-resistor bias instead, and reads a worst delay
+   of 3.55 us at the corners and 4.56 us over the ss_hot samples (CI run of
+   commit 247a44f).

@@ -37,11 +37,9 @@ window, and pass with it when 8 to 12 edges were counted (the stimulus gives
 ## Results
 
 The tables are spec/table.md of the two sign-off runs of `.ci/run` on a clean
-clone of commit fe1175a (2026-12-24), which ended `SIGNOFF PASS` on both
-configurations in 22.5 minutes of wall time and 160.5 CPU minutes on 8 cores,
-with the machine otherwise idle. A second run on commit b4e3696, which changes
-no circuit or bench, gave the same table in 19.6 minutes and 139.6 CPU
-minutes. In
+clone of commit 247a44f (2026-12-24), which ended `SIGNOFF PASS` on both
+configurations in 22.7 minutes of wall time and 160.9 CPU minutes on 8 cores,
+with the machine otherwise idle. In
 every transistor run the baseband amplifier is its extracted layout (Magic,
 capacitance only, fingers merged), and envdet, inject, comparator and bias are
 their schematics with estimated wire loads. signoff marks a row "on the
@@ -50,10 +48,14 @@ the amplifier is extracted and the other blocks are not. The two model rows
 come from the Verilog-A model, whose parameters the model bench takes from
 transistor benches in the same run, and the logic bench runs demod_ctrl around
 that model. The model's SNR takes the noise that reaches the comparator's
-decision, from 10 Hz to 442 kHz at tt, and no longer the 1 to 50 kHz of the
+decision, from 10 Hz to 442 kHz at tt, and not the 1 to 50 kHz of the
 noise row. The reset row is an Icarus run and the slack and violation rows
 come from the OpenROAD flow. "Worst" is the worst corner or sample. The
-stretch row on the wake is missed and gates nothing.
+stretch row on the wake is missed and gates nothing. The rows from
+rx_current_budget to decode_ask20 are the project's own, from its design
+review: the steady receive current against the specification's budget of
+1.25 uA at tt and 2.5 uA at every corner, the centre of vamp's two levels
+within 20 mV of vmid at 2% ASK, and a 20% ASK case in both polarities.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -61,16 +63,16 @@ stretch row on the wake is missed and gates nothing.
 | Injection-driven chain at typical with mismatch: errors in the four payload bits | at least 0, at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
 | First correct bit decided after enable | at most 200 | 194.5 | us | tt | 194.5 | 194.5 | met on the schematic |
 | First correct bit decided after enable (stretch) | at most 100 | 194.5 | us | tt | 194.5 | 194.5 | missed on the schematic (stretch) |
-| Receive current from vdd | at most 2.5 | 1.8937 | uA | tt | 1.8937 | 1.8937 | met on the schematic |
-| Power-down current from vdd | at most 100 | 36.671 | nA | ff_hot | 36.671 | 36.671 | met on the schematic |
-| Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 | 28.13 | uVrms | ss_hot | 28.13 | 28.13 | met on the schematic |
-| Phase margin of the amplifier loop, amplifying | at least 45 | 89.771 | deg | ss_hot | 89.771 | 93.314 | met on the schematic |
-| Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 65.641 | deg | ss_cold | 65.641 | 73.681 | met on the schematic |
-| Bias reference within 10% of its final current after enable | at most 50 | 11.565 | us | ss_hot | 8.6019 | 11.565 | met on the schematic |
-| Bias reference within 10% of its final current after the supply ramp | at most 50 | 26.519 | us | ss_cold | 19.637 | 26.519 | met on the schematic |
-| Transfer from test pin to doubler output, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.6262 | dB | ff_hot | -9.6262 | -9.5479 | met on the schematic |
-| Model against transistors: amplifier output amplitude for 2% ASK | at least -1.5, at most 1.5 | -0.189 | dB | tt | -0.189 | -0.189 | met on the schematic |
-| Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 | 19.037 | dB | tt | 19.037 | 19.037 | met on the schematic (stretch) |
+| Receive current from vdd | at most 2.5 | 1.1854 | uA | tt | 1.1854 | 1.1854 | met on the schematic |
+| Power-down current from vdd | at most 100 | 37.931 | nA | ff_hot | 37.931 | 37.931 | met on the schematic |
+| Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 | 35.467 | uVrms | ss_hot | 35.467 | 35.467 | met on the schematic |
+| Phase margin of the amplifier loop, amplifying | at least 45 | 83.849 | deg | ss_cold | 83.849 | 86.259 | met on the schematic |
+| Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 64.534 | deg | ss_cold | 64.534 | 70.367 | met on the schematic |
+| Bias reference within 10% of its final current after enable | at most 50 | 11.905 | us | ss_hot | 8.9217 | 11.905 | met on the schematic |
+| Bias reference within 10% of its final current after the supply ramp | at most 50 | 26.91 | us | ss_hot | 20.267 | 26.91 | met on the schematic |
+| Transfer from test pin to doubler output, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.6263 | dB | ff_hot | -9.6263 | -9.5479 | met on the schematic |
+| Model against transistors: amplifier output amplitude for 2% ASK | at least -1.5, at most 1.5 | -0.359 | dB | tt | -0.359 | -0.359 | met on the schematic |
+| Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 | 20.294 | dB | tt | 20.294 | 20.294 | met on the schematic (stretch) |
 | Self-checking logic bench around the model | at least 0, at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
 | Outputs unknown after reset, Icarus | at least 0, at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routed self-test logic: router and antenna violations | at least 0, at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -78,15 +80,21 @@ stretch row on the wake is missed and gates nothing.
 | Setup slack, fast corner, 5% derate | at least 0 | 7998.7 | ns | tt | 7998.7 | 7998.7 | met |
 | Hold slack, slow corner, 5% derate | at least 0 | 0.5223 | ns | tt | 0.5223 | 0.5223 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.1882 | ns | tt | 0.1882 | 0.1882 | met |
-| Comparator hysteresis, the plan's 10 mV within a half either way | at least 5, at most 15 | 7.0419 | mV | ss_cold | 7.0419 | 8.5391 | met on the schematic |
-| Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.7729 | kHz | ff_hot | 1.3262 | 2.7729 | met on the schematic |
-| Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 30.756 | us | ss_cold | 20.66 | 30.756 | met on the schematic |
-| Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 48.616 | us | ss_cold | 34.625 | 48.616 | met on the schematic |
+| Comparator hysteresis, the plan's 10 mV within a half either way | at least 5, at most 15 | 7.0472 | mV | ss_cold | 7.0472 | 8.5364 | met on the schematic |
+| Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.8112 | kHz | ff_hot | 1.6268 | 2.8112 | met on the schematic |
+| Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 30.904 | us | ss_hot | 20.948 | 30.904 | met on the schematic |
+| Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 48.787 | us | ss_cold | 35.032 | 48.787 | met on the schematic |
 | First correct bit decided after enable, with mismatch of the amplifier and comparator | at most 200 | 194.5 | us | tt sample 1 | 194.5 | 194.5 | met on the schematic |
 | First correct bit decided after enable, with mismatch of the amplifier and comparator, slow, 85 C | at most 200 | 194.5 | us | ss_hot sample 1 | 194.5 | 194.5 | met on the schematic |
-| Worst delay from an envelope edge after release to the dout edge | at most 8 | 5.639 | us | ss_cold | 1.796 | 5.639 | met on the schematic |
-| Worst delay from an envelope edge after release to the dout edge, with mismatch | at most 8 | 5.491 | us | tt sample 1 | 2.309 | 5.491 | met on the schematic |
-| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 7.354 | us | ss_hot sample 1 | 3.06 | 7.354 | met on the schematic |
+| Steady receive current from vdd against the specification's current budget | at most 1.25 | 1.1854 | uA | tt | 1.1854 | 1.1854 | met on the schematic |
+| Steady receive current from vdd at every corner | at most 2.5 | 1.5307 | uA | ff_hot | 0.98463 | 1.5307 | met on the schematic |
+| Centre of vamp's two levels against vmid at 2% ASK | at least -20, at most 20 | -18.19 | mV | ss_cold | -18.19 | -0.7114 | met on the schematic |
+| Centre of vamp's two levels against vmid at 2% ASK, with mismatch | at least -20, at most 20 | -16.88 | mV | tt sample 3 | -16.88 | 5.801 | met on the schematic |
+| Centre of vamp's two levels against vmid at 2% ASK, with mismatch, slow, 85 C | at least -20, at most 20 | -16.83 | mV | ss_hot sample 3 | -16.83 | 2.517 | met on the schematic |
+| Injection-driven chain at 20% ASK, both polarities: errors in the four payload bits | at least 0, at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| Worst delay from an envelope edge after release to the dout edge | at most 8 | 3.548 | us | ss_hot | 1.832 | 3.548 | met on the schematic |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch | at most 8 | 3.375 | us | tt sample 3 | 1.923 | 3.375 | met on the schematic |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 4.562 | us | ss_hot sample 3 | 2.694 | 4.562 | met on the schematic |
 
 The drawn amplifier alone (signoff/bbamp.toml, SIGNOFF PASS: DRC with zero
 errors, LVS matched, extraction with capacitance, the planted layout fault
@@ -94,7 +102,7 @@ caught by LVS):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred noise of the drawn amplifier, 1 to 50 kHz, estimate from .noise | at most 60 | 28.216 | uVrms | ss_hot | 28.216 | 28.216 | met |
+| Input-referred noise of the drawn amplifier, 1 to 50 kHz, estimate from .noise | at most 60 | 35.657 | uVrms | ss_hot | 35.657 | 35.657 | met |
 
 The three planted faults of the receiver were caught in the same run: three
 rhigh units in the injection resistor (inject_ratio), the comparator's
@@ -103,10 +111,10 @@ figure that the model takes from its bench), and pass left out of the
 counter's reset (logic_reset).
 
 signoff/pending, which `make check` prints at its end, still lists the
-crossings where rows of the project's own miss, and a mismatch draw at ss_cold
-outside the sign-off's samples whose slowest dout edge misses the 8 us of the
-delay rows, and the carrier stage's holds, which read the step 7.3% high on the
-slowest mismatch sample (see the design notes).
+crossings where rows of the project's own miss, two mismatch draws at ss_cold
+outside the sign-off's samples whose levels centre more than 20 mV below vmid,
+and the carrier stage's holds, which read the step 7.3% high on the slowest
+mismatch sample and 3.2% low at tt since the OTA's cut (see the design notes).
 
 ![Drawn amplifier](doc/bbamp_layout.png)
 
@@ -173,7 +181,8 @@ doc/design_notes.rst:
 | `make carrier` | the chain's carrier stage with 10 us at each ASK level, and the unbiased doubler, at every corner | about 25 CPU min a corner (estimate from the 4.5 us stage) |
 | `make carrier-reference` | the chain's carrier stage at a 10 ps step, the reference for its 40 ps, at every corner | about 20 CPU min a corner |
 | `make chain-carrier` | the whole receiver fed from the 50 ohm source at -28 dBm through the L-match, test_en low, both release polarities side by side; `CARRIER_BITS` sets the stream length | about 6.6 CPU hours for bit 0 in both polarities (see the design notes) |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 16 CPU min (the carrier stage of each crossing, when asked for with `signoff sim crossings/crossings.toml carrier --corner C`, about 6 CPU min each, estimated from the chain's stage) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 13 CPU min (the carrier stage of each crossing, when asked for with `signoff sim crossings/crossings.toml carrier --corner C`, about 6 CPU min each, estimated from the chain's stage) |
+| `make centre` | the centre of vamp's levels on the amplifier alone, square and sine of four amplitudes, at every corner | a few CPU min |
 | `make ber` | the model bench at tt, then the model's bit error rate against ASK index and available power (build/ber) | about 27 CPU min |
 | `make plots` | doc/chain_tt.png from the trace of `make chain`, and doc/amp_curves.png from the amplifier's response and noise at tt | under 1 min after `make chain` |
 | `make layout-plot` | doc/bbamp_layout.png from the drawn amplifier | seconds |
