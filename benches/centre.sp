@@ -13,7 +13,7 @@ ven en 0 pwl(0 0 10u 0 10.5u {vdd})
 vsettle settle 0 pwl(0 0 5u {vdd} 60u {vdd} 60.5u 0)
 
 * venv as the injection leaves it: ro with rinj, about 278 kohm, and the detector's load
-* A square at the half-bit rate shows edge-rate causes, a sine only the static law.
+* The square carries the stream's edges at the half-bit rate, the sine none.
 bsource source 0 v = {level} + {amplitude}*({square}*(0.5 + 0.5*tanh(20*sin(6.283185*{rate}*(time - 100u))))
 + + (1 - {square})*(0.5 + 0.5*sin(6.283185*{rate}*(time - 100u))))*u(time - 100u)
 rsource source vin 278k
@@ -23,6 +23,7 @@ xbias en settle vref ibias_ota ibias_cmp ibd ipr vdd 0 bias
 xota vfilter vg vamp ibias_ota vdd 0 ota
 xnetwork vin vg vamp vref vfilter vmid settle ipr vdd 0 bbamp_network
 xcmp vmid vamp en ibias_cmp dout vdd 0 comparator
+* ibd into a resistor in place of the detector's mirror
 rbd ibd vdd 1meg
 cdout dout 0 5f
 

@@ -94,7 +94,7 @@ At the amplifier's output swing of 150 to 200 mV each pair is current-limited,
 at tens of picoamperes, in either direction. Its middle node follows the
 higher terminal quickly through the forward device but returns only through
 the limited one, and its gate bias follows the middle node up through the
-replica and down through a 2.5 nA sink. Each cycle the charge of those nodes
+replica and down through a sink of a few nanoamperes. Each cycle the charge of those nodes
 is therefore pumped from vout while it is high into centre, which acts as
 extra conduction in that direction. Because the element is current-limited
 at that swing, only a large shift of the levels against vg balances even a

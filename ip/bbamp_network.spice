@@ -53,8 +53,8 @@ xcf vg vout cap_cmim w=5.8u l=5.8u $ unit, gain 40
 * nref drives the gates of all nine sink stacks and their wiring, about 0.4 pF on the
 * drawn cell: fed with 10 na it was still rising at release at ss_cold, and the element's
 * gates came down from their power-up level too late to recentre the first half-bit.
-xmpr ipr ipr vdd vdd sg13_lv_pmos w=2u l=5u ng=4 $ 4 units of 2.5 na, l=5u: small gate load on ipr
-xmpn nref ipr vdd vdd sg13_lv_pmos w=8u l=5u ng=16 $ 16 units: 40 na charges nref in about 10 us at ss_cold; drawn as four copies of xmpr
+xmpr ipr ipr vdd vdd sg13_lv_pmos w=2u l=5u ng=4 $ 4 units of 3.25 na from the 13 na of ipr, l=5u: small gate load on ipr
+xmpn nref ipr vdd vdd sg13_lv_pmos w=8u l=5u ng=16 $ 16 units: 52 na, 2.5 times that during the release boost; drawn as four copies of xmpr
 xmnn nref nref vss vss sg13_lv_nmos w=0.6u l=20u ng=4 $ 4 fingers of 0.15u at the density of the sink stacks; a wider finger shifts vgs
 
 * balanced pseudo-resistor, two pairs
@@ -127,17 +127,17 @@ xlink vref vmid vss rhigh w=0.5e-6 l=10e-6 b=0 $ short link, about 30 kohm
 xfollower vdd node follow vss sg13_lv_nmos w=0.3u l=1u ng=1 $ small gate load on the gigaohm node, and 0.15u put the high-pass corner at ff_hot over 3 khz
 xcopy copy copy follow vss sg13_lv_nmos w=0.3u l=1u ng=1 $ matched to xfollower
 xreplica gate gate copy copy sg13_lv_pmos w=3.75u l=1u ng=25 $ 25 fingers of the pseudo-resistor device
-xsource copy ipr vdd vdd sg13_lv_pmos w=1u l=5u ng=2 $ 2 units: 5 na
+xsource copy ipr vdd vdd sg13_lv_pmos w=1u l=5u ng=2 $ 2 units: 6.5 na
 
 * sinks
 * Each sink is a stack of four l=20u devices, so it shares the threshold of the l=20u
 * nref diode. Single l=80u sinks against that diode raised the high-pass corner to
 * about 20 kHz at ss_cold.
-xsinkf1 follow nref f1 vss sg13_lv_nmos w=0.3u l=20u ng=2 $ 2 units: 5 na
+xsinkf1 follow nref f1 vss sg13_lv_nmos w=0.3u l=20u ng=2 $ 2 units: 6.5 na
 xsinkf2 f1 nref f2 vss sg13_lv_nmos w=0.3u l=20u ng=2 $ stack of xsinkf1
 xsinkf3 f2 nref f3 vss sg13_lv_nmos w=0.3u l=20u ng=2 $ stack of xsinkf1
 xsinkf4 f3 nref vss vss sg13_lv_nmos w=0.3u l=20u ng=2 $ stack of xsinkf1
-xsinkg1 gate nref g1 vss sg13_lv_nmos w=0.15u l=20u ng=1 $ 1 unit: 2.5 na through the replica
+xsinkg1 gate nref g1 vss sg13_lv_nmos w=0.15u l=20u ng=1 $ 1 unit: 3.25 na through the replica
 xsinkg2 g1 nref g2 vss sg13_lv_nmos w=0.15u l=20u ng=1 $ stack of xsinkg1
 xsinkg3 g2 nref g3 vss sg13_lv_nmos w=0.15u l=20u ng=1 $ stack of xsinkg1
 xsinkg4 g3 nref vss vss sg13_lv_nmos w=0.15u l=20u ng=1 $ stack of xsinkg1
