@@ -1221,7 +1221,9 @@ CPU time
 The whole of `.ci/run` on a clean clone of commit 247a44f, alone on the
 8-core machine with an empty HOME, took 22.7 minutes of wall time and
 160.9 CPU minutes (9586 s of user and 68 s of system time). signoff/demod.toml's
-rows took 22.0 minutes and its three planted faults 19 s. Against the runs
+rows took 22.0 minutes and its three planted faults 19 s. A second clean run on
+commit 1875f9e, which changes only documents and comments, ended green in
+21.1 minutes of wall time and 150.2 CPU minutes with the same results table. Against the runs
 below, the chain runs two more cases at each corner (20% ASK), idd runs at
 every corner for the row rx_current_corners and simulates 100 us more to
 average after the release boost. The CPU time of each bench was not measured

@@ -39,7 +39,9 @@ window, and pass with it when 8 to 12 edges were counted (the stimulus gives
 The tables are spec/table.md of the two sign-off runs of `.ci/run` on a clean
 clone of commit 247a44f (2026-12-24), which ended `SIGNOFF PASS` on both
 configurations in 22.7 minutes of wall time and 160.9 CPU minutes on 8 cores,
-with the machine otherwise idle. In
+with the machine otherwise idle. A second run on commit 1875f9e, which changes
+only documents and comments, gave the same table in 21.1 minutes and 150.2 CPU
+minutes. In
 every transistor run the baseband amplifier is its extracted layout (Magic,
 capacitance only, fingers merged), and envdet, inject, comparator and bias are
 their schematics with estimated wire loads. signoff marks a row "on the
