@@ -121,7 +121,7 @@ LAYOUT := $(BUILD)/layout/ota.gds $(BUILD)/layout/bbamp_network.gds $(BUILD)/lay
 .PHONY: layout layout-plot
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/bbamp.py
+$(LAYOUT) &: layout/bbamp.py layout/kit.py
 	mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/bbamp.py
 

@@ -1,72 +1,13 @@
 import os
+import sys
 
 import klayout.db as db
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from kit import (LAYER, LAYERS, box, layout, mos_bars, mos_frame, nm, ntap_at, pcell, pin, place, shapes,
+                 square, via12, via23, via34)
+
 OUT = os.environ.get("LAYOUT_DIR", "build/layout")
-
-layout = db.Layout()
-layout.dbu = 0.001
-
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "nwell": (31, 0),
-    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
-    "m3pin": (30, 2), "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
-    "topvia1": (125, 0), "tm1": (126, 0),
-}
-LAYER = {name: layout.layer(*pair) for name, pair in LAYERS.items()}
-
-
-def nm(value):
-    return int(round(value * 1000))
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    cell.shapes(LAYER[layer]).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
-
-
-def square(cell, layer, x, y, side):
-    box(cell, layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2)
-
-
-def shapes(cell, pair):
-    found = set()
-    iterator = cell.begin_shapes_rec(layout.layer(*pair))
-    while not iterator.at_end():
-        if not iterator.shape().is_text():
-            b = iterator.shape().bbox().transformed(iterator.trans())
-            found.add((b.left / 1000, b.bottom / 1000, b.right / 1000, b.top / 1000))
-        iterator.next()
-    return sorted(found)
-
-
-def pcell(name, **params):
-    cell = layout.create_cell(name, "SG13_dev", params)
-    if cell is None:
-        raise RuntimeError(f"PCell {name} not found, is KLAYOUT_PATH set to the kit's klayout folder?")
-    return cell
-
-
-def place(parent, cell, x, y):
-    parent.insert(db.CellInstArray(cell.cell_index(), db.Trans(nm(x), nm(y))))
-
-
-# via stacks, centred on (x, y)
-def via12(cell, x, y):
-    square(cell, "via1", x, y, 0.19)
-    box(cell, "m1", x - 0.3, y - 0.13, x + 0.3, y + 0.13)
-    box(cell, "m2", x - 0.3, y - 0.13, x + 0.3, y + 0.13)
-
-
-def via23(cell, x, y):
-    square(cell, "via2", x, y, 0.19)
-    box(cell, "m2", x - 0.3, y - 0.13, x + 0.3, y + 0.13)
-    box(cell, "m3", x - 0.13, y - 0.3, x + 0.13, y + 0.3)
-
-
-def via34(cell, x, y):
-    square(cell, "via3", x, y, 0.19)
-    box(cell, "m3", x - 0.13, y - 0.3, x + 0.13, y + 0.3)
-    box(cell, "m4", x - 0.3, y - 0.15, x + 0.3, y + 0.15)
 
 
 STUB = 0.6      # pitch of the vertical metal3 stubs
@@ -106,11 +47,7 @@ class Device:
         return self.bbox.bottom / 1000, self.bbox.top / 1000
 
     def mos_frame(self):
-        strips = shapes(self.cell, LAYERS["m1"])
-        active = shapes(self.cell, LAYERS["activ"])
-        bottom = min(min(s[1] for s in strips), min(a[1] for a in active))
-        top = max(max(s[3] for s in strips), max(a[3] for a in active))
-        return bottom, top
+        return mos_frame(self.cell)
 
     def draw(self, cell, x, y):
         """Places the device with its slot's left edge at x and origin at y; returns stub points."""
@@ -118,7 +55,8 @@ class Device:
         x1 = x + self.width
         if self.kind == "ntap":
             return self.draw_ntap(cell, x, y)
-        place(cell, self.cell, left, y)
+        if self.kind not in ("nmos", "pmos"):
+            place(cell, self.cell, left, y)
         if self.kind == "ptap1":
             middle = self.bbox.center()
             cx, cy = left + middle.x / 1000, y + middle.y / 1000
@@ -136,43 +74,8 @@ class Device:
                 via23(cell, cx + offset, cy)
                 points.append((net, cx + offset, cy))
             return points
-        strips = sorted({(s[0], s[2]) for s in shapes(self.cell, LAYERS["m1"])})
-        fingers = sorted({(p[0], p[2]) for p in shapes(self.cell, LAYERS["poly"])})
-        poly_top = max(p[3] for p in shapes(self.cell, LAYERS["poly"]))
-        bottom, top = self.mos_frame()
-
-        # sources: even strips down to a metal1 bar
-        source_y = (y + bottom - 0.46, y + bottom - 0.2)
-        box(cell, "m1", x, source_y[0], x1, source_y[1])
-        for strip in strips[0::2]:
-            box(cell, "m1", left + strip[0], source_y[0], left + strip[1], y + bottom + 0.02)
-
-        # drains: odd strips up to a metal2 bar
-        drain_y = y + top + 0.295
-        box(cell, "m2", x, drain_y - 0.125, x1, drain_y + 0.125)
-        for strip in strips[1::2]:
-            cx = left + (strip[0] + strip[1]) / 2
-            box(cell, "m1", left + strip[0], y + top - 0.02, left + strip[1], y + top + 0.44)
-            box(cell, "m1", cx - 0.105, y + top + 0.15, cx + 0.105, y + top + 0.44)
-            square(cell, "via1", cx, drain_y, 0.19)
-
-        # gates: short fingers up to a contacted poly bar, long ones each through a
-        # narrow neck to a pad, which keeps field poly off the long gates
-        gate_y = y + top + 0.81
-        length = fingers[0][1] - fingers[0][0]
-        if length < 0.5:
-            middle = left + (fingers[0][0] + fingers[-1][1]) / 2
-            box(cell, "poly", min(left + fingers[0][0], middle - 0.15), gate_y - 0.18,
-                max(left + fingers[-1][1], middle + 0.15), gate_y + 0.18)
-        for finger in fingers:
-            cx = left + (finger[0] + finger[1]) / 2
-            if length < 0.5:
-                box(cell, "poly", left + finger[0], y + poly_top - 0.01, left + finger[1], gate_y)
-            else:
-                box(cell, "poly", cx - 0.2, y + poly_top - 0.01, cx + 0.2, gate_y)
-                square(cell, "poly", cx, gate_y, 0.36)
-            square(cell, "cont", cx, gate_y, 0.16)
-        box(cell, "m1", x, gate_y - 0.13, x1, gate_y + 0.13)
+        source_mid, drain_y, gate_y = mos_bars(cell, self.cell, left, x, x1, y)
+        source_y = (source_mid - 0.13, source_mid + 0.13)
 
         # turned terminals take their stubs at the right end of the slot
         xs, xg, xd = (x + x1 - p if t in self.nets["turn"] else p
@@ -196,11 +99,7 @@ class Device:
     def draw_ntap(self, cell, x, y):
         # Drawn here rather than with ntap1, whose nBuLay breaks NBL.a inside wide wells.
         cx, cy = x + self.width / 2, y + 0.5
-        box(cell, "activ", cx - 0.5, cy - 0.5, cx + 0.5, cy + 0.5)
-        for i in (-0.34, 0, 0.34):
-            for j in (-0.34, 0, 0.34):
-                square(cell, "cont", cx + i, cy + j, 0.16)
-        box(cell, "m1", cx - 0.42, cy - 0.47, cx + 0.42, cy + 0.47)
+        ntap_at(cell, cx, cy)
         if self.nets["tie"]:
             # a second tap of a long well: tied to its neighbour's source bar, with no stub
             # that would stretch the well net's track
@@ -404,8 +303,7 @@ class Sheet:
         self.width = x
 
     def label(self, net, x, y):
-        box(self.cell, "m3pin", x - 0.2, y - 0.5, x + 0.2, y + 0.5)
-        self.cell.shapes(LAYER["m3pin"]).insert(db.Text(net, db.Trans(nm(x), nm(y))))
+        pin(self.cell, net, x, y)
 
 
 def rhigh(a, b, w, l):
