@@ -40,6 +40,7 @@ flow:
 
 signoff: rtl pex model
 	signoff run signoff/bbamp.toml
+	$(foreach block,$(BLOCKS),signoff run signoff/$(block).toml &&) true
 	signoff run $(CONFIG)
 
 clean:
@@ -90,7 +91,7 @@ carrier-reference-%: rtl pex
 
 # receive mode from the carrier at typical; CARRIER_BITS sets the stream length in bits
 CARRIER_BITS ?= 1
-CARRIER_MAX_STEP ?= 50p
+CARRIER_MAX_STEP ?= 40p
 
 .PHONY: chain-carrier
 chain-carrier: rtl pex
@@ -116,25 +117,37 @@ crossings: rtl pex
 KLAYOUT ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON_EXE ?= python3
-LAYOUT := $(BUILD)/layout/ota.gds $(BUILD)/layout/bbamp_network.gds $(BUILD)/layout/bbamp.gds
+BLOCKS := envdet inject comparator bias
+LAYOUT := $(BUILD)/layout/ota.gds $(BUILD)/layout/bbamp_network.gds $(BUILD)/layout/bbamp.gds \
+	$(BLOCKS:%=$(BUILD)/layout/%.gds)
 
 .PHONY: layout layout-plot
 layout: $(LAYOUT)
 
-$(LAYOUT) &: layout/bbamp.py layout/kit.py
+$(BUILD)/layout/ota.gds $(BUILD)/layout/bbamp_network.gds $(BUILD)/layout/bbamp.gds &: layout/bbamp.py layout/kit.py
 	mkdir -p $(BUILD)/layout
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/bbamp.py
 
+$(BUILD)/layout/%.gds: layout/%.py layout/kit.py
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r $<
+
 # Magic's netlists with the fingers of each device merged, which the benches simulate
-PEX := $(BUILD)/pex/ota.spice $(BUILD)/pex/bbamp_network.spice
+PEX := $(BUILD)/pex/ota.spice $(BUILD)/pex/bbamp_network.spice $(BLOCKS:%=$(BUILD)/pex/%.spice)
 
 .PHONY: pex
 pex: $(PEX)
 
-$(PEX) &: $(LAYOUT) ip/ota.spice ip/bbamp_network.spice layout/fingers.py
+$(BUILD)/pex/ota.spice $(BUILD)/pex/bbamp_network.spice &: $(BUILD)/layout/ota.gds $(BUILD)/layout/bbamp_network.gds \
+		ip/ota.spice ip/bbamp_network.spice layout/fingers.py
 	signoff extract -D extracted= signoff/bbamp.toml ota bbamp_network
 	$(PYTHON) layout/fingers.py $(BUILD)/extracted/ota.spice $(BUILD)/pex/ota.spice
 	$(PYTHON) layout/fingers.py $(BUILD)/extracted/bbamp_network.spice $(BUILD)/pex/bbamp_network.spice
 
+$(BUILD)/pex/%.spice: $(BUILD)/layout/%.gds ip/%.spice layout/fingers.py
+	signoff extract -D extracted= signoff/$*.toml $*
+	$(PYTHON) layout/fingers.py $(BUILD)/extracted/$*.spice $@
+
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/bbamp.gds doc/bbamp_layout.png
+	$(foreach block,$(BLOCKS),$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/$(block).gds doc/$(block)_layout.png &&) true

@@ -76,7 +76,7 @@ def polarity_case(folder, name, bits, vdd, max_step, header, netlist):
 def main():
     header, netlist, folder, vdd = bench_setting("chain_carrier")
     bits = int(os.environ.get("CARRIER_BITS", "1"))
-    max_step = os.environ.get("CARRIER_MAX_STEP", "50p")
+    max_step = os.environ.get("CARRIER_MAX_STEP", "40p")
     if not 1 <= bits <= 6:
         sys.exit("chain_carrier: CARRIER_BITS must lie from 1 to 6")
 

@@ -25,8 +25,12 @@ xbuf_test test_en test_drive vdd 0 sg13g2_buf_1
 rtin tin 0 1k
 
 * -28 dbm available from 50 ohm, carrier amplitude set by the manchester envelope
+* The source runs at the frequency whose image under the trapezoidal rule at the
+* largest step is the carrier, as in the chain's carrier stage.
+.param step={max_step}
+.param drive={{atan(3.141593*915meg*step)/(3.141593*step)}}
 venvelope envelope 0 pwl({envelope})
-bantenna antenna 0 v = {amplitude}*v(envelope)*sin(6.283185*915meg*time)
+bantenna antenna 0 v = {amplitude}*v(envelope)*sin(6.283185*drive*time)
 rantenna antenna ant 50
 xmatch ant rf offchip_match
 
@@ -37,7 +41,8 @@ xdut rf tin en settle test_en dout vdd 0 demod
 .ic v(xdut.xamp.vg)=0 v(xdut.vamp)=0 v(xdut.xamp.vfilter)=0 v(xdut.vref)=0
 cdout dout 0 5f
 
-.option method=gear reltol=1e-4
+* trapezoidal, as the carrier stage, because gear damps the l-match's q of 30
+.option method=trap reltol=3e-4
 
 .control
 set num_threads=1

@@ -2,6 +2,17 @@ bias start-up after enable and after a supply ramp
 
 .include ip/demod.spice
 
+* the receiver with ibd measured between the bias block and the doubler, since the
+* extracted bias block renames its devices
+.subckt demod_sensed rf tin en settle test_en dout vdd vss
+xenv rf venv ibd en test_en vdd vss envdet
+xinj tin venv test_en vdd vss inject
+xamp venv vamp vref vmid settle ibias_ota ipr vdd vss bbamp
+xcmp vmid vamp en ibias_cmp dout vdd vss comparator
+xbias en settle vref ibias_ota ibias_cmp ibd_sink ipr vdd vss bias
+vibd ibd ibd_sink 0
+.ends demod_sensed
+
 * case 1: supply up over 5 us in power-down, en rises at 25 us
 vsupply1 vdd1 0 pwl(0 0 5u {vdd})
 ven1 en1_drive 0 pwl(0 0 25u 0 25.001u {vdd})
@@ -11,7 +22,7 @@ xbuf_test1 test1 0 vdd1 0 sg13g2_buf_1
 rtin1 tin1 0 1k
 rsource1 rf1 0 50
 cpad1 rf1 0 1p
-xdut1 rf1 tin1 en1 settle1 test1 dout1 vdd1 0 demod
+xdut1 rf1 tin1 en1 settle1 test1 dout1 vdd1 0 demod_sensed
 cdout1 dout1 0 5f
 
 * case 2: en tied high, supply ramps from 0 to vdd in 20 us from 5 us
@@ -22,7 +33,7 @@ xbuf_test2 test2 0 vdd2 0 sg13g2_buf_1
 rtin2 tin2 0 1k
 rsource2 rf2 0 50
 cpad2 rf2 0 1p
-xdut2 rf2 tin2 en2 settle2 test2 dout2 vdd2 0 demod
+xdut2 rf2 tin2 en2 settle2 test2 dout2 vdd2 0 demod_sensed
 cdout2 dout2 0 5f
 
 * start from zero
@@ -40,8 +51,8 @@ cdout2 dout2 0 5f
 
 .control
 set num_threads=1
-save xdut1.xbias.g xdut1.vref xdut1.vmid @n.xdut1.xbias.xbd2.nsg13_lv_nmos[ids]
-save xdut2.xbias.g xdut2.vref xdut2.vmid @n.xdut2.xbias.xbd2.nsg13_lv_nmos[ids]
+save xdut1.xbias.g xdut1.vref xdut1.vmid i(v.xdut1.vibd)
+save xdut2.xbias.g xdut2.vref xdut2.vmid i(v.xdut2.vibd)
 save xdut1.xenv.g1 xdut1.xenv.g2 xdut1.xenv.x xdut2.xenv.g1 xdut2.xenv.g2 xdut2.xenv.x
 save xdut2.vamp
 tran 20n 170u uic
@@ -62,7 +73,7 @@ let tail = (time ge 160u) and (time le 170u)
 * case 1
 let late = time - 25u
 let ref = v(xdut1.xbias.g)
-let ibd = @n.xdut1.xbias.xbd2.nsg13_lv_nmos[ids]
+let ibd = i(v.xdut1.vibd)
 let vref = v(xdut1.vref)
 let vmid = v(xdut1.vmid)
 let ref_end = mean(ref*tail)/mean(tail)
@@ -90,7 +101,7 @@ echo "settle_enable_us = $&settle_us"
 * case 2
 let late = time - 5u
 let ref = v(xdut2.xbias.g)
-let ibd = @n.xdut2.xbias.xbd2.nsg13_lv_nmos[ids]
+let ibd = i(v.xdut2.vibd)
 let vref = v(xdut2.vref)
 let vmid = v(xdut2.vmid)
 let ref_end = mean(ref*tail)/mean(tail)

@@ -119,13 +119,4 @@ xrsw ipr rbon rs1 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xota1
 xren rs1 en rs2 vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ as xben
 xrboost rs2 gm vss vss sg13_lv_nmos w=2u l=8u ng=4 $ four units, 20 na on the 13 na of ipr
 
-* wire load
-cwg g vss 20f
-cwd1 d1 vss 10f
-cwd2 d2 vss 10f
-cwgm gm vss 20f
-cwgl gl vss 20f
-cwvref vref vss 20f
-cwrt rtimer vss 10f
-cwenb enb vss 10f
 .ends bias

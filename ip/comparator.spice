@@ -36,9 +36,4 @@ xoutn dout y vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum size leaks leas
 xoff1 ibias en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ turns every pmos copy off
 xoff2 y en vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 $ y high holds dout low
 
-* wire load
-cwx1 x1 vss 5f
-cwx2 x2 vss 5f
-cwy y vss 5f
-cwout dout vss 5f
 .ends comparator

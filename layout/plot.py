@@ -1,4 +1,4 @@
-"""Generates doc/bbamp_layout.png, the drawn amplifier, from build/layout."""
+"""Writes a PNG of a drawn cell from its GDS (make layout-plot), for doc/."""
 
 import os
 import sys
