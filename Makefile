@@ -151,3 +151,6 @@ $(BUILD)/pex/%.spice: $(BUILD)/layout/%.gds ip/%.spice layout/fingers.py
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/bbamp.gds doc/bbamp_layout.png
 	$(foreach block,$(BLOCKS),$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/$(block).gds doc/$(block)_layout.png &&) true
+
+# inject draws its resistor units with the doubler's own code
+$(BUILD)/layout/inject.gds: layout/envdet.py

@@ -47,9 +47,4 @@ xro1 venv ro_mid vss rhigh w=1u l=141u b=0 $ unit shared with rinj so the 1/3 ra
 xro2 ro_mid vss vss rhigh w=1u l=141u b=0 $ second unit
 xco venv vss cap_cmim w=11u l=11u $ 0.18 pf: with the 2 pf of bbamp, tau near 0.9 us
 
-* wire load
-cwx x vss 20f
-cwv venv vss 20f
-cwg1 g1 vss 20f
-cwg2 g2 vss 20f
 .ends envdet

@@ -8,6 +8,4 @@ xr4 r3 tap vss rhigh w=1u l=141u b=0 $ same unit as ro
 
 xsw tap test_en venv vss sg13_lv_nmos w=2u l=0.5u $ ron about 2 kohm, under 1% of rinj; l=0.5u cuts leakage into venv
 
-* wire load
-cwt tap vss 20f
 .ends inject
