@@ -125,12 +125,15 @@ LAYOUT := $(BUILD)/layout/ota.gds $(BUILD)/layout/bbamp_network.gds $(BUILD)/lay
 layout: $(LAYOUT)
 
 $(BUILD)/layout/ota.gds $(BUILD)/layout/bbamp_network.gds $(BUILD)/layout/bbamp.gds &: layout/bbamp.py layout/kit.py
-	mkdir -p $(BUILD)/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/bbamp.py
+	mkdir -p $(BUILD)/layout $(BUILD)/tmp/bbamp
+	TMPDIR=$(abspath $(BUILD)/tmp/bbamp) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r layout/bbamp.py
 
+# each run has its own TMPDIR: the kit's PCell library writes its preprocessed
+# modules to one fixed name in the temporary folder and deletes them, so two
+# runs sharing /tmp race (design notes, "Kit traps")
 $(BUILD)/layout/%.gds: layout/%.py layout/kit.py
-	mkdir -p $(BUILD)/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r $<
+	mkdir -p $(BUILD)/layout $(BUILD)/tmp/$*
+	TMPDIR=$(abspath $(BUILD)/tmp/$*) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r $<
 
 # Magic's netlists with the fingers of each device merged, which the benches simulate
 PEX := $(BUILD)/pex/ota.spice $(BUILD)/pex/bbamp_network.spice $(BLOCKS:%=$(BUILD)/pex/%.spice)

@@ -15,16 +15,19 @@ TRACK = 0.8
 SPINE = 1.0
 LANE = 1.4       # rhigh array pitch, for the salicide block space
 RIGHT = 303.0    # every row ends here, so the core sits next to the spines
+CLEAR = 2.0      # end to end, between two nets that share a track
 
+LADDER = [f"a{i}" for i in range(1, 6)] + [f"b{i}" for i in range(1, 5)]
 PORTS = ["en", "settle", "vref", "ibias_ota", "ibias_cmp", "ibd", "ipr", "vdd", "vss"]
-QUIET = ["g", "d1", "d2", "gm", "gl", "vref", "kick", "btimer", "rtimer"]
+QUIET = ["g", "d1", "d2", "gm", "gl", "vref", "kick", "btimer", "rtimer"] + LADDER
 DIGITAL = ["en", "enb", "settle", "bon", "rbon"]
 
 top = layout.create_cell("bias")
 
 
-def mos(kind, d, g, s, w, l, ng=1):
-    return kind, d, g, s, w, l, ng
+def mos(kind, d, g, s, w, l, ng=1, flip=False):
+    """A device; flip puts its terminal stubs at its right end instead of its left."""
+    return kind, d, g, s, w, l, ng, flip
 
 
 def riser(x, y):
@@ -33,7 +36,7 @@ def riser(x, y):
 
 
 def device_cell(spec):
-    kind, _, _, _, w, l, ng = spec
+    kind, w, l, ng = spec[0], spec[4], spec[5], spec[6]
     cell = pcell(kind, w=w * 1e-6, l=l * 1e-6, ng=ng)
     return cell, max(cell.bbox().width() / 1000, 2.0)
 
@@ -45,6 +48,15 @@ def row_width(groups):
             width += WELL_GAP if (well or groups[index - 1][0]) else GAP
         width += TIE + sum(device_cell(spec)[1] for spec in devices) + GAP * (len(devices) - 1)
     return width
+
+
+def row_nets(groups):
+    nets = set()
+    for well, devices in groups:
+        nets.add(well or "vss")
+        for spec in devices:
+            nets.update(spec[1:4])
+    return nets
 
 
 def tie(well, start, end, origin):
@@ -63,9 +75,11 @@ def tie(well, start, end, origin):
     return well or "vss", start + 0.4, y
 
 
-def row(groups, bottom, extra=()):
+def row(groups, bottom, order=(), caps=(), extra=()):
     """Draws a row of wells, right-aligned at RIGHT, with every terminal on a metal3 stub up to
-    its net's track in the channel above. Returns the stubs, the tracks and the next row's bottom."""
+    its net's track in the channel above. Nets of one list in order share tracks where they do
+    not overlap, nearest the devices. Each cap sits over the channel, its top plate dropping onto
+    its net's track and its bottom plate tied to the vss track beneath it."""
     origin = bottom + 1.6
     x = RIGHT - row_width(groups)
     points = list(extra)
@@ -77,37 +91,68 @@ def row(groups, bottom, extra=()):
         x += TIE
         tallest = 0.0
         for spec in devices:
-            _, d, g, s, w, l, ng = spec
+            _, d, g, s, w, l, ng, flip = spec
             cell, width = device_cell(spec)
             left = x - cell.bbox().left / 1000
             source, drain, gate = mos_bars(top, cell, left, x, x + width, origin)
-            riser(x + 0.3, source)
-            riser(x + 0.9, gate)
-            square(top, "via2", x + 1.5, drain, 0.19)
-            box(top, "m3", x + 1.37, drain - 0.3, x + 1.63, drain + 0.3)
-            points += [(s, x + 0.3, source), (g, x + 0.9, gate), (d, x + 1.5, drain)]
+            xs, xg, xd = (x + width - 0.3, x + width - 0.9, x + width - 1.5) if flip else (x + 0.3, x + 0.9, x + 1.5)
+            riser(xs, source)
+            riser(xg, gate)
+            square(top, "via2", xd, drain, 0.19)
+            box(top, "m3", xd - 0.13, drain - 0.3, xd + 0.13, drain + 0.3)
+            points += [(s, xs, source), (g, xg, gate), (d, xd, drain)]
             high = max(high, gate + 0.13)
             tallest = max(tallest, cell.bbox().top / 1000)
             x += width + GAP
-        end = x - GAP
+        x = end = x - GAP
         points.append(tie(well, start, end, origin))
         if well:
             box(top, "nwell", start - 0.2, bottom, end + 0.2, origin + tallest)
 
+    span = {}
+    for net, px, _ in points:
+        lo, hi = span.get(net, (px, px))
+        span[net] = (min(lo, px), max(hi, px) if net not in spine else RIGHT + 100.0)
+
     # quiet nets nearest the devices, digital ones furthest, supplies between
-    nets = sorted({net for net, _, _ in points},
+    rest = sorted(set(span) - {net for shared in order for net in shared},
                   key=lambda n: (0, QUIET.index(n)) if n in QUIET else
                   (3, DIGITAL.index(n)) if n in DIGITAL else (2, n) if n in ("vss", "vdd") else (1, n))
+    levels = []
+    for shared in list(order) + [[net] for net in rest]:
+        first = len(levels)
+        for net in shared:
+            lo, hi = span[net]
+            for level in levels[first:]:
+                if all(lo > b + CLEAR or hi < a - CLEAR for a, b in level.values()):
+                    level[net] = span[net]
+                    break
+            else:
+                levels.append({net: span[net]})
+
     # a quiet track keeps an empty pitch above it, against coupling to its neighbour
     tracks = {}
     y = high + 1.0
-    for net in nets:
-        tracks[net] = y
-        y += 2 * TRACK if net in QUIET else TRACK
+    for level in levels:
+        for net in level:
+            tracks[net] = y
+        y += 2 * TRACK if any(net in QUIET for net in level) else TRACK
     for net, px, py in points:
         box(top, "m3", px - 0.1, py, px + 0.1, tracks[net] + 0.15)
         via34(top, px, tracks[net])
-    return points, tracks, y + 1.0
+
+    ceiling = y + 1.0
+    for net, size in caps:
+        lo, hi = span[net]
+        cx = min(max((lo + hi - size) / 2, lo + 0.2 - 1.55), hi - 0.2 - 1.55)
+        cy = tracks[net] + 1.65
+        cap(size, cx, cy)
+        ground = max(cx - 0.3, span["vss"][0])
+        assert cy - 0.45 < tracks["vss"] < cy + size + 0.45 and ground < cx + size + 0.3
+        square(top, "via4", ground, tracks["vss"], 0.19)
+        box(top, "m4", ground - 0.3, tracks["vss"] - 0.15, ground + 0.3, tracks["vss"] + 0.15)
+        ceiling = max(ceiling, cy + size + 1.6)
+    return {"points": points, "span": span, "tracks": tracks, "levels": levels, "top": ceiling}
 
 
 def rhigh_lane(length, x_right, y):
@@ -171,6 +216,23 @@ def cap(size, x, y):
     return px, py
 
 
+def link(net, lower, upper):
+    """Joins a net's track in one row to its stub in the row above, on metal3 at an x where
+    the lower row has no stub."""
+    busy = [px for name, px, _ in lower["points"] if name != net]
+    lo, hi = lower["span"][net]
+    candidates = [(px, py) for name, px, py in upper["points"] if name == net
+                  and all(abs(px - other) > 0.5 for other in busy)]
+    px, py = min(candidates, key=lambda point: max(lo - point[0], point[0] - hi, 0.0))
+    lower["span"][net] = (min(lo, px), max(hi, px))
+    for level in lower["levels"]:
+        if net in level:
+            assert all(px > b + CLEAR or px < a - CLEAR for other, (a, b) in level.items() if other != net)
+    y = lower["tracks"][net]
+    via34(top, px, y)
+    box(top, "m3", px - 0.1, y, px + 0.1, py)
+
+
 # core resistor
 g_pad, ring_top = resistor_array()
 g_stub = (RIGHT + 0.8, g_pad[1])
@@ -178,32 +240,45 @@ via12(top, *g_pad)
 box(top, "m2", g_pad[0], g_pad[1] - 0.13, g_stub[0], g_pad[1] + 0.13)
 via23(top, *g_stub)
 
-rows = []
-bottom = ring_top + 1.5
+# core nmos
+# xm1 and xm2 end the row beside the stub of g, which keeps g short
+core_n = [(None, [
+    mos("nmos", "enb", "en", "vss", 0.15, 0.13), mos("nmos", "d1", "enb", "vss", 0.15, 0.13),
+    mos("nmos", "m2d", "d1", "g", 1, 4), mos("nmos", "g", "enb", "vss", 0.15, 0.13),
+    mos("nmos", "d1", "g", "vss", 0.5, 16)])]
 
-# clamps, timer clears, enable inverter
-# xm1, xoff2 and xm2 end the row beside the stub of g, which keeps g short
-rows.append(row([(None, [
-    mos("nmos", "bon", "btimer", "vss", 0.15, 4), mos("nmos", "bt", "enb", "vss", 0.15, 0.13),
-    mos("nmos", "btimer", "enb", "bt", 0.15, 0.13), mos("nmos", "rbon", "rtimer", "vss", 0.15, 4),
-    mos("nmos", "rtimer", "settle", "vss", 0.15, 0.13), mos("nmos", "enb", "en", "vss", 0.15, 0.13),
-    mos("nmos", "rk", "enb", "vss", 0.15, 0.13), mos("nmos", "kick", "enb", "rk", 0.15, 0.13),
-    mos("nmos", "gl", "enb", "vss", 0.15, 0.13), mos("nmos", "gm", "enb", "vss", 0.15, 0.13),
-    mos("nmos", "d1", "enb", "vss", 0.15, 0.13), mos("nmos", "m2d", "d1", "g", 1, 4),
-    mos("nmos", "g", "enb", "vss", 0.15, 0.13), mos("nmos", "d1", "g", "vss", 0.5, 16)])],
-    bottom, extra=[("g", *g_stub)]))
+# header, kick timer, core pair
+# xstart's stubs face xsense, so kick stays within a few um and d1 meets the pair directly
+pair = {"a": mos("pmos", "d1", "d2", "vdc", 0.5, 10), "b": mos("pmos", "d2", "d2", "vdc", 0.5, 10)}
+dummy = mos("pmos", "vdd", "vdd", "vdd", 0.5, 10)
+core_p = [("vdd", [mos("pmos", "enb", "en", "vdd", 0.3, 1), mos("pmos", "vdc", "enb", "vdd", 2, 0.5)]),
+          (None, [mos("nmos", "rk", "enb", "vss", 0.15, 0.13), mos("nmos", "kick", "enb", "rk", 0.15, 0.13)]),
+          ("vdd", [mos("pmos", "d1", "kick", "vdc", 0.15, 20, flip=True), mos("pmos", "kick", "d2", "vdc", 0.5, 10),
+                   dummy] + [pair[letter] for letter in "abbababaab"] + [dummy] + [
+                   mos("pmos", "d2", "en", "vdd", 0.3, 1), mos("pmos", "d2", "enb", "m2d", 0.3, 1)])]
 
-# ladder sinks, all of 0.5/16 fingers, xnl between the halves of xke
-sink = {k: mos("nmos", f"b{i}", "gl", "vss", 1, 16, 2) for i, k in enumerate("abcd", 1)}
+# ota boost and release boost timers, each beside its own cap, then the pmos copies for gl and gm
+timers = [("vdd", [mos("pmos", "bon", "btimer", "vdc", 0.15, 4), mos("pmos", "btimer", "d2", "vdc", 0.15, 2)]),
+          (None, [mos("nmos", "bon", "btimer", "vss", 0.15, 4), mos("nmos", "btimer", "enb", "bt", 0.15, 0.13),
+                  mos("nmos", "bt", "enb", "vss", 0.15, 0.13), mos("nmos", "rtimer", "settle", "vss", 0.15, 0.13),
+                  mos("nmos", "rbon", "rtimer", "vss", 0.15, 4)]),
+          ("vdd", [mos("pmos", "rbon", "rtimer", "vdc", 0.15, 4), mos("pmos", "rtimer", "d2", "rt", 0.5, 10),
+                   mos("pmos", "rt", "d2", "vdc", 0.5, 10), mos("pmos", "gl", "d2", "vdc", 1, 10, 2),
+                   mos("pmos", "gm", "d2", "vdc", 1, 10, 2)])]
+
+
+def stage(index, low, flip=False):
+    a, b = f"a{index}", f"b{index}"
+    return [(a, [mos("pmos", a, low, low, 2, 8)]), ("vdd", [mos("pmos", a, "d2", "vdc", 0.5, 10)]),
+            (None, [mos("nmos", "vdc", a, b, 0.6, 6), mos("nmos", b, "gl", "vss", 1, 16, 2, flip)])]
+
+
+# vref ladder, one stage after the other so that each b net meets the next stage's diode
+# the last stage climbs to the row above at its diode, which ends that row
+ladder = stage(1, "vss") + stage(2, "b1") + stage(3, "b2") + stage(4, "b3", flip=True)
 half = mos("nmos", "vref", "gl", "vss", 2, 16, 4)
-rows.append(row([(None, [sink["a"], sink["b"], half, mos("nmos", "gl", "gl", "vss", 1, 16, 2), half,
-                         sink["c"], sink["d"]])], rows[-1][2]))
-
-# ladder followers, ota boost
-rows.append(row([(None, [mos("nmos", "vdc", f"a{i}", f"b{i}", 0.6, 6) for i in range(1, 5)] + [
-    mos("nmos", "vdc", "a5", "vref", 4, 8, 8), mos("nmos", "bs", "gm", "vss", 10, 4, 20),
-    mos("nmos", "bsw", "en", "bs", 0.15, 0.13), mos("nmos", "ibias_ota", "bon", "bsw", 0.15, 0.13)])],
-    rows[-1][2]))
+output = [(None, [mos("nmos", "gl", "enb", "vss", 0.15, 0.13), half, mos("nmos", "gl", "gl", "vss", 1, 16, 2), half, mos("nmos", "vdc", "a5", "vref", 4, 8, 8, True)]),
+          ("vdd", [mos("pmos", "a5", "d2", "vdc", 0.5, 10)]), ("a5", [mos("pmos", "a5", "b4", "b4", 2, 8)])]
 
 # output mirror units
 # the row is a palindrome about its middle xcmp2 unit, so every copy shares the centroid of xmo,
@@ -215,80 +290,55 @@ for letter in half_row + "c" + half_row[::-1]:
     mirror.append(mos("nmos", "s4", "gm", "vss", 0.65, 8) if letter == "p" else
                   mos("nmos", unit[letter], "gm", "vss", 0.5, 8))
 mirror.append(mos("nmos", "vss", "vss", "vss", 0.5, 8))
-rows.append(row([(None, mirror + [
+mirrors = [(None, mirror + [
     mos("nmos", "ibias_ota", "en", "s1", 0.15, 0.13), mos("nmos", "ibias_cmp", "en", "s2", 0.15, 0.13),
     mos("nmos", "ibd", "en", "s3", 0.15, 0.13), mos("nmos", "ipr", "en", "s4", 0.15, 0.13),
-    mos("nmos", "rs1", "en", "rs2", 0.15, 0.13), mos("nmos", "ipr", "rbon", "rs1", 0.15, 0.13)])],
-    rows[-1][2]))
+    mos("nmos", "rs1", "en", "rs2", 0.15, 0.13), mos("nmos", "ipr", "rbon", "rs1", 0.15, 0.13)])]
 
-# header, start-up, core pair
-# xp1 and xp2 are interdigitated between dummies, at the right end beside the d1 and d2 spines
-pair = {"a": mos("pmos", "d1", "d2", "vdc", 0.5, 10), "b": mos("pmos", "d2", "d2", "vdc", 0.5, 10)}
-dummy = mos("pmos", "vdd", "vdd", "vdd", 0.5, 10)
-rows.append(row([("vdd", [
-    mos("pmos", "d2", "en", "vdd", 0.3, 1), mos("pmos", "enb", "en", "vdd", 0.3, 1),
-    mos("pmos", "vdc", "enb", "vdd", 2, 0.5), mos("pmos", "d2", "enb", "m2d", 0.3, 1),
-    mos("pmos", "d1", "kick", "vdc", 0.15, 20), mos("pmos", "kick", "d2", "vdc", 0.5, 10),
-    dummy] + [pair[letter] for letter in "abbababaab"] + [dummy])], rows[-1][2]))
+# ota boost units, clamp of gm
+boost = [(None, [mos("nmos", "bs", "gm", "vss", 10, 4, 20), mos("nmos", "bsw", "en", "bs", 0.15, 0.13),
+                 mos("nmos", "ibias_ota", "bon", "bsw", 0.15, 0.13), mos("nmos", "gm", "enb", "vss", 0.15, 0.13)])]
 
-# pmos copies, ladder diodes each in a well of its own
-rows.append(row([("vdd", [
-    mos("pmos", "gl", "d2", "vdc", 1, 10, 2)]
-    + [mos("pmos", f"a{i}", "d2", "vdc", 0.5, 10) for i in range(1, 6)] + [
-    mos("pmos", "gm", "d2", "vdc", 1, 10, 2), mos("pmos", "btimer", "d2", "vdc", 0.15, 2),
-    mos("pmos", "bon", "btimer", "vdc", 0.15, 4), mos("pmos", "rt", "d2", "vdc", 0.5, 10),
-    mos("pmos", "rtimer", "d2", "rt", 0.5, 10), mos("pmos", "rbon", "rtimer", "vdc", 0.15, 4)])] + [
-    (f"a{i}", [mos("pmos", f"a{i}", low, low, 2, 8)])
-    for i, low in enumerate(["vss", "b1", "b2", "b3", "b4"], 1)],
-    rows[-1][2]))
+specs = [core_n, core_p, timers, ladder, output, mirrors, boost]
+linked = {"d1", "b4"}
+count = {}
+for groups in specs:
+    for net in row_nets(groups):
+        count[net] = count.get(net, 0) + 1
+spine_nets = sorted({net for net, k in count.items() if k > 1 and net not in linked} | set(PORTS),
+                    key=lambda n: (0, n) if n in DIGITAL else (1, n) if n == "vdd" else
+                    (3, n) if n == "vss" else (4, n) if n in QUIET else (2, n))
+# quiet spines keep an empty pitch on either side
+spine = {}
+x = RIGHT + 2.5
+for net in spine_nets:
+    x += SPINE if net in QUIET else 0.0
+    spine[net] = x
+    x += 2 * SPINE if net in QUIET else SPINE
 
-# caps above the rows
-# the caps are top-aligned and their straps rise with x, so no drop crosses another strap
-band = rows[-1][2]
-caps = [("kick", 4.0), ("btimer", 7.75), ("rtimer", 12.0), ("d1", 20.0)]
-cap_top = band + 5.2 + 20.0
-x = RIGHT
-placed = []
-for net, size in reversed(caps):
-    x -= size + 0.6
-    placed.append((net, size, x))
-    x -= 3.6
-straps = {}
-for k, (net, size, cx) in enumerate(reversed(placed)):
-    px, py = cap(size, cx, cap_top - size)
-    straps[net] = (px, band + k * TRACK)
-    box(top, "m4", px - 0.15, band + k * TRACK - 0.15, px + 0.15, py)
+rows = [row(core_n, ring_top + 1.5, order=[["g"], ["d1"]], extra=[("g", *g_stub)])]
+rows.append(row(core_p, rows[-1]["top"], order=[["kick"], ["d2"], ["d1"], ["vss"]],
+                caps=[("kick", 4.0), ("d1", 20.0)]))
+link("d1", rows[0], rows[1])
+rows.append(row(timers, rows[-1]["top"], order=[["d2"], ["btimer", "rtimer"], ["vss"]],
+                caps=[("btimer", 7.75), ("rtimer", 12.0)]))
+rows.append(row(ladder, rows[-1]["top"], order=[LADDER[:4], LADDER[5:]]))
+rows.append(row(output, rows[-1]["top"], order=[["a5", "b4"]]))
+link("b4", rows[3], rows[4])
+rows.append(row(mirrors, rows[-1]["top"]))
+rows.append(row(boost, rows[-1]["top"]))
 
-# spines, digital nets leftmost and quiet ones rightmost
-reach = {}
-for _, tracks, _ in rows:
-    for net, y in tracks.items():
-        reach.setdefault(net, []).append(y)
-spine_nets = [net for net, ys in reach.items() if len(ys) > 1 or net in PORTS or net in straps]
-spine_nets.sort(key=lambda n: (0, n) if n in DIGITAL else (1, n) if n == "vdd" else
-                (3, n) if n == "vss" else (4, n) if n in QUIET else (2, n))
-spine = {net: RIGHT + 2.5 + k * SPINE for k, net in enumerate(spine_nets)}
-
-for points, tracks, _ in rows:
-    for net, y in tracks.items():
-        xs = [px for name, px, _ in points if name == net]
+# tracks, out to the spines
+reach = {net: [] for net in spine_nets}
+for layer in rows:
+    for net, y in layer["tracks"].items():
+        lo, hi = layer["span"][net]
         if net in spine:
-            box(top, "m4", min(xs) - 0.3, y - 0.15, spine[net] + 0.3, y + 0.15)
+            box(top, "m4", lo - 0.3, y - 0.15, spine[net] + 0.3, y + 0.15)
             via34(top, spine[net], y)
+            reach[net].append(y)
         else:
-            box(top, "m4", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
-
-for net, (px, y) in straps.items():
-    box(top, "m4", px - 0.15, y - 0.15, spine[net] + 0.3, y + 0.15)
-    via34(top, spine[net], y)
-    reach[net].append(y)
-
-# cap bottom plates joined above the caps, down to vss
-first = placed[-1][2]
-box(top, "m5", first - 0.6, cap_top + 0.1, spine["vss"] + 0.5, cap_top + 1.3)
-square(top, "via4", spine["vss"], cap_top + 0.7, 0.19)
-via34(top, spine["vss"], cap_top + 0.7)
-reach["vss"].append(cap_top + 0.7)
+            box(top, "m4", lo - 0.3, y - 0.15, hi + 0.3, y + 0.15)
 
 # ring onto the vss spine
 box(top, "m1", 302.2, ring_top - 0.13, spine["vss"] + 0.3, ring_top + 0.13)
