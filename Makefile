@@ -130,7 +130,7 @@ $(BUILD)/layout/ota.gds $(BUILD)/layout/bbamp_network.gds $(BUILD)/layout/bbamp.
 
 # each run has its own TMPDIR: the kit's PCell library writes its preprocessed
 # modules to one fixed name in the temporary folder and deletes them, so two
-# runs sharing /tmp race (design notes, "Kit traps")
+# runs sharing /tmp race (design notes, "Design failures")
 $(BUILD)/layout/%.gds: layout/%.py layout/kit.py
 	mkdir -p $(BUILD)/layout $(BUILD)/tmp/$*
 	TMPDIR=$(abspath $(BUILD)/tmp/$*) KLAYOUT_PATH=$(KLAYOUT_PATH) $(KLAYOUT) -zz -r $<

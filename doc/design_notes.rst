@@ -766,6 +766,107 @@ comparator_hysteresis, of the project's own, holds the hysteresis within 5 to
 15 mV, the plan's 10 mV within a half either way, so that CI runs the bench and
 prints its figures at every corner.
 
+Layout of the detector, test path, comparator and bias
+------------------------------------------------------
+
+Each of the four blocks is drawn by a short klayout.db script from the kit's
+PCells (layout/envdet.py, inject.py, comparator.py and bias.py), and the few
+lines that all five scripts need (the kit's layers, via stacks, PCell
+placement, MOS gate and diffusion bars, taps and pins) sit in layout/kit.py.
+Each block has its own configuration of kind analog, signoff/NAME.toml, which
+holds it to DRC, LVS and extraction with capacitance, plants one layout fault
+that LVS must catch, and runs one row on the block alone at tt, at ss with
+1.08 V and -40 C (wcs passives) and at ff with 1.32 V and 85 C (bcs
+passives). The estimated wire loads have left ip/ for these blocks, and the
+benches of signoff/demod.toml take Magic's netlists with the fingers of each
+device merged (make pex), as for the amplifier. The kit's buffer that drives
+en, settle and test_en in the benches is taken from the kit's own layout, so
+that every transistor of a receiver bench is extracted. Figures below are from
+the extracted layouts, CIRUN.
+
+.. list-table:: Drawn cells
+   :header-rows: 1
+
+   * - cell
+     - size
+     - wiring (Magic)
+     - row of its own configuration, tt / ss_cold / ff_hot
+     - planted layout fault
+   * - envdet
+     - ENVDET_SIZE
+     - ENVDET_WIRING
+     - envdet.pair_mv, g2 - x against g1 with no carrier (within 5 mV):
+       ENVDET_ROW
+     - the metal1 link that makes M2's replica a diode left out
+   * - inject
+     - INJECT_SIZE
+     - INJECT_WIRING
+     - inject.transfer_db, tin to venv (-10.54 to -8.54 dB): INJECT_ROW
+     - the joint from the second Rinj unit to the third drawn at the wrong
+       end, which shorts r1 to r3
+   * - comparator
+     - COMPARATOR_SIZE
+     - COMPARATOR_WIRING
+     - comparator.hysteresis_mv (5 to 15 mV): COMPARATOR_ROW
+     - one unit of the input pair's ABBA row with its gate on the other
+       input
+   * - bias
+     - BIAS_SIZE
+     - BIAS_WIRING
+     - bias.enable_us, ibd and ibias_cmp within 10% of final after en
+       (at most 50 us): BIAS_ROW
+     - the last joint of the core resistor array left out, so xr12 hangs
+       open
+
+envdet. M1, M2 and their replicas lie in one row with shorted dummies at both
+ends, each replica beside its device and in the same orientation. Ro's two
+rhigh units run east-west along the cell's south edge, and inject's four Rinj
+units continue the same array at the same pitch, width and orientation across
+the abutment, with a dummy strip below them, so that the 1/3 ratio tracks. Cc
+and Cb share one MIM plate on x, and Co and Cg1 one on vss. rf has its own
+island over Cc, venv is one metal3 column and one short metal4 track from Ro's
+pad to Co and M2's source bar, and no metal runs under Cc and Cb. Extracted,
+rf carries 8 fF, x 38.6 fF, venv 14.1 fF, g1 28.4 fF and g2 22 fF of wiring
+(signoff/envdet.toml, extraction at commit e71cb0f).
+
+comparator. The input pair sits in ABBA with dummies at its ends and the tail
+switch beside it. The diode and cross-coupled loads are split in halves,
+xld1 xlx1 xld2 xlx2 and then the same in mirror order, so that the latch ratio
+sees no gradient, and the two loads face the pair across one channel, which
+keeps x1 and x2 at 20 and 19 fF. The bias units (xnb, xtail, xsrc) are 1/8 um
+units about one centre with xnb in the middle.
+
+bias. The core resistor is one array of straight 300 um rhigh lanes at 1.4 um
+pitch with a dummy lane on each side and a substrate ring; xr12 fills half a
+lane and a dummy on vss the rest. xp1 and xp2 are ten 0.5/10 um fingers in the
+order abbababaab between two dummies. The output mirrors are one row of
+0.5/8 um units that is a palindrome about its middle unit, so that every copy
+shares the centroid of the master xmo, with a dummy at each end. The vref
+ladder is drawn one stage after the other, so that each b net meets the next
+stage's diode. Quiet nets take the tracks nearest the devices, the digital
+ones the furthest, and each quiet track keeps an empty pitch beside it.
+
+The first cut of the bias layout put the ladder, the core and the timers on
+long shared channels, and its wiring (d2 143 fF, gm 180 fF, gl 162 fF, the
+ladder's nets 70 to 120 fF with 40 to 57 fF between neighbours, kick 65 fF
+against its 24 fF capacitor, btimer 64 fF against 90 fF, rtimer 58 fF against
+220 fF) made the receiver's start-up at tt read 53.2 us after enable and
+67.0 us after a supply ramp (startup bench, limit 50 us; schematic without
+wire loads 21.9 and 38.3 us). Dropping groups of the extracted capacitors in
+scratch decks showed that the ladder's wiring slows vref and that the core's
+and the timers' wiring slow the reference. The redrawn layout (commit
+0086092) is 331 x 150 um with 1775 fF of wiring, of which the ladder's nets
+carry 12 to 15 fF (a5 31 fF, vref 49 fF), kick 12.8 fF, btimer 11.2 fF,
+rtimer 12.8 fF, d1 39.5 fF, d2 157 fF and gl 165 fF. The start-up that this
+leaves is recorded under startup_settle_power_up below.
+
+Magic writes the body of each rhigh unit as a conductor: the core array's
+taps each carry about 37 fF to the substrate and 2 fF to the neighbouring
+lane. The kit's rhigh model carries its own body capacitance (its area and
+perimeter terms), so that part is counted twice in these netlists. Removing
+the taps' extracted capacitors from a scratch copy of the ss_cold startup
+deck left settle_power_up at 57.05 us, unchanged, so it sets no figure here.
+
 Decoding and wake
 -----------------
 
@@ -1547,14 +1648,38 @@ and the fix that the design now carries.
        not caught, because their runs gave no value.
      - 10 fF of wire load on enb, which drives gates across the block. Both
        faults fail their rows at every corner again.
+   * - A layout script stopped with 'PCell nmos not found' under make -j
+     - The kit's PCell library writes its preprocessed modules to one fixed
+       name in the temporary folder and deletes them after loading, so two
+       KLayout runs at once remove each other's file.
+     - make gives each layout run a temporary folder of its own (TMPDIR).
+   * - DRC found gate contacts 15 nm outside the poly bar (Cnt.g) on
+       multi-finger devices of l = 0.13 um
+     - layout/kit.py's gate bar spans the fingers' poly, and the end
+       fingers' contacts reach past it at that length.
+     - envdet's doubler widens its gate bars; the other three new blocks
+       have no multi-finger device at that length.
+   * - The receiver's start-up after a supply ramp read 67.0 us at tt on the
+       first cut of the bias layout
+     - Long shared channels put 60 to 180 fF on the core, timer and ladder
+       nets.
+     - Bias redrawn with short nets; the row still misses at ss_cold and
+       ss_hot (Rows not met).
+   * - make chain-carrier stopped 0.7 ns after the logic's first clock edge
+       at 10 us, with timestep too small at the supply source
+     - The trapezoidal rule at reltol 3e-4, which the carrier stage settled
+       on, did not converge at the clock's 10 ns edge through the logic's
+       bridges.
+     - CHAINFIX
 
 Runs outside CI
 ---------------
 
 These runs are too long for CI. Each is a make target that runs on one core
 per simulation, and its figures are recorded here with the command that made
-them. All of them simulate the schematic of every block with estimated wire
-loads, because they were started before the amplifier's layout was merged.
+them. Each table names its commit and says whether the blocks were
+schematics with estimated wire loads, the drawn amplifier with the other
+blocks on the schematic, or the whole receiver extracted.
 
 Carrier bench, 20 us
 ~~~~~~~~~~~~~~~~~~~~
@@ -1607,6 +1732,51 @@ runs were made on the schematic at commit a2c63cb, before the amplifier was
 drawn, with the power-down part of the deck still starting its carrier at
 zero time, so their venv_off_mv of -1.2 to -4.7 mV is the settling tail
 described below.
+
+``make carrier`` was run again with every block extracted (``/usr/bin/time
+-v make -j 4 carrier`` at commit c865cea, before the bias layout was redrawn,
+which changes no net of the doubler; 6192 s of user time, 103 CPU minutes, 27
+minutes of wall time), on the stage's trapezoidal 40 ps step and prewarped
+source. Against the schematic's 20 us runs of the table above, the doubler's
+extracted wiring (rf 8 fF, x 38.6 fF, venv 14.1 fF) moves the DC level by
++0.5 to +0.8% and the step by +0.1 to +0.5%, and the carrier at rf sits at 103
+to 105 mV. At tt the chain's stage, every block extracted (CIRUN), reads STEP_TT mV
+of step against 4.510 mV here, STEP_PCT, which is the pending row
+carrier-stage-holds.
+
+.. list-table:: Carrier bench, 20 us, extracted receiver (commit c865cea)
+   :header-rows: 1
+
+   * - corner
+     - venv_dc_mv (schematic)
+     - venv_step_mv (schematic)
+     - rf_peak_mv
+     - env_tau_us
+     - venv_off_mv
+   * - tt
+     - 70.27 (69.89)
+     - 4.510 (4.505)
+     - 105.3
+     - 0.419
+     - 2.51
+   * - ss_cold
+     - 89.96 (89.28)
+     - 5.278 (5.253)
+     - 103.37
+     - 0.373
+     - 0.008
+   * - ss_hot
+     - 70.17 (69.59)
+     - 4.566 (4.543)
+     - 104.62
+     - 0.444
+     - 1.43
+   * - ff_hot
+     - 54.08 (53.80)
+     - 3.729 (3.716)
+     - 105.39
+     - 0.372
+     - 4.70
 
 A run of the stage at tt with the largest step raised from 50 ps to 1 ns
 (``signoff sim runs/long.toml carrier --corner tt --at max_step=1n``) read
@@ -2025,3 +2195,47 @@ grows by 100 us.
    release boost of the pseudo-resistor bias instead, and reads a worst delay
    of 3.55 us at the corners and 4.56 us over the ss_hot samples (CI run of
    commit 247a44f).
+
+Rows not met
+------------
+
+startup_settle_power_up on the drawn bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With every block extracted, the settling after a supply ramp misses the 50 us
+limit at ss_cold and ss_hot, and the row stands in signoff/pending with its
+best figures. On the schematic without wire loads it reads 49.1 us at ss_cold
+(``signoff sim signoff/demod.toml startup --corner ss_cold --schematic`` at
+commit 0086092). The startup bench reads ibd through a series source between
+the bias block and the doubler (demod_sensed in benches/startup.sp), since
+extraction renames the bias block's devices; at tt on the schematic this gave
+the same 20.948 us of settle_enable as the device current it replaced.
+
+1. First cut of the bias layout (commit 9061c3b): 53.2 us after enable and
+   67.0 us after the ramp at tt (startup bench, extracted). The wiring listed
+   under the layout of the bias block slowed the reference and vref.
+2. Redrawn bias layout with short core, ladder and timer nets (commit
+   0086092): 48.7, 57.0, 61.0 and 45.6 us at tt, ss_cold, ss_hot and ff_hot
+   (``signoff sim signoff/demod.toml startup --corner C``, extracted), and
+   settle_enable 37.2, 41.1, 46.0 and 34.3 us. In scratch copies of the
+   ss_cold deck, with each signal's own settling time printed, vref and vmid
+   settle last (57.0 us); the reference settles at 42.5 us and the doubler's
+   gate bias at 51.3 us. Removing the bias block's extracted capacitors
+   brings the row back to 49.0 us; removing only those on gl gives 53.3 us,
+   only those on the ladder and vref 54.0 us, only those on the core 54.6 us.
+   The ladder waits on its sink gate gl, which xsl's 10 nA charges onto about
+   1.3 pF of sink gates and wiring, and until gl rises the ladder's nodes run
+   up towards vdc and must then be pulled down by 10 nA sinks; vref's approach
+   to its final value through the follower into the 4 pF filter follows.
+3. Circuit changes tried in scratch copies of the extracted ss_cold deck,
+   none kept. A pmos on the core's kick node feeding gl at start-up
+   (0.15/10, 0.15/20 and 0.3/10 um) made the row 61.6, 65.9 and 67.2 us: its
+   gate loads the kick node, which starts the core later, and the boost timer
+   trips later with it. A gl master and source of twice the width (20 nA
+   instead of 10 nA, same density) gave 55.2 us for 10 nA more of receive
+   current. Both would also need the layout redrawn, and neither reaches
+   50 us.
+
+What is left: a start-up path for gl of its own that does not load the kick
+node, and the gl and d2 tracks shortened (the sinks in a row of their own,
+gl by a local hop), which the scratch runs above put at about 3.7 and 2.4 us.
