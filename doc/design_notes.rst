@@ -2088,6 +2088,74 @@ settling rows still miss at ff_wcs_hot_hi.
      - -9.551
      - -9.670
 
+The crossings were run on the extracted receiver (``/usr/bin/time -v signoff
+run crossings/crossings.toml -j 3`` at commit c8aa934, 734 s of user time,
+12.2 CPU minutes, 4.4 minutes of wall time beside two other simulations).
+signoff ran the benches that the configuration's rows read; the carrier
+stage and the comparator bench, which no row of it uses, were not run. It
+ended SIGNOFF FAIL on the rows below that are marked missed, all of them
+listed in signoff/pending: the high-pass corner at ff_cold_hi and
+ss_bcs_cold_lo, the settling rows at ff_wcs_hot_hi, and the settling after a
+supply ramp at ss_cold_lo, which is the ss_cold corner's miss.
+
+.. list-table:: Crossings on the extracted receiver, commit c8aa934
+   :header-rows: 1
+
+   * - figure
+     - ss_cold_lo
+     - ff_hot_lo
+     - ff_cold_hi
+     - ss_bcs_cold_lo
+     - ff_wcs_hot_hi
+   * - idd.rx_ua (row 2.5)
+     - 0.984
+     - 1.425
+     - 1.534
+     - 1.820
+     - 1.460
+   * - idd.pd_na (row 100)
+     - 2.4
+     - 34.4
+     - 3.2
+     - 2.4
+     - 37.6
+   * - amp_noise.vn_uvrms (row 60)
+     - 25.5
+     - 36.1
+     - 26.7
+     - 29.2
+     - 37.6
+   * - loop.pm_amplify_deg, pm_settle_deg (row 45)
+     - 91.0, 64.2
+     - 86.7, 70.3
+     - 80.8, 70.4
+     - 75.5, 54.7
+     - 88.6, 76.1
+   * - loop.hp_khz (row 0.8 to 3)
+     - 2.23
+     - 2.95
+     - 3.37 missed
+     - 4.74 missed
+     - 1.73
+   * - startup.enable_us, power_up_us (row 50)
+     - 14.0, 25.2
+     - 13.2, 21.3
+     - 10.4, 19.2
+     - 8.7, 26.2
+     - 31.9, 36.8
+   * - startup.settle_enable_us, settle_power_up_us (row 50)
+     - 41.1, 57.0 missed
+     - 34.6, 44.9
+     - 23.7, 35.8
+     - 25.6, 43.5
+     - 79.8 missed, 84.8 missed
+   * - inject.transfer_db
+     - -9.548
+     - -9.615
+     - -9.559
+     - -9.551
+     - -9.670
+
 Rows met after several attempts
 -------------------------------
 

@@ -4,9 +4,9 @@ achtag-demod is a tag-to-tag ASK receiver for battery-less condition-monitoring
 tags, in IHP SG13G2. It is designed to decode Manchester-coded 2% ASK at
 -28 dBm and 10 kbps from a 915 MHz carrier within a 2.5 uA budget at 1.2 V, to
 wake within two bits, and to be tested in production through the tin pin
-without an RF source. The baseband amplifier is drawn and simulated from its
-extracted layout, and the other blocks from their schematics with estimated
-wire loads. The sign-off chain feeds the envelope of a -28 dBm carrier through
+without an RF source. All five analog blocks are drawn from the kit's PCells,
+and every transistor bench simulates the receiver from their extracted
+layouts. The sign-off chain feeds the envelope of a -28 dBm carrier through
 tin at every corner, and a longer run outside CI feeds the carrier itself.
 
 An NMOS voltage doubler with threshold-cancelling gate bias turns the carrier
@@ -113,6 +113,9 @@ figure that the model takes from its bench), and pass left out of the
 counter's reset (logic_reset).
 
 signoff/pending, which `make check` prints at its end, still lists the
+start-up after a supply ramp, which on the extracted receiver settles in 57.0
+and 61.0 us at ss_cold and ss_hot against the 50 us limit (three attempts in
+the design notes), the
 crossings where rows of the project's own miss, two mismatch draws at ss_cold
 outside the sign-off's samples whose levels centre more than 20 mV below vmid,
 and the carrier stage's holds, which read the step 7.3% high on the slowest
@@ -122,7 +125,18 @@ mismatch sample and 3.2% low at tt since the OTA's cut (see the design notes).
 
 The picture shows the OTA (left) and bbamp_network (right) as drawn by
 layout/bbamp.py, made by `make layout-plot`. The wiring between the two cells
-is not drawn; the parent bbamp joins them in the netlist.
+is not drawn; the parent bbamp joins them in the netlist. The same target
+draws the other four blocks:
+
+![Doubler](doc/envdet_layout.png)
+![Test path](doc/inject_layout.png)
+![Comparator](doc/comparator_layout.png)
+![Bias](doc/bias_layout.png)
+
+envdet (143 x 45.5 um) with Ro's two rhigh strips along its south edge, inject
+(143 x 16 um) whose four Rinj strips continue that array across the abutment,
+the comparator (96 x 41 um) and the bias block (331 x 150 um) with its core
+resistor array along the bottom.
 
 ![Chain at typical](doc/chain_tt.png)
 
@@ -145,9 +159,10 @@ python3 -m pip install -r requirements.txt
 make all
 ```
 
-`make all` builds the logic for d_cosim, draws the amplifier
-(build/layout/*.gds, from layout/bbamp.py), writes the netlists that the
-benches simulate for it (build/pex/*.spice: Magic's extraction with
+`make all` builds the logic for d_cosim, draws the five analog blocks
+(build/layout/*.gds, from layout/bbamp.py, envdet.py, inject.py,
+comparator.py and bias.py, which share layout/kit.py), writes the netlists that
+the benches simulate for them (build/pex/*.spice: Magic's extraction with
 capacitance, as `signoff extract` writes it, with the fingers of each device
 merged back into one instance by layout/fingers.py) and compiles the receiver
 model (build/model/demod_model.osdi).
@@ -172,29 +187,32 @@ make check
 
 It builds everything, runs the pytest tests of the measurement code and then
 `signoff run` whole on signoff/bbamp.toml (DRC, LVS, extraction and the noise
-row of the drawn amplifier) and on signoff/demod.toml (every row of the
-receiver at every corner).
+row of the drawn amplifier), on signoff/envdet.toml, inject.toml,
+comparator.toml and bias.toml (DRC, LVS, extraction, a planted layout fault
+and one row on the block alone at tt and two extremes each) and on
+signoff/demod.toml (every row of the receiver at every corner, on the
+extracted blocks).
 
 Runs too long for CI are make targets, and their results are recorded in
 doc/design_notes.rst:
 
 | target | what it runs | CPU time |
 |---|---|---|
-| `make carrier` | the chain's carrier stage with 10 us at each ASK level, and the unbiased doubler, at every corner | about 25 CPU min a corner (estimate from the 4.5 us stage) |
+| `make carrier` | the chain's carrier stage with 10 us at each ASK level, and the unbiased doubler, at every corner | 103 CPU min for the four corners on the extracted receiver (commit c865cea) |
 | `make carrier-reference` | the chain's carrier stage at a 10 ps step, the reference for its 40 ps, at every corner | about 20 CPU min a corner |
 | `make chain-carrier` | the whole receiver fed from the 50 ohm source at -28 dBm through the L-match, test_en low, both release polarities side by side; `CARRIER_BITS` sets the stream length | about 6.6 CPU hours for bit 0 in both polarities (see the design notes) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 13 CPU min (the carrier stage of each crossing, when asked for with `signoff sim crossings/crossings.toml carrier --corner C`, about 6 CPU min each, estimated from the chain's stage) |
 | `make centre` | the centre of vamp's levels on the amplifier alone, square and sine of four amplitudes, at every corner | a few CPU min |
 | `make ber` | the model bench at tt, then the model's bit error rate against ASK index and available power (build/ber) | about 27 CPU min |
 | `make plots` | doc/chain_tt.png from the trace of `make chain`, and doc/amp_curves.png from the amplifier's response and noise at tt | under 1 min after `make chain` |
-| `make layout-plot` | doc/bbamp_layout.png from the drawn amplifier | seconds |
+| `make layout-plot` | doc/NAME_layout.png of the five drawn blocks | seconds |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | ip/ | the blocks, one SPICE subcircuit each, the amplifier parent bbamp and the top demod |
-| layout/ | the klayout.db script that draws the amplifier, its picture script and the finger merge |
+| layout/ | one klayout.db script for each drawn block, their shared kit module, the picture script and the finger merge |
 | benches/ | ngspice decks of the benches |
 | rtl/ | demod_ctrl and its d_cosim wrapper |
 | tb/ | the Icarus reset test of demod_ctrl |
