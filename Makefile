@@ -55,7 +55,7 @@ check: test signoff
 .PHONY: plots
 plots: rtl pex
 	$(PYTHON) -m achtag.plot chain $(BUILD)/signoff/demod.sim.chain/spec/chain/tt/rise_99.5/trace.txt doc/chain_tt.png \
-		"chain at tt, amplifier extracted: rising preamble, mid-bit edge 0.5 us before release"
+		"chain at tt, every block extracted: rising preamble, mid-bit edge 0.5 us before release"
 	signoff sim runs/long.toml amp_curves --corner tt --out $(BUILD)/curves > $(BUILD)/curves.log 2>&1 || (tail -20 $(BUILD)/curves.log; false)
 	$(PYTHON) -m achtag.plot amplifier $(BUILD)/curves/spec/amp_curves/tt/response.txt \
 		$(BUILD)/curves/spec/amp_curves/tt/noise.txt doc/amp_curves.png \

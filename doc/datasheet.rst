@@ -133,8 +133,9 @@ OTA input pair, the Cg/Cf ratio and the comparator at tt and at ss_hot. Typical
 is tt. Transistor figures simulate every analog block from its extracted
 layout (Magic, capacitance only, fingers merged). Model figures come from
 the Verilog-A model with parameters from transistor benches at tt in the same
-run. Every figure is from the CI run of commit 247a44f (``.ci/run``, which
-calls ``signoff run`` on signoff/demod.toml and signoff/bbamp.toml). Rows
+run. Every figure is from the CI run of commit CI2COMMIT (``.ci/run``, which
+calls ``signoff run`` on signoff/bbamp.toml, the four other block
+configurations and signoff/demod.toml). Rows
 marked goal are stretch goals and not guaranteed.
 
 .. list-table::
@@ -151,43 +152,43 @@ marked goal are stretch goals and not guaranteed.
    * - Receive current
      - tt, 1.2 V, 27 C
      - -
-     - 1.19
+     - 1.18
      - -
      - uA
      - at most 2.5 (budget 1.25)
    * - Power-down current
      - ff, 1.32 V, 85 C
      - -
-     - 37.93
+     - 37.82
      - -
      - nA
      - at most 100
    * - Receive current
      - every corner
      - 0.98
-     - 1.19
+     - 1.18
      - 1.53
      - uA
      - at most 2.5
    * - Centre of vamp's levels against vmid, 2% ASK
      - every corner, ten cases
-     - -18.19
-     - -12.01 to -2.21
-     - -0.71
+     - -18.39
+     - -12.13 to -2.54
+     - -0.64
      - mV
      - -20 to 20
    * - Centre of vamp's levels with mismatch
      - tt, 8 samples
-     - -16.88
+     - -20.51
      - -
-     - 5.80
+     - 5.30
      - mV
-     - -20 to 20
+     - -20 to 20, missed on sample 6
    * - Centre of vamp's levels with mismatch
      - ss, 1.08 V, 85 C, 8 samples
-     - -16.83
+     - -18.81
      - -
-     - 2.52
+     - 5.37
      - mV
      - -20 to 20
    * - Payload bit errors at 20% ASK
@@ -234,81 +235,81 @@ marked goal are stretch goals and not guaranteed.
      - at most 200
    * - Envelope edge to dout edge after release
      - every corner
-     - 1.83
-     - 2.63
-     - 3.55
+     - 2.12
+     - 2.94
+     - 3.91
      - us
      - at most 8
    * - Envelope edge to dout edge with mismatch
      - tt, 8 samples
-     - 1.92
+     - 2.27
      - -
-     - 3.38
+     - 3.33
      - us
      - at most 8
    * - Envelope edge to dout edge with mismatch
      - ss, 1.08 V, 85 C, 8 samples
-     - 2.69
+     - 3.11
      - -
-     - 4.56
+     - 4.46
      - us
      - at most 8
    * - Amplifier input noise, 1 to 50 kHz
      - ss, 1.08 V, 85 C
      - -
-     - 35.47
+     - 35.20
      - -
      - uVrms
      - at most 60
    * - Amplifier phase margin, amplifying
      - every corner
-     - 83.85
-     - 85.90
-     - 86.26
+     - 82.96
+     - 82.96
+     - 91.03
      - deg
      - at least 45
    * - Amplifier phase margin, settle closed
      - every corner
-     - 64.53
-     - 69.53
-     - 70.37
+     - 64.21
+     - 68.72
+     - 70.31
      - deg
      - at least 45
    * - Amplifier high-pass corner
      - every corner
      - 1.63
      - 2.12
-     - 2.81
+     - 2.80
      - kHz
      - 0.8 to 3
    * - Bias within 10% after en
      - every corner
-     - 8.92
-     - 8.92
-     - 11.90
+     - 12.90
+     - 12.90
+     - 16.11
      - us
      - at most 50
    * - Bias within 10% after a 20 us supply ramp
      - every corner
-     - 20.27
-     - 23.44
-     - 26.91
+     - 22.12
+     - 22.12
+     - 25.57
      - us
      - at most 50
    * - Bias, vref, vmid, doubler bias within 0.2% after en
      - every corner
-     - 20.95
-     - 20.95
-     - 30.90
+     - 34.34
+     - 37.23
+     - 46.00
      - us
      - at most 50
    * - Bias, vref, vmid, doubler bias within 0.2% after the ramp
      - every corner
-     - 35.03
-     - 37.19
-     - 48.79
+     - 45.64
+     - 48.73
+     - 61.04
      - us
-     - at most 50
+     - at most 50, missed at ss_cold (57.05) and ss_hot
    * - Transfer from tin to venv
      - every corner
      - -9.63
@@ -318,22 +319,22 @@ marked goal are stretch goals and not guaranteed.
      - -10.54 to -8.54
    * - Comparator hysteresis
      - every corner
-     - 7.05
-     - 7.86
-     - 8.54
+     - 7.47
+     - 8.42
+     - 10.00
      - mV
      - 5 to 15
    * - Model against transistors, vamp swing at 2% ASK
      - tt
      - -
-     - -0.359
+     - -0.369
      - -
      - dB
      - -1.5 to 1.5
    * - Model SNR at the comparator, 0.6% ASK
      - tt, -28 dBm, noise from 10 Hz to 442 kHz
      - -
-     - 20.29
+     - 21.02
      - -
      - dB
      - at least 11 (goal)
@@ -346,7 +347,9 @@ marked goal are stretch goals and not guaranteed.
      - at most 100 (goal)
 
 The amplifier alone on its extracted layout reads 35.7 uVrms of input noise
-from 1 to 50 kHz at ss_hot (signoff/bbamp.toml, same run). The figures below
+from 1 to 50 kHz at ss_hot (signoff/bbamp.toml, same run), and the other four
+blocks alone on theirs read the rows of their own configurations (see the
+README). The figures below
 are printed by the same benches beside the rows and carry no limit.
 
 .. list-table::
@@ -359,69 +362,69 @@ are printed by the same benches beside the rows and carry no limit.
      - greatest
      - unit
    * - Carrier at rf, -28 dBm
-     - 102.4
-     - 104.1
-     - 104.2
+     - 103.6
+     - 105.4
+     - 105.5
      - mV
    * - Envelope DC level at venv
-     - 52.52
-     - 68.50
-     - 88.30
+     - 54.12
+     - 70.33
+     - 90.37
      - mV
    * - Envelope 2% ASK step
-     - 3.54
-     - 4.26
-     - 4.83
+     - 3.65
+     - 4.37
+     - 4.93
      - mV
    * - Envelope time constant
      - 0.143
-     - 0.427
-     - 0.427
+     - 0.424
+     - 0.424
      - us
    * - Amplifier midband gain, vin to vout
-     - 31.53
+     - 31.51
      - 31.60
      - 31.64
      - dB
    * - Amplifier low-pass corner
-     - 75.2
-     - 111.0
-     - 128.5
+     - 71.2
+     - 103.6
+     - 114.8
      - kHz
    * - vamp swing, 2% ASK
-     - 115.4
-     - 153.2 to 154.5
-     - 178.6
+     - 119.4
+     - 157.7 to 158.9
+     - 182.8
      - mV
    * - Centre of vamp's levels against vmid, 2% ASK
-     - -18.19
-     - -12.01 to -2.21
-     - -0.71
+     - -18.39
+     - -12.13 to -2.54
+     - -0.64
      - mV
    * - Comparator offset (no mismatch)
-     - -0.308
-     - -0.282
-     - -0.240
+     - -0.160
+     - -0.067
+     - -0.029
      - mV
    * - Comparator delay, dout rising, 10 mV overdrive
-     - 1.01
-     - 1.13
-     - 1.33
+     - 1.32
+     - 1.45
+     - 1.67
      - us
    * - Comparator delay, dout falling, 10 mV overdrive
-     - 1.21
-     - 1.48
-     - 1.70
+     - 1.68
+     - 2.06
+     - 2.35
      - us
    * - Charge drawn in the first 200 us after en
-     - 248.3
-     - 296.5
-     - 392.7
+     - 261.4
+     - 307.4
+     - 404.8
      - pC
    * - Centre of vamp's levels against vmid, 20% ASK
-     - -187.5
-     - -143.9 to 45.5
-     - 81.6
+     - -188.0
+     - -143.3 to 56.3
+     - 81.8
      - mV
 
 Typical curves
@@ -429,10 +432,10 @@ Typical curves
 
 .. figure:: chain_tt.png
 
-   Chain at tt with the amplifier extracted: venv, vamp against vmid and
+   Chain at tt with every block extracted: venv, vamp against vmid and
    dout, rising preamble with a mid-bit edge 0.5 us before release
    (``python3 -m achtag.plot chain`` on that case's trace from the CI run of
-   commit 247a44f, as ``make plots`` does after ``make chain``).
+   commit CI2COMMIT, as ``make plots`` does after ``make chain``).
 
 .. figure:: amp_curves.png
 
@@ -452,6 +455,24 @@ Typical curves
 
    The drawn amplifier: ota (left) and bbamp_network (right)
    (``make layout-plot``).
+
+.. figure:: envdet_layout.png
+
+   The drawn doubler, envdet, 143 x 45.5 um (``make layout-plot``).
+
+.. figure:: inject_layout.png
+
+   The drawn test path, inject, 143 x 16 um, which abuts envdet's south
+   edge (``make layout-plot``).
+
+.. figure:: comparator_layout.png
+
+   The drawn comparator, 96 x 41 um (``make layout-plot``).
+
+.. figure:: bias_layout.png
+
+   The drawn bias block, 331 x 150 um, with the core resistor array along
+   its bottom (``make layout-plot``).
 
 Test-mode procedure
 -------------------
@@ -506,7 +527,10 @@ Known limitations
   (``make crossings`` on the extracted receiver, commit c8aa934). The chain
   was not run at these crossings.
 - The whole receiver fed from the carrier was run at tt for the first bit
-  only, on the amplifier of two revisions before this one.
+  only, on an earlier revision with only the amplifier drawn. On the
+  extracted receiver that run stops at the logic's first clock edge, 10 us
+  into the run, with no bit decided (design notes, Receive mode from the
+  carrier).
 - Noise figures are estimates from .noise. ngspice's devices are silent in
   transient, so the transistor chain runs carry no noise.
 - The model's SNR takes the noise at the comparator over the band that
@@ -520,12 +544,15 @@ Source of the figures
 ---------------------
 
 The electrical characteristics and the chain plot come from the CI run of
-commit 247a44f on a clean clone (2026-12-24, ``SIGNOFF PASS`` on both
-configurations). The amplifier curves come from benches/amp_curves.sp at tt on
-the circuits of commit 247a44f (the commands of ``make plots``), the SNR and
-bit error rate record from ``python3 -m achtag.ber`` on the model bench's log
-of that CI run (the second step of ``make ber``), and the
-layout picture from ``make layout-plot``. The
+commit CI2COMMIT on a clean clone (2026-12-24, ``SIGNOFF PASS`` on the five
+block configurations and ``SIGNOFF OPEN`` on signoff/demod.toml, whose failed
+items all stand in signoff/pending), with every block extracted. The
+amplifier curves come from benches/amp_curves.sp at tt on the circuits of
+commit 247a44f (the commands of ``make plots``), with the other blocks on
+their schematics, and the SNR and bit error rate record from ``python3 -m
+achtag.ber`` on the model bench's log of the CI run of commit 247a44f (the
+second step of ``make ber``); neither was made again on the drawn blocks. The
+layout pictures come from ``make layout-plot``. The
 crossings in the known limitations come from ``make crossings`` at commit
 c8aa934, every block extracted. The design notes
 record every run outside CI with its command.

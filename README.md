@@ -36,22 +36,22 @@ window, and pass with it when 8 to 12 edges were counted (the stimulus gives
 
 ## Results
 
-The tables are spec/table.md of the two sign-off runs of `.ci/run` on a clean
-clone of commit 247a44f (2026-12-24), which ended `SIGNOFF PASS` on both
-configurations in 22.7 minutes of wall time and 160.9 CPU minutes on 8 cores,
-with the machine otherwise idle. A second run on commit 1875f9e, which changes
-only documents and comments, gave the same table in 21.1 minutes and 150.2 CPU
-minutes. In
-every transistor run the baseband amplifier is its extracted layout (Magic,
-capacitance only, fingers merged), and envdet, inject, comparator and bias are
-their schematics with estimated wire loads. signoff marks a row "on the
-schematic" whenever any block of the run is a schematic, so here it means that
-the amplifier is extracted and the other blocks are not. The two model rows
-come from the Verilog-A model, whose parameters the model bench takes from
-transistor benches in the same run, and the logic bench runs demod_ctrl around
-that model. The model's SNR takes the noise that reaches the comparator's
-decision, from 10 Hz to 442 kHz at tt, and not the 1 to 50 kHz of the
-noise row. The reset row is an Icarus run and the slack and violation rows
+The tables are spec/table.md of the sign-off runs of `.ci/run` on a clean
+clone of commit CI2COMMIT (2026-12-24), which ended `SIGNOFF PASS` on the five
+block configurations and `SIGNOFF OPEN` on signoff/demod.toml in CI2WALL
+minutes of wall time and CI2CPU CPU minutes on 8 cores, with the machine
+otherwise idle. OPEN means that every item that failed stands in
+signoff/pending: here the settling after a supply ramp at ss_cold and ss_hot,
+and the centre of the levels on one mismatch sample at tt. This is not a
+sign-off; only `SIGNOFF PASS` is. In every transistor run each of the five
+analog blocks is its extracted layout (Magic, capacitance only, fingers
+merged), and the kit's buffers that drive en, settle and test_en come from the
+kit's own layout, so the rows read "met" without "on the schematic". The two
+model rows come from the Verilog-A model, whose parameters the model bench
+takes from transistor benches in the same run, and the logic bench runs
+demod_ctrl around that model. The model's SNR takes the noise that reaches the
+comparator's decision, from 10 Hz to 442 kHz at tt, and not the 1 to 50 kHz of
+the noise row. The reset row is an Icarus run and the slack and violation rows
 come from the OpenROAD flow. "Worst" is the worst corner or sample. The
 stretch row on the wake is missed and gates nothing. The rows from
 rx_current_budget to decode_ask20 are the project's own, from its design
@@ -61,61 +61,72 @@ within 20 mV of vmid at 2% ASK, and a 20% ASK case in both polarities.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Injection-driven chain: errors in the four Manchester payload bits | at least 0, at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Injection-driven chain at typical with mismatch: errors in the four payload bits | at least 0, at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met on the schematic |
-| First correct bit decided after enable | at most 200 | 194.5 | us | tt | 194.5 | 194.5 | met on the schematic |
-| First correct bit decided after enable (stretch) | at most 100 | 194.5 | us | tt | 194.5 | 194.5 | missed on the schematic (stretch) |
-| Receive current from vdd | at most 2.5 | 1.1854 | uA | tt | 1.1854 | 1.1854 | met on the schematic |
-| Power-down current from vdd | at most 100 | 37.931 | nA | ff_hot | 37.931 | 37.931 | met on the schematic |
-| Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 | 35.467 | uVrms | ss_hot | 35.467 | 35.467 | met on the schematic |
-| Phase margin of the amplifier loop, amplifying | at least 45 | 83.849 | deg | ss_cold | 83.849 | 86.259 | met on the schematic |
-| Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 64.534 | deg | ss_cold | 64.534 | 70.367 | met on the schematic |
-| Bias reference within 10% of its final current after enable | at most 50 | 11.905 | us | ss_hot | 8.9217 | 11.905 | met on the schematic |
-| Bias reference within 10% of its final current after the supply ramp | at most 50 | 26.91 | us | ss_hot | 20.267 | 26.91 | met on the schematic |
-| Transfer from test pin to doubler output, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.6263 | dB | ff_hot | -9.6263 | -9.5479 | met on the schematic |
-| Model against transistors: amplifier output amplitude for 2% ASK | at least -1.5, at most 1.5 | -0.359 | dB | tt | -0.359 | -0.359 | met on the schematic |
-| Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 | 20.294 | dB | tt | 20.294 | 20.294 | met on the schematic (stretch) |
-| Self-checking logic bench around the model | at least 0, at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
+| Injection-driven chain: errors in the four Manchester payload bits | at least 0, at most 0 | 0 | bits | tt | 0 | 0 | met |
+| Injection-driven chain at typical with mismatch: errors in the four payload bits | at least 0, at most 0 | 0 | bits | tt sample 1 | 0 | 0 | met |
+| First correct bit decided after enable | at most 200 | 194.5 | us | tt | 194.5 | 194.5 | met |
+| First correct bit decided after enable (stretch) | at most 100 | 194.5 | us | tt | 194.5 | 194.5 | missed (stretch) |
+| Receive current from vdd | at most 2.5 | 1.1846 | uA | tt | 1.1846 | 1.1846 | met |
+| Power-down current from vdd | at most 100 | 37.82 | nA | ff_hot | 37.82 | 37.82 | met |
+| Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 | 35.201 | uVrms | ss_hot | 35.201 | 35.201 | met |
+| Phase margin of the amplifier loop, amplifying | at least 45 | 82.96 | deg | tt | 82.96 | 91.032 | met |
+| Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 64.205 | deg | ss_cold | 64.205 | 70.308 | met |
+| Bias reference within 10% of its final current after enable | at most 50 | 16.108 | us | ss_hot | 12.903 | 16.108 | met |
+| Bias reference within 10% of its final current after the supply ramp | at most 50 | 25.568 | us | ss_hot | 22.117 | 25.568 | met |
+| Transfer from test pin to doubler output, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.6262 | dB | ff_hot | -9.6262 | -9.5479 | met |
+| Model against transistors: amplifier output amplitude for 2% ASK | at least -1.5, at most 1.5 | -0.369 | dB | tt | -0.369 | -0.369 | met |
+| Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 | 21.017 | dB | tt | 21.017 | 21.017 | met (stretch) |
+| Self-checking logic bench around the model | at least 0, at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at least 0, at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routed self-test logic: router and antenna violations | at least 0, at most 0 | 0 | violations | tt | 0 | 0 | met |
 | Setup slack, slow corner, 5% derate | at least 0 | 7997.1 | ns | tt | 7997.1 | 7997.1 | met |
 | Setup slack, fast corner, 5% derate | at least 0 | 7998.7 | ns | tt | 7998.7 | 7998.7 | met |
 | Hold slack, slow corner, 5% derate | at least 0 | 0.5223 | ns | tt | 0.5223 | 0.5223 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.1882 | ns | tt | 0.1882 | 0.1882 | met |
-| Comparator hysteresis, the plan's 10 mV within a half either way | at least 5, at most 15 | 7.0472 | mV | ss_cold | 7.0472 | 8.5364 | met on the schematic |
-| Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.8112 | kHz | ff_hot | 1.6268 | 2.8112 | met on the schematic |
-| Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 30.904 | us | ss_hot | 20.948 | 30.904 | met on the schematic |
-| Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 48.787 | us | ss_cold | 35.032 | 48.787 | met on the schematic |
-| First correct bit decided after enable, with mismatch of the amplifier and comparator | at most 200 | 194.5 | us | tt sample 1 | 194.5 | 194.5 | met on the schematic |
-| First correct bit decided after enable, with mismatch of the amplifier and comparator, slow, 85 C | at most 200 | 194.5 | us | ss_hot sample 1 | 194.5 | 194.5 | met on the schematic |
-| Steady receive current from vdd against the specification's current budget | at most 1.25 | 1.1854 | uA | tt | 1.1854 | 1.1854 | met on the schematic |
-| Steady receive current from vdd at every corner | at most 2.5 | 1.5307 | uA | ff_hot | 0.98463 | 1.5307 | met on the schematic |
-| Centre of vamp's two levels against vmid at 2% ASK | at least -20, at most 20 | -18.19 | mV | ss_cold | -18.19 | -0.7114 | met on the schematic |
-| Centre of vamp's two levels against vmid at 2% ASK, with mismatch | at least -20, at most 20 | -16.88 | mV | tt sample 3 | -16.88 | 5.801 | met on the schematic |
-| Centre of vamp's two levels against vmid at 2% ASK, with mismatch, slow, 85 C | at least -20, at most 20 | -16.83 | mV | ss_hot sample 3 | -16.83 | 2.517 | met on the schematic |
-| Injection-driven chain at 20% ASK, both polarities: errors in the four payload bits | at least 0, at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| Worst delay from an envelope edge after release to the dout edge | at most 8 | 3.548 | us | ss_hot | 1.832 | 3.548 | met on the schematic |
-| Worst delay from an envelope edge after release to the dout edge, with mismatch | at most 8 | 3.375 | us | tt sample 3 | 1.923 | 3.375 | met on the schematic |
-| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 4.562 | us | ss_hot sample 3 | 2.694 | 4.562 | met on the schematic |
+| Comparator hysteresis, the plan's 10 mV within a half either way | at least 5, at most 15 | 7.4718 | mV | ff_hot | 7.4718 | 9.9962 | met |
+| Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.7995 | kHz | ff_hot | 1.6251 | 2.7995 | met |
+| Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 46.003 | us | ss_hot | 34.341 | 46.003 | met |
+| Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 61.043 | us | ss_hot | 45.641 | 61.043 | missed |
+| First correct bit decided after enable, with mismatch of the amplifier and comparator | at most 200 | 194.5 | us | tt sample 1 | 194.5 | 194.5 | met |
+| First correct bit decided after enable, with mismatch of the amplifier and comparator, slow, 85 C | at most 200 | 194.5 | us | ss_hot sample 1 | 194.5 | 194.5 | met |
+| Steady receive current from vdd against the specification's current budget | at most 1.25 | 1.1846 | uA | tt | 1.1846 | 1.1846 | met |
+| Steady receive current from vdd at every corner | at most 2.5 | 1.5282 | uA | ff_hot | 0.98393 | 1.5282 | met |
+| Centre of vamp's two levels against vmid at 2% ASK | at least -20, at most 20 | -18.39 | mV | ss_cold | -18.39 | -0.6416 | met |
+| Centre of vamp's two levels against vmid at 2% ASK, with mismatch | at least -20, at most 20 | -20.51 | mV | tt sample 6 | -20.51 | 5.3 | missed |
+| Centre of vamp's two levels against vmid at 2% ASK, with mismatch, slow, 85 C | at least -20, at most 20 | -18.81 | mV | ss_hot sample 6 | -18.81 | 5.373 | met |
+| Injection-driven chain at 20% ASK, both polarities: errors in the four payload bits | at least 0, at most 0 | 0 | bits | tt | 0 | 0 | met |
+| Worst delay from an envelope edge after release to the dout edge | at most 8 | 3.912 | us | ss_hot | 2.12 | 3.912 | met |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch | at most 8 | 3.328 | us | tt sample 6 | 2.272 | 3.328 | met |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 4.462 | us | ss_hot sample 6 | 3.11 | 4.462 | met |
 
-The drawn amplifier alone (signoff/bbamp.toml, SIGNOFF PASS: DRC with zero
-errors, LVS matched, extraction with capacitance, the planted layout fault
-caught by LVS):
+Each drawn block alone (signoff/bbamp.toml, envdet.toml, inject.toml,
+comparator.toml and bias.toml, each SIGNOFF PASS in the same run: DRC with zero
+errors, LVS matched, extraction with capacitance, its planted layout fault
+caught by LVS, and its row on the extracted block):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Input-referred noise of the drawn amplifier, 1 to 50 kHz, estimate from .noise | at most 60 | 35.657 | uVrms | ss_hot | 35.657 | 35.657 | met |
+| Input-referred noise of the drawn amplifier, 1 to 50 kHz, estimate from .noise | at most 60 | 35.67 | uVrms | ss_hot | 35.67 | 35.67 | met |
+| Gate bias of m2 against that of m1, each set by its own replica, with no carrier | at least -5, at most 5 | 0.1472 | mV | ff_hot | 0.032911 | 0.1472 | met |
+| Transfer of the drawn test path into two units of the doubler's load, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.5769 | dB | ff_hot | -9.5769 | -9.5478 | met |
+| Hysteresis of the drawn comparator from an ideal 25 nA bias, the plan's 10 mV within a half either way | at least 5, at most 15 | 9.0878 | mV | ff_hot | 9.0878 | 10.112 | met |
+| Output currents of the drawn bias block within 10% of their final values after enable | at most 50 | 33.383 | us | ss_cold | 14.675 | 33.383 | met |
 
 The three planted faults of the receiver were caught in the same run: three
 rhigh units in the injection resistor (inject_ratio), the comparator's
 cross-coupled loads drawn at twice their width (comparator_hysteresis, a
 figure that the model takes from its bench), and pass left out of the
-counter's reset (logic_reset).
+counter's reset (logic_reset). Since inject and the comparator are drawn,
+their two faults change the schematic and the layout script alike and rebuild
+the block's extracted netlist, since a schematic changed alone no longer
+matches the layout that the benches simulate.
 
-signoff/pending, which `make check` prints at its end, still lists the
+signoff/pending, which `make check` prints at its end, lists the
 start-up after a supply ramp, which on the extracted receiver settles in 57.0
 and 61.0 us at ss_cold and ss_hot against the 50 us limit (three attempts in
-the design notes), the
+the design notes), the centre of the levels at -20.51 mV on mismatch sample 6
+at tt against the 20 mV limit (not yet traced or mended), the full-carrier
+chain, which stops at the logic's first clock edge on the extracted
+receiver, the
 crossings where rows of the project's own miss, two mismatch draws at ss_cold
 outside the sign-off's samples whose levels centre more than 20 mV below vmid,
 and the carrier stage's holds, which read the step 7.3% high on the slowest
@@ -200,8 +211,8 @@ doc/design_notes.rst:
 |---|---|---|
 | `make carrier` | the chain's carrier stage with 10 us at each ASK level, and the unbiased doubler, at every corner | 103 CPU min for the four corners on the extracted receiver (commit c865cea) |
 | `make carrier-reference` | the chain's carrier stage at a 10 ps step, the reference for its 40 ps, at every corner | about 20 CPU min a corner |
-| `make chain-carrier` | the whole receiver fed from the 50 ohm source at -28 dBm through the L-match, test_en low, both release polarities side by side; `CARRIER_BITS` sets the stream length | about 6.6 CPU hours for bit 0 in both polarities (see the design notes) |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 13 CPU min (the carrier stage of each crossing, when asked for with `signoff sim crossings/crossings.toml carrier --corner C`, about 6 CPU min each, estimated from the chain's stage) |
+| `make chain-carrier` | the whole receiver fed from the 50 ohm source at -28 dBm through the L-match, test_en low, both release polarities side by side; `CARRIER_BITS` sets the stream length | about 6.6 CPU hours for bit 0 in both polarities, estimated from the runs on the schematic; on the extracted receiver it stops at 10 us (see the design notes and signoff/pending) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | 12.2 CPU min on the extracted receiver (commit c8aa934) (the carrier stage of each crossing, when asked for with `signoff sim crossings/crossings.toml carrier --corner C`, about 6 CPU min each, estimated from the chain's stage) |
 | `make centre` | the centre of vamp's levels on the amplifier alone, square and sine of four amplitudes, at every corner | a few CPU min |
 | `make ber` | the model bench at tt, then the model's bit error rate against ASK index and available power (build/ber) | about 27 CPU min |
 | `make plots` | doc/chain_tt.png from the trace of `make chain`, and doc/amp_curves.png from the amplifier's response and noise at tt | under 1 min after `make chain` |
