@@ -133,7 +133,7 @@ OTA input pair, the Cg/Cf ratio and the comparator at tt and at ss_hot. Typical
 is tt. Transistor figures simulate every analog block from its extracted
 layout (Magic, capacitance only, fingers merged). Model figures come from
 the Verilog-A model with parameters from transistor benches at tt in the same
-run. Every figure is from the CI run of commit CI2COMMIT (``.ci/run``, which
+run. Every figure is from the CI run of commit c8840fb (``.ci/run``, which
 calls ``signoff run`` on signoff/bbamp.toml, the four other block
 configurations and signoff/demod.toml). Rows
 marked goal are stretch goals and not guaranteed.
@@ -435,7 +435,7 @@ Typical curves
    Chain at tt with every block extracted: venv, vamp against vmid and
    dout, rising preamble with a mid-bit edge 0.5 us before release
    (``python3 -m achtag.plot chain`` on that case's trace from the CI run of
-   commit CI2COMMIT, as ``make plots`` does after ``make chain``).
+   commit c8840fb, as ``make plots`` does after ``make chain``).
 
 .. figure:: amp_curves.png
 
@@ -544,7 +544,7 @@ Source of the figures
 ---------------------
 
 The electrical characteristics and the chain plot come from the CI run of
-commit CI2COMMIT on a clean clone (2026-12-24, ``SIGNOFF PASS`` on the five
+commit c8840fb on a clean clone (2026-12-24, ``SIGNOFF PASS`` on the five
 block configurations and ``SIGNOFF OPEN`` on signoff/demod.toml, whose failed
 items all stand in signoff/pending), with every block extracted. The
 amplifier curves come from benches/amp_curves.sp at tt on the circuits of

@@ -1131,7 +1131,7 @@ noise, and the equation does not apply there.
 Bench figures
 -------------
 
-The figures below are from `.ci/run` on a clean clone of commit CI2COMMIT
+The figures below are from `.ci/run` on a clean clone of commit c8840fb
 (`signoff run signoff/demod.toml`, 2026-12-24), with every analog block
 extracted. The chain prints one set of analog
 figures for each of its ten cases at 2% ASK and two at 20% ASK, and the table
@@ -1321,9 +1321,13 @@ over the ss_hot samples. model_match reads -0.369 dB and the model's SNR at
 CPU time
 ~~~~~~~~
 
-The whole of `.ci/run` on a clean clone of commit CI2COMMIT, every block
-extracted, alone on the 8-core machine with an empty HOME, took CI2WALL
-minutes of wall time and CI2CPU CPU minutes. The first run with every block
+The whole of `.ci/run` on a clean clone of commit c8840fb, every block
+extracted, alone on the 8-core machine with an empty HOME, took 27.9
+minutes of wall time and 197.8 CPU minutes (11777 s of user and 92 s of
+system time), and ended SIGNOFF OPEN on signoff/demod.toml with every failed
+item in signoff/pending. Against the last run with only the amplifier drawn
+(commit 247a44f, 160.9 CPU minutes) it took 37 CPU minutes more; the share
+of each bench was not measured. The first run with every block
 extracted, on commit 0ae098b, took 26.1 minutes and 182.2 CPU minutes
 (10840 s of user and 88 s of system time) and failed on the two circuit
 faults (Design failures). The tables below are of earlier commits, with
@@ -1759,7 +1763,7 @@ source. Against the schematic's 20 us runs of the table above, the doubler's
 extracted wiring (rf 8 fF, x 38.6 fF, venv 14.1 fF) moves the DC level by
 +0.5 to +0.8% and the step by +0.1 to +0.5%, and the carrier at rf sits at 103
 to 105 mV. At tt the chain's stage, every block extracted (CI run of commit
-CI2COMMIT), reads 4.370 mV of step against 4.510 mV here, 3.1% low, which is
+c8840fb), reads 4.370 mV of step against 4.510 mV here, 3.1% low, which is
 the pending row carrier-stage-holds.
 
 .. list-table:: Carrier bench, 20 us, extracted receiver (commit c865cea)

@@ -37,9 +37,9 @@ window, and pass with it when 8 to 12 edges were counted (the stimulus gives
 ## Results
 
 The tables are spec/table.md of the sign-off runs of `.ci/run` on a clean
-clone of commit CI2COMMIT (2026-12-24), which ended `SIGNOFF PASS` on the five
-block configurations and `SIGNOFF OPEN` on signoff/demod.toml in CI2WALL
-minutes of wall time and CI2CPU CPU minutes on 8 cores, with the machine
+clone of commit c8840fb (2026-12-24), which ended `SIGNOFF PASS` on the five
+block configurations and `SIGNOFF OPEN` on signoff/demod.toml in 27.9
+minutes of wall time and 197.8 CPU minutes on 8 cores, with the machine
 otherwise idle. OPEN means that every item that failed stands in
 signoff/pending: here the settling after a supply ramp at ss_cold and ss_hot,
 and the centre of the levels on one mismatch sample at tt. This is not a
