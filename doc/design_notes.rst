@@ -1327,7 +1327,14 @@ minutes of wall time and 197.8 CPU minutes (11777 s of user and 92 s of
 system time), and ended SIGNOFF OPEN on signoff/demod.toml with every failed
 item in signoff/pending. Against the last run with only the amplifier drawn
 (commit 247a44f, 160.9 CPU minutes) it took 37 CPU minutes more; the share
-of each bench was not measured. The first run with every block
+of each bench was not measured.
+A second clean run, on a fresh clone of main at commit 80cca23, which
+changes only documents, ended the same way with the same results table in
+28.3 minutes of wall time and 194.2 CPU minutes (11563 s of user and 91 s of
+system time). In that run the chain's carrier stage took 401, 427, 336 and
+320 s at tt, ss_cold, ss_hot and ff_hot, read from the times at which signoff
+wrote its deck and ngspice finished its log, one ngspice thread each on a
+busy machine; ngspice's own CPU time was not logged. The first run with every block
 extracted, on commit 0ae098b, took 26.1 minutes and 182.2 CPU minutes
 (10840 s of user and 88 s of system time) and failed on the two circuit
 faults (Design failures). The tables below are of earlier commits, with

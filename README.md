@@ -40,7 +40,8 @@ The tables are spec/table.md of the sign-off runs of `.ci/run` on a clean
 clone of commit c8840fb (2026-12-24), which ended `SIGNOFF PASS` on the five
 block configurations and `SIGNOFF OPEN` on signoff/demod.toml in 27.9
 minutes of wall time and 197.8 CPU minutes on 8 cores, with the machine
-otherwise idle. OPEN means that every item that failed stands in
+otherwise idle. A second clean run on main at commit 80cca23, which changes
+only documents, gave the same tables in 28.3 minutes and 194.2 CPU minutes. OPEN means that every item that failed stands in
 signoff/pending: here the settling after a supply ramp at ss_cold and ss_hot,
 and the centre of the levels on one mismatch sample at tt. This is not a
 sign-off; only `SIGNOFF PASS` is. In every transistor run each of the five
