@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from achtag.decode import BIT_US, PATTERNS, decode, edge_time, worst
+from achtag.decode import BIT_US, HELD_PATTERNS, PATTERNS, decode, edge_time, worst
 from achtag.measure import chain_figures, dout_delays
 from achtag.trace import TraceError, column, read_trace
 
@@ -40,11 +40,22 @@ PHASES_US = {
 # release is slowest once the envelope has settled before release
 SAMPLE_PHASES = ("mid-bit edge 0.5 us before release", "mid-bit edge 20 us before release")
 
+# the envelope holds across release the level that a changed bit set: release 5 us
+# after a mid-bit edge with the next bit different, or at a boundary between two
+# different bits, whose mid-bit edge before it comes with en
+HELD_PHASES_US = {
+    "after_edge": -5.0,
+    "at_boundary": -50.0,
+}
+
 # a deep-modulation case at each corner, whose figures print under their own names,
 # since the amplifier clips there and the rows of the 2% stream do not apply
 DEEP_MODULATION = 0.2
 DEEP_PHASE = "mid-bit edge 20 us before release"
 DEEP_SUFFIX = "ask20"
+
+# a wake figure for a case that never woke
+LONGEST_RUN_US = max(len(p) * BIT_US for p in PATTERNS.values()) + max(PHASES_US.values())
 
 CARRIER_FIGURES = ("rf_peak_mv", "venv_dc_mv", "venv_step_mv", "env_tau_us")
 
@@ -145,8 +156,7 @@ def stream_pwl(pattern, phase_us, low, high, stop_us):
     return " ".join(f"{time:.4f}u {INJECT_RATIO * value:.6f}" for time, value in points)
 
 
-def chain_case(folder, pattern_name, phase_us, carrier, vdd, header, netlist):
-    pattern = PATTERNS[pattern_name]
+def chain_case(folder, pattern, phase_us, carrier, vdd, header, netlist):
     stop_us = EN_EDGE_US + phase_us + len(pattern) * BIT_US + TAIL_US
     low = carrier["venv_dc_mv"] * 1e-3
     high = low + carrier["venv_step_mv"] * 1e-3
@@ -254,12 +264,33 @@ def main():
     levels = {"": carrier, DEEP_SUFFIX: deep_levels(carrier)}
     print(f"# {100 * DEEP_MODULATION:g}% ASK levels from the detector law: "
           f"venv {levels[DEEP_SUFFIX]['venv_dc_mv']:.2f} mV, step {levels[DEEP_SUFFIX]['venv_step_mv']:.2f} mV")
-    workers = int(os.environ.get("CHAIN_WORKERS", len(cases)))
+    held = [] if sampled else [(name, phase) for phase in HELD_PHASES_US for name in HELD_PATTERNS]
+    workers = int(os.environ.get("CHAIN_WORKERS", len(cases) + len(held)))
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         jobs = {case: pool.submit(chain_case, folder / "_".join(filter(None, (case[0], f"{PHASES_US[case[1]]:g}", case[2]))),
-                                  case[0], PHASES_US[case[1]], levels[case[2]], vdd, header, netlist)
+                                  PATTERNS[case[0]], PHASES_US[case[1]], levels[case[2]], vdd, header, netlist)
                 for case in cases}
+        held_jobs = {case: pool.submit(chain_case, folder / f"{case[0]}_{case[1]}", HELD_PATTERNS[case[0]],
+                                       HELD_PHASES_US[case[1]], carrier, vdd, header, netlist)
+                     for case in held}
         outcomes = {case: job.result() for case, job in jobs.items()}
+        held_outcomes = {case: job.result() for case, job in held_jobs.items()}
+
+    held_wakes = {phase: [] for phase in HELD_PHASES_US}
+    for (name, phase), (result, _, release_us, delays) in held_outcomes.items():
+        decided = " ".join(f"{bit.index}:{'ok' if bit.counts else 'x'}" for bit in result.bits)
+        slowest = max(delays, key=lambda item: item[1])
+        print(f"# {name}, {phase} (phase {HELD_PHASES_US[phase]:g} us): release {release_us:.2f} us, "
+              f"bits {decided}, wake {result.wake_us:.1f} us, slowest dout edge {slowest[1]:.2f} us")
+        held_wakes[phase].append(result.wake_us)
+    for phase, values in held_wakes.items():
+        if not values:
+            continue
+        wake = worst(values)
+        if wake == float("inf"):
+            print(f"# no {phase} case woke: wake_{phase}_us is printed as the longest run from en")
+            wake = LONGEST_RUN_US
+        print(f"wake_{phase}_us = {wake:.2f}")
 
     wakes = []
     for (name, phase, suffix), (result, analog, release_us, delays) in outcomes.items():
@@ -287,7 +318,7 @@ def main():
     worst_wake = worst(wakes)
     if worst_wake == float("inf"):
         print("# no case woke: wake_us is printed as the longest run from en")
-        worst_wake = max(len(p) * BIT_US for p in PATTERNS.values()) + max(PHASES_US.values())
+        worst_wake = LONGEST_RUN_US
     print(f"wake_us = {worst_wake:.2f}")
 
 

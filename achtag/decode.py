@@ -35,6 +35,13 @@ PATTERNS = {
     "fall": (0, 0, 0, 0, 1, 0),
 }
 
+# streams run at a negative phase, so that bit 0's mid-bit edge comes before
+# release and bit 1 differs from it
+HELD_PATTERNS = {
+    "rise_held": (0, 1, 1, 0),
+    "fall_held": (1, 0, 0, 1),
+}
+
 
 @dataclass
 class Bit:

@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from achtag.decode import PATTERNS, decode, worst
+from achtag.decode import HELD_PATTERNS, PATTERNS, decode, worst
 from achtag.measure import chain_figures, dout_delays
 from achtag.trace import TraceError, column, read_trace
 
@@ -163,6 +163,33 @@ def test_windows_before_the_trace_are_skipped():
     assert [bit.index for bit in result.bits] == [0, 1, 2, 3, 4, 5]
     assert result.wake_us == pytest.approx(100.0, abs=0.01)
     assert result.bit_errors == 0
+
+
+def run_held(dout, time, pattern, phase_us):
+    return decode(time, dout, enable(time), HELD_PATTERNS[pattern], phase_us, VDD, RELEASE)
+
+
+@pytest.mark.parametrize("pattern, phase, wake_us", [
+    ("rise_held", -5.0, 190.0), ("fall_held", -5.0, 190.0),
+    ("rise_held", -50.0, 145.0), ("fall_held", -50.0, 145.0)])
+def test_held_stream_followed_wakes_on_bit_1(pattern, phase, wake_us):
+    time, dout = levels(HELD_PATTERNS[pattern], phase, 420e-6)
+    result = run_held(dout, time, pattern, phase)
+    assert [bit.index for bit in result.bits] == [1, 2, 3]
+    assert result.wake_us == pytest.approx(wake_us, abs=0.01)
+
+
+@pytest.mark.parametrize("pattern, phase, first_edge_us, wake_us", [
+    ("rise_held", -5.0, 145.0, 290.0), ("fall_held", -5.0, 145.0, 290.0),
+    ("rise_held", -50.0, 100.0, 245.0), ("fall_held", -50.0, 100.0, 245.0)])
+def test_held_stream_with_stale_dout_loses_bit_1(pattern, phase, first_edge_us, wake_us):
+    # dout keeps its level from settle until the first envelope edge after release
+    time, dout = levels(HELD_PATTERNS[pattern], phase, 420e-6)
+    stale = ~after_en(time, 50) & after_en(time, first_edge_us + 3.0)
+    dout[stale] = VDD - dout[stale]
+    result = run_held(dout, time, pattern, phase)
+    assert not result.bits[0].first_ok and result.bits[0].second_ok
+    assert result.wake_us == pytest.approx(wake_us, abs=0.01)
 
 
 def test_release_outside_the_trace_fails():
