@@ -54,6 +54,8 @@ DEEP_MODULATION = 0.2
 DEEP_PHASE = "mid-bit edge 20 us before release"
 DEEP_SUFFIX = "ask20"
 
+STREAMS = {**PATTERNS, **HELD_PATTERNS}
+
 # a wake figure for a case that never woke
 LONGEST_RUN_US = max(len(p) * BIT_US for p in PATTERNS.values()) + max(PHASES_US.values())
 
@@ -156,7 +158,8 @@ def stream_pwl(pattern, phase_us, low, high, stop_us):
     return " ".join(f"{time:.4f}u {INJECT_RATIO * value:.6f}" for time, value in points)
 
 
-def chain_case(folder, pattern, phase_us, carrier, vdd, header, netlist):
+def chain_case(folder, pattern_name, phase_us, carrier, vdd, header, netlist):
+    pattern = STREAMS[pattern_name]
     stop_us = EN_EDGE_US + phase_us + len(pattern) * BIT_US + TAIL_US
     low = carrier["venv_dc_mv"] * 1e-3
     high = low + carrier["venv_step_mv"] * 1e-3
@@ -268,9 +271,9 @@ def main():
     workers = int(os.environ.get("CHAIN_WORKERS", len(cases) + len(held)))
     with ThreadPoolExecutor(max_workers=max(1, workers)) as pool:
         jobs = {case: pool.submit(chain_case, folder / "_".join(filter(None, (case[0], f"{PHASES_US[case[1]]:g}", case[2]))),
-                                  PATTERNS[case[0]], PHASES_US[case[1]], levels[case[2]], vdd, header, netlist)
+                                  case[0], PHASES_US[case[1]], levels[case[2]], vdd, header, netlist)
                 for case in cases}
-        held_jobs = {case: pool.submit(chain_case, folder / f"{case[0]}_{case[1]}", HELD_PATTERNS[case[0]],
+        held_jobs = {case: pool.submit(chain_case, folder / f"{case[0]}_{case[1]}", case[0],
                                        HELD_PHASES_US[case[1]], carrier, vdd, header, netlist)
                      for case in held}
         outcomes = {case: job.result() for case, job in jobs.items()}

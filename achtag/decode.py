@@ -35,11 +35,11 @@ PATTERNS = {
     "fall": (0, 0, 0, 0, 1, 0),
 }
 
-# streams run at a negative phase, so that bit 0's mid-bit edge comes before
-# release and bit 1 differs from it
+# run at a negative phase, so that bit 0's mid-bit edge comes before release
+# and bit 1 differs from it; bit 2 confirms the wake
 HELD_PATTERNS = {
-    "rise_held": (0, 1, 1, 0),
-    "fall_held": (1, 0, 0, 1),
+    "rise_held": (0, 1, 1),
+    "fall_held": (1, 0, 0),
 }
 
 

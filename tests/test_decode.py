@@ -175,7 +175,7 @@ def run_held(dout, time, pattern, phase_us):
 def test_held_stream_followed_wakes_on_bit_1(pattern, phase, wake_us):
     time, dout = levels(HELD_PATTERNS[pattern], phase, 420e-6)
     result = run_held(dout, time, pattern, phase)
-    assert [bit.index for bit in result.bits] == [1, 2, 3]
+    assert [bit.index for bit in result.bits] == [1, 2]
     assert result.wake_us == pytest.approx(wake_us, abs=0.01)
 
 
