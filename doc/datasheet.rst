@@ -4,8 +4,11 @@ achtag-demod ASK receiver
 achtag-demod is a tag-to-tag ASK receiver for battery-less condition-monitoring
 tags, in IHP SG13G2. It decodes Manchester-coded 2% ASK at 10 kbps from a
 915 MHz carrier of -28 dBm, draws about 1.2 uA from 1.2 V in receive mode,
-and decides its first correct bit within 200 us of enable at every stream
-phase. A production tester checks it through the tin pin without an RF
+and decides its first correct bit within 200 us of enable when the first
+envelope change after the release of settle moves dout. On a stream whose
+envelope holds across release the level of a changed bit, that bit can be
+lost, and the first correct bit then comes one bit later, past the 200 us
+limit. A production tester checks it through the tin pin without an RF
 source. The IP is an analog macro (demod) with its controller demod_ctrl in
 SystemVerilog.
 
@@ -13,8 +16,8 @@ An NMOS voltage doubler with threshold-cancelling gate bias turns the carrier
 into an envelope (venv). A capacitive-feedback amplifier with a balanced
 pseudo-resistor raises the ASK step about 41 times, and a continuous-time
 comparator with about 8 mV of hysteresis slices it into dout. A fast-settle
-switch holds the amplifier for 50 us after enable, so that it wakes within two
-bits. A self-biased current reference with power-down feeds every block.
+switch holds the amplifier for the first 50 us after enable. A self-biased
+current reference with power-down feeds every block.
 
 Block diagram
 -------------
@@ -53,7 +56,9 @@ Pins
      - high: injection switch closed and doubler bias off
    * - dout
      - output
-     - high when the carrier amplitude is high; low in power-down
+     - high when the carrier amplitude is high, from the first envelope change
+       after the release of settle that moves it; until then it keeps the state
+       that it held during settle; low in power-down
    * - vdd, vss
      - supply
      - 1.08 to 1.32 V
@@ -113,15 +118,27 @@ Operation
 rx_req raises en at the next clock edge. demod_ctrl holds settle high for five
 clock cycles (50 us) after en rises and after every change of en or test_en.
 While settle is high the amplifier's output sits at vmid and dout carries no
-data. After release the amplifier recentres through its high-pass corner, at
-2.5 times its steady rate until a timer in the bias block ends the release
-boost 53 to 61 us after release, and dout follows the carrier's Manchester
-stream. The first bit whose mid-bit
-transition follows release is decided within 145 us of release at any stream
-phase (195 us from en), and the bits after it follow with a delay from
-envelope edge to dout edge of at most 3.6 us at the corners and 4.6 us
-over the mismatch samples. en low puts every block into power-down with dout
-low.
+data, keeping the state that the comparator's hysteresis leaves it in. After
+release the amplifier recentres through its high-pass corner, at 2.5 times its
+steady rate until a timer in the bias block ends the release boost 53 to 61 us
+after release, and dout follows the carrier's Manchester stream from the first
+envelope change that moves it. When that change comes before the first checked
+window of the first bit whose mid-bit transition follows release, that bit is
+decided within 145 us of release (195 us from en), and the bits after it
+follow with a delay from envelope edge to dout edge of at most 3.6 us at the
+corners and 4.6 us over the mismatch samples. en low puts every block into
+power-down with dout low.
+
+The change comes too late when the bit after release differs from the bit
+before it and the mid-bit edge that set the level of its first half came
+before release. vamp then stays near vmid through that first half, and if dout held the
+other level during settle, the bit is lost and the first correct bit comes one
+bit later. With each half-bit checked from 10 us after its start to 5 us
+before its end, this can happen for a release anywhere from 50 us before the
+start of such a bit to 10 us into it, with the first correct bit up to 295 us
+after en. The chain runs two such cases at every corner: the first correct
+bit comes at 290 us for a release 5 us after the mid-bit edge and at 245 us
+for a release at the boundary.
 
 Electrical characteristics
 --------------------------
@@ -133,9 +150,10 @@ OTA input pair, the Cg/Cf ratio and the comparator at tt and at ss_hot. Typical
 is tt. Transistor figures simulate every analog block from its extracted
 layout (Magic, capacitance only, fingers merged). Model figures come from
 the Verilog-A model with parameters from transistor benches at tt in the same
-run. Every figure is from the CI run of commit c8840fb (``.ci/run``, which
+run. Every figure is from the CI run of commit 0f6c8e4 (``.ci/run``, which
 calls ``signoff run`` on signoff/bbamp.toml, the four other block
-configurations and signoff/demod.toml). Rows
+configurations and signoff/demod.toml), whose figures on every row that the
+run of commit c8840fb also had are the same as there. Rows
 marked goal are stretch goals and not guaranteed.
 
 .. list-table::
@@ -213,21 +231,35 @@ marked goal are stretch goals and not guaranteed.
      - bits
      - 0
    * - First correct bit after en
-     - every corner, worst phase
+     - every corner, worst of the five phases whose first bits repeat
      - 194.5
      - 194.5
      - 194.5
      - us
      - at most 200
+   * - First correct bit after en, level held across release
+     - every corner, release 5 us after a mid-bit edge, next bit different, worse polarity
+     - 290
+     - 290
+     - 290
+     - us
+     - at most 200, missed
+   * - First correct bit after en, level held across release
+     - every corner, release at a boundary between two different bits, worse polarity
+     - 245
+     - 245
+     - 245
+     - us
+     - at most 200, missed
    * - First correct bit after en with mismatch
-     - tt, 8 samples
+     - tt, 8 samples, phases 99.5 and 80 us
      - 194.5
      - -
      - 194.5
      - us
      - at most 200
    * - First correct bit after en with mismatch
-     - ss, 1.08 V, 85 C, 8 samples
+     - ss, 1.08 V, 85 C, 8 samples, phases 99.5 and 80 us
      - 194.5
      - -
      - 194.5
@@ -339,7 +371,7 @@ marked goal are stretch goals and not guaranteed.
      - dB
      - at least 11 (goal)
    * - First correct bit after en (goal)
-     - every corner, worst phase
+     - every corner, worst of the five phases whose first bits repeat
      - 194.5
      - 194.5
      - 194.5
@@ -513,8 +545,16 @@ Known limitations
   4.1 us.
 - The receive current is taken without carrier, where dout rests high. With
   dout low the comparator's second stage adds about 70 nA.
-- The first correct bit comes at 194.5 us at the worst stream phase. The
-  stretch goal of 100 us is met only when the stream is aligned with release.
+- The first correct bit comes at 194.5 us at the worst of the chain's five
+  stream phases, whose first bits repeat so that an envelope edge follows
+  release before any checked window. When the bit after release differs from
+  the bit before it and the level was set before release, the first correct
+  bit comes one bit later: 290 us for a release 5 us after the mid-bit edge and
+  245 us for a release at the boundary, past the 200 us limit, and by the
+  decoding rule up to 295 us over release positions. No receiver that starts at en can decide a bit
+  whose level was set before en, so a release 0 to 10 us into such a bit misses
+  200 us whatever the circuit. The stretch goal of 100 us is met only when the
+  stream is aligned with release.
 - vamp's two levels are centred up to 18.2 mV below vmid at 2% ASK (at
   ss_cold), a shift that grows faster than the swing. At 20% ASK, where the
   amplifier clips, the centre lies between -187.5 and +81.6 mV of vmid over
@@ -543,10 +583,11 @@ Known limitations
 Source of the figures
 ---------------------
 
-The electrical characteristics and the chain plot come from the CI run of
-commit c8840fb on a clean clone (2026-12-24, ``SIGNOFF PASS`` on the five
-block configurations and ``SIGNOFF OPEN`` on signoff/demod.toml, whose failed
-items all stand in signoff/pending), with every block extracted. The
+The electrical characteristics come from the CI run of commit 0f6c8e4 on a
+clean clone (2026-12-25, ``SIGNOFF PASS`` on the five block configurations and
+``SIGNOFF OPEN`` on signoff/demod.toml, whose failed items all stand in
+signoff/pending), and the chain plot from the CI run of commit c8840fb, whose
+figures that run repeats, both with every block extracted. The
 amplifier curves come from benches/amp_curves.sp at tt on the circuits of
 commit 247a44f (the commands of ``make plots``), with the other blocks on
 their schematics, and the SNR and bit error rate record from ``python3 -m

@@ -888,7 +888,8 @@ the en edge. A payload bit counts as an error unless both halves hold.
 
 A tag cannot know its neighbour's bit phase. demod_ctrl releases settle 50 us
 after en (SETTLE_CYCLES = 5), and the chain runs both release polarities at
-five stream phases.
+five stream phases, on streams that repeat their first bit ahead of bit 0, and
+two streams whose envelope holds its level across release.
 
 .. list-table:: Stream phases of the chain bench
    :header-rows: 1
@@ -903,7 +904,7 @@ five stream phases.
      - a mid-bit edge 0.5 us after release
      - 95.5 us
    * - 99.5 us
-     - a mid-bit edge 0.5 us before release, the worst wake
+     - a mid-bit edge 0.5 us before release, the worst wake of these streams
      - 194.5 us
    * - 80 us
      - a mid-bit edge 20 us before release
@@ -911,6 +912,12 @@ five stream phases.
    * - 25 us
      - inside the first half of a bit
      - 120 us
+   * - -5 us, bits 0 1 1 or 1 0 0
+     - 5 us after a mid-bit edge, the next bit different
+     - 290 us in one polarity, 190 us in the other (missed)
+   * - -50 us, the same bits
+     - at the boundary between two different bits, the mid-bit edge before it at en
+     - 245 us in one polarity, 145 us in the other (missed)
 
 The wakes in the table were first read on the schematic of every block (chain
 bench at each corner before the amplifier was drawn). On the drawn amplifier
@@ -926,6 +933,42 @@ first half-bit back at the level held at release lands only 30 to 40 mV past
 vmid, and its dout edge is the slowest of the run whenever the envelope has
 settled before release. At 99.5 us the envelope step straddles release, Cg
 holds a level in between, and the edge is faster.
+
+Streams that hold their level across release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While settle is high vamp sits at vmid, and dout keeps the state that the
+comparator's hysteresis leaves it in. After release vamp stays within about
+5 mV of vmid until the envelope next changes. dout therefore shows the level
+held at release only from the first envelope change after release that moves
+it. On the five phases above that change always comes before the first
+checked window, because those streams repeat their first bit, so that every
+bit that begins near release starts with an envelope edge. A stream whose bit
+after release differs from the bit before it has no edge at their boundary,
+so the first half of that bit keeps the level that the last mid-bit edge set. If that edge came before
+release and dout points the other way, the bit's first window fails and the
+first correct bit is the next one, 100 us later.
+
+Only one bit can be decided within 200 us, the one that starts between 5 and
+105 us after en. With release R us after en, its first window is checked when
+the bit starts after R - 10 us, and it is set by a mid-bit edge 50 us before
+the bit starts when the bit before it differs. A receiver that remembers
+every envelope edge from en on still loses the bits that start between R - 10
+and 50 us, because their level was set before en. Closing that gap needs R of
+at least 60 us, while a bit that starts just after 5 us counts only when its
+mid-bit edge, 55 us after en, follows release, so R must stay under 55 us. No
+release time serves every phase, and no receiver that starts at en meets 200 us
+for a release from 0 to 10 us into a bit whose previous bit differs. This
+receiver remembers no edge from before release, so it loses such a bit,
+whenever dout held the other level during settle, for any release from 50 us
+before its start to 10 us into it, and wakes at up to 295 us. The bench's two held streams sit in that span: release 5 us after a
+mid-bit edge (rows wake_held_after_edge, 290 us) and release at the boundary
+(wake_held_at_boundary, 245 us, a case that no receiver starting at en can
+decide). Both rows stand in signoff/pending, and the attempts are under Rows
+not met.
+
+Delay from envelope to dout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The chain prints the delay from each envelope edge after release to dout's last
 crossing of half supply before the next envelope edge (zero where dout already
@@ -1131,11 +1174,13 @@ noise, and the equation does not apply there.
 Bench figures
 -------------
 
-The figures below are from `.ci/run` on a clean clone of commit c8840fb
-(`signoff run signoff/demod.toml`, 2026-12-24), with every analog block
-extracted. The chain prints one set of analog
-figures for each of its ten cases at 2% ASK and two at 20% ASK, and the table
-gives their range. amp_noise runs at ss_hot only, where its row applies, so
+The figures below are from `.ci/run` on a clean clone of commit 0f6c8e4
+(`signoff run signoff/demod.toml`, 2026-12-25), with every analog block
+extracted; the run of commit c8840fb gave the same figures on every line but
+the two wakes of the held streams, which it did not run. The chain prints one
+set of analog figures for each of its ten cases at 2% ASK and two at 20% ASK,
+and the table gives their range. The four cases of the held streams print only
+their wakes. amp_noise runs at ss_hot only, where its row applies, so
 the other cells are empty.
 
 .. list-table:: Sign-off figures (every block extracted)
@@ -1176,6 +1221,16 @@ the other cells are empty.
      - 194.5
      - 194.5
      - 194.5
+   * - chain.wake_after_edge_us
+     - 290
+     - 290
+     - 290
+     - 290
+   * - chain.wake_at_boundary_us
+     - 245
+     - 245
+     - 245
+     - 245
    * - chain.delay_us
      - 2.621 to 2.936
      - 2.997 to 3.64
@@ -1320,6 +1375,20 @@ over the ss_hot samples. model_match reads -0.369 dB and the model's SNR at
 
 CPU time
 ~~~~~~~~
+
+The whole of `.ci/run` on a clean clone of commit 0f6c8e4, every block
+extracted, with the four cases of the held streams at each corner, took 29.5
+minutes of wall time and 205.8 CPU minutes (12253 s of user and 96 s of system
+time) alone on the 8-core machine with an empty HOME, and ended SIGNOFF OPEN
+with every failed item in signoff/pending. signoff/demod.toml's rows took
+27.5 minutes and its faults 22 s. The run of commit c202e51, which first
+carried those cases as four-bit streams, took 30.1 minutes and 207.0 CPU
+minutes and failed, because the model bench handed the chain a stream name
+where the chain then took its bits. Read from the times at which signoff wrote
+each run's files, the last mismatch sample at ss_hot started only when the
+model bench ended, 20.9 minutes into the rows in the later run, and ended 6.4
+minutes later, so that sample sets the length of the run; the margin to 30
+minutes is half a minute.
 
 The whole of `.ci/run` on a clean clone of commit c8840fb, every block
 extracted, alone on the 8-core machine with an empty HOME, took 27.9
@@ -1700,6 +1769,14 @@ and the fix that the design now carries.
        netlists.
      - Each fault now draws the same slip in the layout script too, and its
        build remakes the block's extracted netlist.
+   * - The first correct bit came at 290 us when release fell 5 us after a
+       mid-bit edge and the next bit differed, and at 245 us when release fell
+       at a boundary between two different bits
+     - dout keeps its settle state until the first envelope change after
+       release moves it. The chain's streams repeated their first bit, so an
+       edge always came before the first checked window.
+     - None; the held streams run in the chain as rows wake_held_after_edge
+       and wake_held_at_boundary, listed in signoff/pending (Rows not met).
 
 Runs outside CI
 ---------------
@@ -2352,3 +2429,52 @@ the same 20.948 us of settle_enable as the device current it replaced.
 What is left: a start-up path for gl of its own that does not load the kick
 node, and the gl and d2 tracks shortened (the sinks in a row of their own,
 gl by a local hop), which the scratch runs above put at about 3.7 and 2.4 us.
+
+Wake on streams that hold their level across release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rows wake_held_after_edge and wake_held_at_boundary read 290 and 245 us at
+every corner in the CI run of commit 0f6c8e4, every block extracted, and the
+rise stream is the one that loses bit 1 at each corner, while the fall stream
+wakes at 190 and 145 us. The section on decoding shows that
+the boundary case is out of reach for any receiver that starts at en, so the
+attempts aim at the case after a mid-bit edge, where the edge comes during
+settle. The receiver must then remember that edge through release. Each
+attempt was run on scratch copies of the extracted chain deck of commit
+c49f7b8, with ideal parts (an ngspice switch, a resistor, a behavioural gate
+signal) where the text says so.
+
+1. A weak fast-settle switch: the transmission gate replaced by an ideal
+   30, 100 or 300 Mohm path closed by settle, so that an envelope edge kicks
+   vamp by the full gain and the comparator's hysteresis keeps its direction.
+   The power-up transient then drains through that path. At 30 Mohm vamp sat
+   480 mV above vmid 10 us before release and swung back after release, so
+   the rise stream still woke at 290 us at tt, and at 100 and 300 Mohm no bit
+   decoded.
+2. Two stages: the transmission gate closed for the first 30 us after en,
+   then an ideal 10, 30 or 100 Mohm path until release, with the resets of
+   the pseudo-resistor's middle and centre nodes moved to the first stage.
+   The edge 5 us before release kicked vamp by 40 to 110 mV and dout followed,
+   but at 10 and 30 Mohm the kick decayed before release and the release step
+   took vamp 6 to 37 mV the other way. At 100 Mohm dout held through release,
+   and then the end of the release boost, 55 us after release, pulled vamp
+   15 mV low for 3 us inside bit 1's first window. The rise stream woke at
+   290 us at tt in every case.
+3. As the second at 100 Mohm with the release boost removed: 190 us in both
+   polarities at tt, ss_cold, ss_hot and ff_hot. The chain's phases that were
+   run with it (0, 0.5 and 99.5 us at tt, the rise stream at 99.5 us and the
+   fall stream at 80 us at the other corners) woke as before, with the
+   slowest dout edge at 5.29 us, but the centre of the levels read -22.3 mV at
+   ss_cold (fall stream, phase 80 us) against the 20 mV of the centre row, and
+   the boundary case still woke at 245 us at tt. No part of the kit gives a compact
+   100 Mohm. The pseudo-resistor itself, fed 200 or 500 nA over the last 20 us
+   of settle in place of that path, woke at 290 us: at 500 nA it held the kick
+   (vamp 153 mV above vmid at release) but its gate bias recovered slowly once
+   the boost ended, so it conducted strongly for about 1 us and took vamp back
+   to 10 mV below vmid.
+
+What is left: the case after a mid-bit edge needs a second settle stage with a
+timer, a weak path that keeps its resistance through release, and a release
+boost that ends without a step on vamp, all drawn. It would shorten the span
+of lost bits from 60 to about 40 us of release positions. The boundary case
+stays out of reach with release 50 us after en.

@@ -302,3 +302,10 @@ unless the line says otherwise.
        53 to 61 us after release. ipr is 13 nA, with the high-pass corner at
        ff_hot held under 3 kHz.
      - row hp_corner; the delay rows over the samples at ss_hot
+   * - R34
+     - Release just after a mid-bit edge, or at a boundary, before a
+       different bit: dout keeps its settle state and that bit is lost (wake
+       290, 245 us).
+     - serious
+     - Not mended; out of reach at the boundary.
+     - rows wake_held_after_edge, wake_held_at_boundary

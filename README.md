@@ -37,13 +37,14 @@ window, and pass with it when 8 to 12 edges were counted (the stimulus gives
 ## Results
 
 The tables are spec/table.md of the sign-off runs of `.ci/run` on a clean
-clone of commit c8840fb (2026-12-24), which ended `SIGNOFF PASS` on the five
-block configurations and `SIGNOFF OPEN` on signoff/demod.toml in 27.9
-minutes of wall time and 197.8 CPU minutes on 8 cores, with the machine
-otherwise idle. A second clean run on main at commit 80cca23, which changes
-only documents, gave the same tables in 28.3 minutes and 194.2 CPU minutes. OPEN means that every item that failed stands in
+clone of commit 0f6c8e4 (2026-12-25), which ended `SIGNOFF PASS` on the five
+block configurations and `SIGNOFF OPEN` on signoff/demod.toml in 29.5
+minutes of wall time and 205.8 CPU minutes on 8 cores, with the machine
+otherwise idle. Every row that the run of commit c8840fb also had reads the
+same as there. OPEN means that every item that failed stands in
 signoff/pending: here the settling after a supply ramp at ss_cold and ss_hot,
-and the centre of the levels on one mismatch sample at tt. This is not a
+the centre of the levels on one mismatch sample at tt, and the wake on the
+two streams whose envelope holds its level across release. This is not a
 sign-off; only `SIGNOFF PASS` is. In every transistor run each of the five
 analog blocks is its extracted layout (Magic, capacitance only, fingers
 merged), and the kit's buffers that drive en, settle and test_en come from the
@@ -54,11 +55,14 @@ demod_ctrl around that model. The model's SNR takes the noise that reaches the
 comparator's decision, from 10 Hz to 442 kHz at tt, and not the 1 to 50 kHz of
 the noise row. The reset row is an Icarus run and the slack and violation rows
 come from the OpenROAD flow. "Worst" is the worst corner or sample. The
-stretch row on the wake is missed and gates nothing. The rows from
-rx_current_budget to decode_ask20 are the project's own, from its design
-review: the steady receive current against the specification's budget of
-1.25 uA at tt and 2.5 uA at every corner, the centre of vamp's two levels
-within 20 mV of vmid at 2% ASK, and a 20% ASK case in both polarities.
+stretch row on the wake is missed and gates nothing. The rows after the
+flow's hold slacks are the project's own: the mismatch samples at ss_hot, the
+comparator's hysteresis, the high-pass corner, the settling to 0.2%, the wake
+on two streams whose envelope holds its level across release, the wake over
+the samples at tt, the steady receive current against the specification's
+budget of 1.25 uA at tt and 2.5 uA at every corner, the centre of vamp's two
+levels within 20 mV of vmid at 2% ASK, a 20% ASK case in both polarities and
+the delay from envelope edge to dout edge.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -83,21 +87,23 @@ within 20 mV of vmid at 2% ASK, and a 20% ASK case in both polarities.
 | Setup slack, fast corner, 5% derate | at least 0 | 7998.7 | ns | tt | 7998.7 | 7998.7 | met |
 | Hold slack, slow corner, 5% derate | at least 0 | 0.5223 | ns | tt | 0.5223 | 0.5223 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.1882 | ns | tt | 0.1882 | 0.1882 | met |
+| First correct bit decided after enable, with mismatch of the amplifier and comparator, slow, 85 C | at most 200 | 194.5 | us | ss_hot sample 1 | 194.5 | 194.5 | met |
+| Centre of vamp's two levels against vmid at 2% ASK, with mismatch, slow, 85 C | at least -20, at most 20 | -18.81 | mV | ss_hot sample 6 | -18.81 | 5.373 | met |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 4.462 | us | ss_hot sample 6 | 3.11 | 4.462 | met |
 | Comparator hysteresis, the plan's 10 mV within a half either way | at least 5, at most 15 | 7.4718 | mV | ff_hot | 7.4718 | 9.9962 | met |
 | Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.7995 | kHz | ff_hot | 1.6251 | 2.7995 | met |
 | Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 46.003 | us | ss_hot | 34.341 | 46.003 | met |
 | Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 61.043 | us | ss_hot | 45.641 | 61.043 | missed |
+| First correct bit decided after enable, release 5 us after a mid-bit edge and the next bit different, both polarities | at most 200 | 290 | us | tt | 290 | 290 | missed |
+| First correct bit decided after enable, release at a boundary between two different bits, both polarities | at most 200 | 245 | us | tt | 245 | 245 | missed |
 | First correct bit decided after enable, with mismatch of the amplifier and comparator | at most 200 | 194.5 | us | tt sample 1 | 194.5 | 194.5 | met |
-| First correct bit decided after enable, with mismatch of the amplifier and comparator, slow, 85 C | at most 200 | 194.5 | us | ss_hot sample 1 | 194.5 | 194.5 | met |
 | Steady receive current from vdd against the specification's current budget | at most 1.25 | 1.1846 | uA | tt | 1.1846 | 1.1846 | met |
 | Steady receive current from vdd at every corner | at most 2.5 | 1.5282 | uA | ff_hot | 0.98393 | 1.5282 | met |
 | Centre of vamp's two levels against vmid at 2% ASK | at least -20, at most 20 | -18.39 | mV | ss_cold | -18.39 | -0.6416 | met |
 | Centre of vamp's two levels against vmid at 2% ASK, with mismatch | at least -20, at most 20 | -20.51 | mV | tt sample 6 | -20.51 | 5.3 | missed |
-| Centre of vamp's two levels against vmid at 2% ASK, with mismatch, slow, 85 C | at least -20, at most 20 | -18.81 | mV | ss_hot sample 6 | -18.81 | 5.373 | met |
 | Injection-driven chain at 20% ASK, both polarities: errors in the four payload bits | at least 0, at most 0 | 0 | bits | tt | 0 | 0 | met |
 | Worst delay from an envelope edge after release to the dout edge | at most 8 | 3.912 | us | ss_hot | 2.12 | 3.912 | met |
 | Worst delay from an envelope edge after release to the dout edge, with mismatch | at most 8 | 3.328 | us | tt sample 6 | 2.272 | 3.328 | met |
-| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 4.462 | us | ss_hot sample 6 | 3.11 | 4.462 | met |
 
 Each drawn block alone (signoff/bbamp.toml, envdet.toml, inject.toml,
 comparator.toml and bias.toml, each SIGNOFF PASS in the same run: DRC with zero
@@ -121,7 +127,10 @@ their two faults change the schematic and the layout script alike and rebuild
 the block's extracted netlist, since a schematic changed alone no longer
 matches the layout that the benches simulate.
 
-signoff/pending, which `make check` prints at its end, lists the
+signoff/pending, which `make check` prints at its end, lists the wake on
+the streams whose envelope holds across release the level of a changed bit
+(290 and 245 us at every corner, one bit late, and out of reach for the
+boundary case whatever the circuit, as the design notes show), the
 start-up after a supply ramp, which on the extracted receiver settles in 57.0
 and 61.0 us at ss_cold and ss_hot against the 50 us limit (three attempts in
 the design notes), the centre of the levels at -20.51 mV on mismatch sample 6
@@ -153,7 +162,8 @@ resistor array along the bottom.
 ![Chain at typical](doc/chain_tt.png)
 
 The plot shows the tt chain case with the rising preamble and a mid-bit edge
-0.5 us before release, from the same run, with the amplifier extracted (made
+0.5 us before release, from the CI run of commit c8840fb, whose figures the
+run above repeats, with every block extracted (made
 by `python3 -m achtag.plot` from that run's trace, as `make plots` does after
 `make chain`).
 
