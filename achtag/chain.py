@@ -251,6 +251,20 @@ def bench_setting(bench):
     return header, netlist, folder, vdd
 
 
+def decided_bits(result):
+    """Each decided bit's index, and whether it counts, for the bench's comment lines."""
+    return " ".join(f"{bit.index}:{'ok' if bit.counts else 'x'}" for bit in result.bits)
+
+
+def print_wake(figure, wakes):
+    """The worst of the wakes under the figure's name, or the longest run from en when none woke."""
+    wake = worst(wakes)
+    if wake == float("inf"):
+        print(f"# no case woke: {figure} is printed as the longest run from en")
+        wake = LONGEST_RUN_US
+    print(f"{figure} = {wake:.2f}")
+
+
 def main():
     header, netlist, folder, vdd = bench_setting("chain")
 
@@ -279,21 +293,14 @@ def main():
         outcomes = {case: job.result() for case, job in jobs.items()}
         held_outcomes = {case: job.result() for case, job in held_jobs.items()}
 
-    held_wakes = {phase: [] for phase in HELD_PHASES_US}
+    held_wakes = {phase: [] for _, phase in held}
     for (name, phase), (result, _, release_us, delays) in held_outcomes.items():
-        decided = " ".join(f"{bit.index}:{'ok' if bit.counts else 'x'}" for bit in result.bits)
         slowest = max(delays, key=lambda item: item[1])
         print(f"# {name}, {phase} (phase {HELD_PHASES_US[phase]:g} us): release {release_us:.2f} us, "
-              f"bits {decided}, wake {result.wake_us:.1f} us, slowest dout edge {slowest[1]:.2f} us")
+              f"bits {decided_bits(result)}, wake {result.wake_us:.1f} us, slowest dout edge {slowest[1]:.2f} us")
         held_wakes[phase].append(result.wake_us)
     for phase, values in held_wakes.items():
-        if not values:
-            continue
-        wake = worst(values)
-        if wake == float("inf"):
-            print(f"# no {phase} case woke: wake_{phase}_us is printed as the longest run from en")
-            wake = LONGEST_RUN_US
-        print(f"wake_{phase}_us = {wake:.2f}")
+        print_wake(f"wake_{phase}_us", values)
 
     wakes = []
     for (name, phase, suffix), (result, analog, release_us, delays) in outcomes.items():
@@ -306,10 +313,9 @@ def main():
                 print(f"{figure.removesuffix('_mv')}_{suffix}_mv = {value:.4g}")
             print(f"delay_{suffix}_us = {slowest[1]:.3f}")
             continue
-        decided = " ".join(f"{bit.index}:{'ok' if bit.counts else 'x'}" for bit in result.bits)
         slowest = max(delays, key=lambda item: item[1])
         print(f"# {name}, {phase} (phase {PHASES_US[phase]:g} us): release {release_us:.2f} us, "
-              f"bits {decided}, wake {result.wake_us:.1f} us")
+              f"bits {decided_bits(result)}, wake {result.wake_us:.1f} us")
         print(f"# {name}, {phase}: slowest dout edge {slowest[1]:.2f} us after the "
               f"{'rising' if slowest[2] else 'falling'} envelope edge at {slowest[0]:.1f} us")
         print(f"bit_errors = {result.bit_errors}")
@@ -318,11 +324,7 @@ def main():
         print(f"delay_us = {slowest[1]:.3f}")
         wakes.append(result.wake_us)
 
-    worst_wake = worst(wakes)
-    if worst_wake == float("inf"):
-        print("# no case woke: wake_us is printed as the longest run from en")
-        worst_wake = LONGEST_RUN_US
-    print(f"wake_us = {worst_wake:.2f}")
+    print_wake("wake_us", wakes)
 
 
 if __name__ == "__main__":
