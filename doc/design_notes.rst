@@ -1376,6 +1376,18 @@ over the ss_hot samples. model_match reads -0.369 dB and the model's SNR at
 CPU time
 ~~~~~~~~
 
+The whole of `.ci/run` on a clean clone of commit b32e4d4, which only
+restructures the chain's printing against 0f6c8e4, took 29.6 minutes of wall
+time and 207.4 CPU minutes (12349 s of user and 96 s of system time) alone on
+the 8-core machine with an empty HOME, ended SIGNOFF OPEN with every failed
+item in signoff/pending, and gave the same results table as the run below.
+signoff/demod.toml's rows took 27.7 minutes and its faults 26 s. The chain's
+carrier stage took 385, 437, 518 and 389 s at tt, ss_cold, ss_hot and ff_hot,
+read from the times at which signoff wrote its power-up deck and ngspice
+finished the carrier log, one ngspice thread each on a busy machine. A run of
+commit 2ce7152, which changes only documents against 0f6c8e4, took 28.5
+minutes and 196.9 CPU minutes with the same table.
+
 The whole of `.ci/run` on a clean clone of commit 0f6c8e4, every block
 extracted, with the four cases of the held streams at each corner, took 29.5
 minutes of wall time and 205.8 CPU minutes (12253 s of user and 96 s of system

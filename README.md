@@ -37,11 +37,11 @@ window, and pass with it when 8 to 12 edges were counted (the stimulus gives
 ## Results
 
 The tables are spec/table.md of the sign-off runs of `.ci/run` on a clean
-clone of commit 0f6c8e4 (2026-12-25), which ended `SIGNOFF PASS` on the five
-block configurations and `SIGNOFF OPEN` on signoff/demod.toml in 29.5
-minutes of wall time and 205.8 CPU minutes on 8 cores, with the machine
-otherwise idle. Every row that the run of commit c8840fb also had reads the
-same as there. OPEN means that every item that failed stands in
+clone of commit b32e4d4 (2026-12-25), which ended `SIGNOFF PASS` on the five
+block configurations and `SIGNOFF OPEN` on signoff/demod.toml in 29.6
+minutes of wall time and 207.4 CPU minutes on 8 cores, with the machine
+otherwise idle. The run of commit 0f6c8e4 gave the same tables, and every row
+that the run of commit c8840fb also had reads the same as there. OPEN means that every item that failed stands in
 signoff/pending: here the settling after a supply ramp at ss_cold and ss_hot,
 the centre of the levels on one mismatch sample at tt, and the wake on the
 two streams whose envelope holds its level across release. This is not a
