@@ -47,7 +47,7 @@ clean:
 	rm -rf $(BUILD)
 
 .PHONY: check
-check: test signoff
+check: test rules signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
@@ -150,6 +150,12 @@ $(BUILD)/pex/ota.spice $(BUILD)/pex/bbamp_network.spice &: $(BUILD)/layout/ota.g
 $(BUILD)/pex/%.spice: $(BUILD)/layout/%.gds ip/%.spice layout/fingers.py
 	signoff extract -D extracted= signoff/$*.toml $*
 	$(PYTHON) layout/fingers.py $(BUILD)/extracted/$*.spice $@
+
+# the space beside wide metal (M1.f to M5.f) and the reach of substrate ties (LU.b), as the
+# kit's rule text states them, on every drawn cell; signoff's drc passed cells that broke them
+.PHONY: rules
+rules: layout
+	$(PYTHON) layout/rules.py $(foreach cell,ota bbamp_network $(BLOCKS),$(BUILD)/layout/$(cell).gds $(cell))
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot.py $(BUILD)/layout/bbamp.gds doc/bbamp_layout.png

@@ -278,7 +278,10 @@ filter row and vg. vg and
 vfilter (inn and inp of the OTA) run between vss shield tracks.
 
 signoff/bbamp.toml holds the drawn cells to DRC, LVS, extraction with
-capacitance and the noise row on the amplifier alone. Magic writes every
+capacitance and the noise row on the amplifier alone, and `make rules` holds
+them, with the other drawn blocks, to the space beside wide metal (M1.f to
+M5.f) and the reach of substrate ties (LU.b) as the kit's rule text states
+them, which signoff's drc does not flag (signoff/pending). Magic writes every
 finger of a PCell as a device of its own (163 in the OTA, 149 in the network),
 which made the chain three times slower to simulate than the schematic, so the
 benches take Magic's netlist with the fingers of each device merged back into
@@ -1603,8 +1606,17 @@ and the fix that the design now carries.
        derive from wide wells, leaving slivers under 1 um.
      - N-taps drawn as active, contacts and metal1 only.
    * - Latch-up spacing (LU.a, LU.b)
-     - Long device rows without taps.
-     - A tap at least every 18 um of a row.
+     - Long device rows without taps, and in the network seven sink nmos
+       over 40 um long (l = 20 um, two fingers), whose middle lies over
+       20 um from the taps at their ends.
+     - A tap at least every 18 um of a row, and a tap in the channel
+       beside the middle of any nmos longer than 36 um.
+   * - Space beside wide metal5 (M5.f)
+     - The network's two filter plates were joined only along their foot,
+       which left a 0.3 um slot between them; envdet's cc plate (x) lay
+       0.5 um from cg1's (vss). Plates over 10 um wide need 0.6 um.
+     - The filter plates are joined over their full height; cc sits
+       0.7 um from cg1.
    * - vout shorted to vss in the first layout
      - The load capacitor's via island merged into the vss plate.
      - The plates join along the bottom only, with a longer tongue.

@@ -14,6 +14,7 @@ STUB = 0.6      # pitch of the vertical metal3 stubs
 TRACK = 1.6     # pitch of the metal4 tracks; wide spaces keep the coupling between nets low
 SPINE = 1.6     # pitch of the metal3 spines right of the rows
 GAP = 0.6       # between slots in a row
+REACH = 18.0    # furthest from a tap that a row leaves any active; the kit allows 20 um (LU.a, LU.b)
 WELL_GAP = 2.0  # between slots on nwells of different nets
 
 
@@ -142,7 +143,8 @@ class Sheet:
         self.starts = {}
 
     def row(self, devices, taps=True, hang=False, start=0.0):
-        """Adds a row, with a tap at each end and wherever a device would lie over 18 um from one."""
+        """Adds a row, with a tap at each end and wherever a device would lie over REACH from one.
+        An nmos longer than twice REACH also gets a tap at its middle, drawn by place."""
         if hang:
             self.hung.add(len(self.rows))
         self.starts[len(self.rows)] = start
@@ -159,7 +161,7 @@ class Sheet:
                 well = device.well
                 tapped.append(ntap(well))
                 run = 0.0
-            elif run + device.width > 18:
+            elif run + device.width > REACH:
                 tapped.append(ntap(well) if device.kind == "pmos" else ptap())
                 run = 0.0
             elif not tapped and device.kind != "pmos":
@@ -169,13 +171,18 @@ class Sheet:
         tapped.append(ntap(well) if devices[-1].kind == "pmos" else ptap())
         self.rows.append(tapped)
 
-    def place(self, devices, x, y):
-        """Draws a row with its lowest edge at y; returns its stub points and its top edge."""
+    def place(self, devices, x, y, below=False):
+        """Draws a row with its lowest edge at y; returns its stub points and its top edge.
+
+        The middle of an nmos longer than twice REACH is out of reach of the taps at its ends,
+        so a tap at its middle sits in the channel: above the row, or below it for a hung row.
+        """
         low = min(d.extent()[0] for d in devices)
         high = max(d.extent()[1] for d in devices)
         origin = y - low
         points = []
         wells = []
+        middles = []
         previous = None
         for device in devices:
             if previous is not None:
@@ -184,8 +191,15 @@ class Sheet:
             if device.well:
                 wells.append((device.well, x, x + device.width, origin + device.bbox.bottom / 1000,
                               origin + device.bbox.top / 1000))
+            if device.kind == "nmos" and device.width > 2 * REACH:
+                middles.append(x + device.width / 2)
             x += device.width
             previous = device
+        for middle in middles:
+            tap = ptap()
+            # 0.3 um clear of the row's poly pads and metal1 bars
+            tap_y = origin + low - 0.3 - tap.bbox.top / 1000 if below else origin + high + 0.3 - tap.bbox.bottom / 1000
+            points += tap.draw(self.cell, middle - tap.bbox.width() / 2000, tap_y)
         self.nwells(wells)
         self.right = max(self.right, x)
         return points, origin + high
@@ -241,7 +255,7 @@ class Sheet:
                 layout_rows.append((points, tracks))
                 continue
 
-            hung_points, top = self.place(hung, x0 + self.starts[index + 1], y)
+            hung_points, top = self.place(hung, x0 + self.starts[index + 1], y, below=True)
             for net, px, py in hung_points:
                 ty = tracks[net] if net in shared else hung_tracks[net]
                 box(cell, "m3", px - 0.1, ty - 0.15, px + 0.1, py)
@@ -574,8 +588,13 @@ def network():
     place(sheet.cell, filter_cap, 3.0, big_y)
     place(sheet.cell, filter_cap, 3.0 + 38.0, big_y)
     plate_right = 3.0 + 38.0 + 36.5 + 3.0
-    # a strip of m5 joins the two bottom plates and carries the vss via
+    # a strip of m5 joins the two bottom plates and carries the vss via; the plates are also
+    # joined over their full height, since a slot between two plates wider than 10 um needs
+    # 0.6 um (M5.f) and this one would be 0.3 um
     box(sheet.cell, "m5", 2.4, big_y - 0.6, plate_right, big_y + 11.2)
+    bottom_plate = shapes(filter_cap, LAYERS["m5"])[0]
+    box(sheet.cell, "m5", 3.0 + bottom_plate[2] - 0.1, big_y + bottom_plate[1],
+        41.0 + bottom_plate[0] + 0.1, big_y + bottom_plate[3])
     filter_plate = shapes(filter_cap, LAYERS["tm1"])[0]
     box(sheet.cell, "tm1", 3.0 + filter_plate[2] - 0.1, big_y + filter_plate[1],
         41.0 + filter_plate[0] + 0.1, big_y + filter_plate[3])

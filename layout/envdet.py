@@ -208,7 +208,9 @@ def envdet():
     # caps: co and cg1 on one vss plate, cc and cb on one x plate
     co = cap(cell, 11, 1.5)
     cg1 = cap(cell, 18, 13.7)
-    cc = cap(cell, 30, 33.4)
+    # cc's x bottom plate lies 0.7 um from cg1's vss one: two plates over 10 um wide side by
+    # side need 0.6 um (M5.f)
+    cc = cap(cell, 30, 33.6)
     cb = cap(cell, 18, 64.6)
     box(cell, "m5", 12.9, PLATE - 0.6, 13.3, PLATE + 11.6)
     box(cell, "m5", 63.8, PLATE - 0.6, 64.8, PLATE + 18.6)

@@ -207,13 +207,22 @@ The test command, which CI runs through `.ci/run`, is:
 make check
 ```
 
-It builds everything, runs the pytest tests of the measurement code and then
-`signoff run` whole on signoff/bbamp.toml (DRC, LVS, extraction and the noise
+It builds everything, runs the pytest tests of the measurement code, then
+`make rules` and then `signoff run` whole on signoff/bbamp.toml (DRC, LVS, extraction and the noise
 row of the drawn amplifier), on signoff/envdet.toml, inject.toml,
 comparator.toml and bias.toml (DRC, LVS, extraction, a planted layout fault
 and one row on the block alone at tt and two extremes each) and on
 signoff/demod.toml (every row of the receiver at every corner, on the
 extracted blocks).
+
+`make rules` (layout/rules.py) measures two of the kit's layout rules as the
+kit's rule text states them on the six drawn cells: the space of 0.6 um beside
+metal wider than 10 um over a run of more than 10 um, slots inside one shape
+included (M1.f to M5.f), and the reach of 20 um from any part of N+ active
+outside nwell to a substrate tie (LU.b). It prints each marker's centre and
+fails on any. signoff's drc, which runs the kit's KLayout deck, passed cells
+that broke both (the bbamp_network and envdet of commit 493abf1), so this own
+check stands in for those two rules (signoff/pending, tool-drc-wide-space-reach).
 
 Runs too long for CI are make targets, and their results are recorded in
 doc/design_notes.rst:
@@ -234,7 +243,7 @@ doc/design_notes.rst:
 | folder | contents |
 |---|---|
 | ip/ | the blocks, one SPICE subcircuit each, the amplifier parent bbamp and the top demod |
-| layout/ | one klayout.db script for each drawn block, their shared kit module, the picture script and the finger merge |
+| layout/ | one klayout.db script for each drawn block, their shared kit module, the picture script, the finger merge and the check of two layout rules |
 | benches/ | ngspice decks of the benches |
 | rtl/ | demod_ctrl and its d_cosim wrapper |
 | tb/ | the Icarus reset test of demod_ctrl |
