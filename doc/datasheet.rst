@@ -150,11 +150,12 @@ OTA input pair, the Cg/Cf ratio and the comparator at tt and at ss_hot. Typical
 is tt. Transistor figures simulate every analog block from its extracted
 layout (Magic, capacitance only, fingers merged). Model figures come from
 the Verilog-A model with parameters from transistor benches at tt in the same
-run. Every figure is from the CI run of commit 0f6c8e4 (``.ci/run``, which
+run. Every figure is from the CI run of commit 92347ba (``.ci/run``, which
 calls ``signoff run`` on signoff/bbamp.toml, the four other block
-configurations and signoff/demod.toml), whose figures on every row that the
-run of commit c8840fb also had are the same as there. Rows
-marked goal are stretch goals and not guaranteed.
+configurations and signoff/demod.toml). The run of commit 0f6c8e4, before the
+layout changes of 92347ba, read every figure within 0.2%, or within 0.22 mV
+on the centres and offsets. Rows marked goal are stretch goals and not
+guaranteed.
 
 .. list-table::
    :header-rows: 1
@@ -190,23 +191,23 @@ marked goal are stretch goals and not guaranteed.
      - at most 2.5
    * - Centre of vamp's levels against vmid, 2% ASK
      - every corner, ten cases
-     - -18.39
-     - -12.13 to -2.54
+     - -18.36
+     - -12.12 to -2.535
      - -0.64
      - mV
      - -20 to 20
    * - Centre of vamp's levels with mismatch
      - tt, 8 samples
-     - -20.51
+     - -20.46
      - -
-     - 5.30
+     - 5.27
      - mV
      - -20 to 20, missed on sample 6
    * - Centre of vamp's levels with mismatch
      - ss, 1.08 V, 85 C, 8 samples
-     - -18.81
+     - -18.71
      - -
-     - 5.37
+     - 5.34
      - mV
      - -20 to 20
    * - Payload bit errors at 20% ASK
@@ -295,8 +296,8 @@ marked goal are stretch goals and not guaranteed.
      - at most 60
    * - Amplifier phase margin, amplifying
      - every corner
-     - 82.96
-     - 82.96
+     - 82.94
+     - 82.94
      - 91.03
      - deg
      - at least 45
@@ -366,7 +367,7 @@ marked goal are stretch goals and not guaranteed.
    * - Model SNR at the comparator, 0.6% ASK
      - tt, -28 dBm, noise from 10 Hz to 442 kHz
      - -
-     - 21.02
+     - 21.01
      - -
      - dB
      - at least 11 (goal)
@@ -394,18 +395,18 @@ are printed by the same benches beside the rows and carry no limit.
      - greatest
      - unit
    * - Carrier at rf, -28 dBm
-     - 103.6
-     - 105.4
-     - 105.5
+     - 103.5
+     - 105.2
+     - 105.3
      - mV
    * - Envelope DC level at venv
-     - 54.12
-     - 70.33
-     - 90.37
+     - 54.04
+     - 70.23
+     - 90.25
      - mV
    * - Envelope 2% ASK step
-     - 3.65
-     - 4.37
+     - 3.64
+     - 4.365
      - 4.93
      - mV
    * - Envelope time constant
@@ -424,13 +425,13 @@ are printed by the same benches beside the rows and carry no limit.
      - 114.8
      - kHz
    * - vamp swing, 2% ASK
-     - 119.4
-     - 157.7 to 158.9
-     - 182.8
+     - 119.3
+     - 157.5 to 158.7
+     - 182.6
      - mV
    * - Centre of vamp's levels against vmid, 2% ASK
-     - -18.39
-     - -12.13 to -2.54
+     - -18.36
+     - -12.12 to -2.535
      - -0.64
      - mV
    * - Comparator offset (no mismatch)
@@ -455,8 +456,8 @@ are printed by the same benches beside the rows and carry no limit.
      - pC
    * - Centre of vamp's levels against vmid, 20% ASK
      - -188.0
-     - -143.3 to 56.3
-     - 81.8
+     - -143.3 to 56.1
+     - 81.85
      - mV
 
 Typical curves
@@ -467,7 +468,7 @@ Typical curves
    Chain at tt with every block extracted: venv, vamp against vmid and
    dout, rising preamble with a mid-bit edge 0.5 us before release
    (``python3 -m achtag.plot chain`` on that case's trace from the CI run of
-   commit c8840fb, as ``make plots`` does after ``make chain``).
+   commit 92347ba, as ``make plots`` does after ``make chain``).
 
 .. figure:: amp_curves.png
 
@@ -583,11 +584,10 @@ Known limitations
 Source of the figures
 ---------------------
 
-The electrical characteristics come from the CI run of commit 0f6c8e4 on a
-clean clone (2026-12-25, ``SIGNOFF PASS`` on the five block configurations and
-``SIGNOFF OPEN`` on signoff/demod.toml, whose failed items all stand in
-signoff/pending), and the chain plot from the CI run of commit c8840fb, whose
-figures that run repeats, both with every block extracted. The
+The electrical characteristics and the chain plot come from the CI run of
+commit 92347ba on a clean clone (2026-12-26, ``SIGNOFF PASS`` on the five
+block configurations and ``SIGNOFF OPEN`` on signoff/demod.toml, whose failed
+items all stand in signoff/pending), with every block extracted. The
 amplifier curves come from benches/amp_curves.sp at tt on the circuits of
 commit 247a44f (the commands of ``make plots``), with the other blocks on
 their schematics, and the SNR and bit error rate record from ``python3 -m

@@ -1177,11 +1177,16 @@ noise, and the equation does not apply there.
 Bench figures
 -------------
 
-The figures below are from `.ci/run` on a clean clone of commit 0f6c8e4
-(`signoff run signoff/demod.toml`, 2026-12-25), with every analog block
-extracted; the run of commit c8840fb gave the same figures on every line but
-the two wakes of the held streams, which it did not run. The chain prints one
-set of analog figures for each of its ten cases at 2% ASK and two at 20% ASK,
+The figures below are from `.ci/run` on a clean clone of commit 92347ba
+(`signoff run signoff/demod.toml`, 2026-12-26), with every analog block
+extracted. The run of commit 0f6c8e4, before the layout changes of 92347ba
+(bbamp_network's filter plates joined over their full height, taps beside the
+middles of its long sink nmos, and envdet's cc 0.2 um further from cg1), read
+rf, venv, its step and the swing up to 0.2% higher, the offsets within
+0.22 mV, the delays within 0.003 us, and the same on every other line but
+loop.pm_amplify_deg (82.96), loop.lp_khz (79.78 and 71.2 at ss_cold and
+ss_hot) and idd.pd_na (5.286 at ss_hot). The chain prints one set of analog
+figures for each of its ten cases at 2% ASK and two at 20% ASK,
 and the table gives their range. The four cases of the held streams print only
 their wakes. amp_noise runs at ss_hot only, where its row applies, so
 the other cells are empty.
@@ -1195,20 +1200,20 @@ the other cells are empty.
      - ss_hot
      - ff_hot
    * - chain.rf_peak_mv
-     - 105.4
-     - 103.6
-     - 104.8
-     - 105.5
+     - 105.2
+     - 103.5
+     - 104.6
+     - 105.3
    * - chain.venv_dc_mv
-     - 70.33
-     - 90.37
-     - 69.91
-     - 54.12
+     - 70.23
+     - 90.25
+     - 69.81
+     - 54.04
    * - chain.venv_step_mv
-     - 4.37
-     - 4.932
-     - 4.628
-     - 3.648
+     - 4.365
+     - 4.927
+     - 4.622
+     - 3.643
    * - chain.env_tau_us
      - 0.4241
      - 0.3972
@@ -1235,47 +1240,47 @@ the other cells are empty.
      - 245
      - 245
    * - chain.delay_us
-     - 2.621 to 2.936
-     - 2.997 to 3.64
+     - 2.622 to 2.937
+     - 2.998 to 3.639
      - 3.485 to 3.912
-     - 2.12 to 2.305
+     - 2.12 to 2.306
    * - chain.swing_mv
-     - 157.7 to 158.9
-     - 181.2 to 182.8
-     - 170.2 to 171.8
-     - 119.4 to 120.2
+     - 157.5 to 158.7
+     - 181 to 182.6
+     - 170 to 171.5
+     - 119.3 to 120.1
    * - chain.release_offset_mv
-     - -103.9 to 99.64
-     - -109.4 to 105.2
-     - -87.03 to 91.13
-     - -92.99 to 86.99
+     - -103.7 to 99.53
+     - -109.3 to 105.1
+     - -86.91 to 91.01
+     - -92.88 to 86.88
    * - chain.bit1_offset_mv
-     - -16.58 to 4.051
-     - -33.89 to 2.906
-     - -17.47 to 8.467
-     - -13.17 to 1.423
+     - -16.58 to 4.079
+     - -33.83 to 2.902
+     - -17.44 to 8.453
+     - -13.14 to 1.42
    * - chain.dc_offset_mv
-     - -12.13 to -2.54
-     - -18.39 to -8.206
-     - -10.24 to -0.6416
-     - -7.196 to -3.477
+     - -12.12 to -2.535
+     - -18.36 to -8.19
+     - -10.22 to -0.6376
+     - -7.184 to -3.475
    * - chain.bit_errors_ask20
      - 0
      - 0
      - 0
      - 0
    * - chain.dc_offset_ask20_mv
-     - -143.3 to 56.32
-     - -188 to 62.36
-     - 72.01 to 81.84
-     - 61.93 to 68.32
+     - -143.3 to 56.1
+     - -188 to 62.35
+     - 72.02 to 81.85
+     - 62.03 to 68.37
    * - chain.delay_ask20_us
-     - 4.489 to 4.627
-     - 5.44 to 5.773
-     - 3.588 to 6.055
-     - 2.001 to 2.166
+     - 4.486 to 4.627
+     - 5.439 to 5.772
+     - 3.585 to 6.054
+     - 2 to 2.166
    * - loop.pm_amplify_deg
-     - 82.96
+     - 82.94
      - 91.03
      - 86.52
      - 86.71
@@ -1296,8 +1301,8 @@ the other cells are empty.
      - 2.8
    * - loop.lp_khz
      - 103.6
-     - 79.78
-     - 71.2
+     - 79.74
+     - 71.22
      - 114.8
    * - startup.enable_us
      - 12.9
@@ -1352,7 +1357,7 @@ the other cells are empty.
    * - idd.pd_na
      - 3.851
      - 2.433
-     - 5.286
+     - 5.287
      - 37.82
    * - idd.wake_pc
      - 307.4
@@ -1368,16 +1373,28 @@ the other cells are empty.
 The 2% step at venv is 3.6 to 4.9 mV and venv is 54 to 90 mV, 2 to 3% above
 the run with only the amplifier drawn (4.26 mV and 68.5 mV at tt there),
 since the doubler's extracted wiring and the drawn blocks' loads move the
-carrier at rf from 104.1 to 105.4 mV at tt. Over the eight mismatch samples
+carrier at rf from 104.1 to 105.2 mV at tt. Over the eight mismatch samples
 at tt and at ss_hot every payload bit decodes and the wake is 194.5 us. The
 worst delay over the samples is 3.33 us at tt and 4.46 us at ss_hot. The
-centre of the levels lies between -20.51 and 5.3 mV over the tt samples, past
-the 20 mV limit on sample 6 (signoff/pending), and between -18.81 and 5.37 mV
+centre of the levels lies between -20.46 and 5.27 mV over the tt samples, past
+the 20 mV limit on sample 6 (signoff/pending), and between -18.71 and 5.34 mV
 over the ss_hot samples. model_match reads -0.369 dB and the model's SNR at
 0.6% ASK 21.0 dB.
 
 CPU time
 ~~~~~~~~
+
+The whole of `.ci/run` on a clean clone of commit 92347ba, which redraws parts
+of bbamp_network and envdet and adds `make rules` (under 1 s), took 29.96
+minutes of wall time and 209.2 CPU minutes (12443 s of user and 107 s of
+system time) alone on the 8-core machine with an empty HOME, and ended
+SIGNOFF OPEN with every failed item in signoff/pending. signoff/demod.toml's
+rows took 27.9 minutes and its faults 31 s. The chain's carrier stage took
+369, 359, 371 and 316 s at tt, ss_cold, ss_hot and ff_hot, read the same way
+as below. The run ended 2 s inside the 30-minute budget. Runs of one circuit
+have spread from 25.7 minutes (commit 493abf1, documents only on top of
+b32e4d4, 177.4 CPU minutes) to 30.1 minutes, so the budget is not held with
+margin.
 
 The whole of `.ci/run` on a clean clone of commit b32e4d4, which only
 restructures the chain's printing against 0f6c8e4, took 29.6 minutes of wall
@@ -1606,9 +1623,9 @@ and the fix that the design now carries.
        derive from wide wells, leaving slivers under 1 um.
      - N-taps drawn as active, contacts and metal1 only.
    * - Latch-up spacing (LU.a, LU.b)
-     - Long device rows without taps, and in the network seven sink nmos
-       over 40 um long (l = 20 um, two fingers), whose middle lies over
-       20 um from the taps at their ends.
+     - Long device rows without taps; and the middles of seven of the
+       network's sink nmos over 40 um long (l = 20 um, two fingers) lay
+       over 20 um from every tap.
      - A tap at least every 18 um of a row, and a tap in the channel
        beside the middle of any nmos longer than 36 um.
    * - Space beside wide metal5 (M5.f)

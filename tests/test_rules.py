@@ -35,7 +35,7 @@ def centres(boxes):
     return sorted((round(b.center().x / 1000, 3), round(b.center().y / 1000, 3)) for b in boxes)
 
 
-# a metal1 pad so that cells with only metal5 or only active count as drawn
+# a metal1 pad, so that a cell drawn in metal5 alone still counts as drawn
 PAD = ((8, 0), (-10, -10, -9, -9))
 
 

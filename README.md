@@ -37,11 +37,13 @@ window, and pass with it when 8 to 12 edges were counted (the stimulus gives
 ## Results
 
 The tables are spec/table.md of the sign-off runs of `.ci/run` on a clean
-clone of commit b32e4d4 (2026-12-25), which ended `SIGNOFF PASS` on the five
-block configurations and `SIGNOFF OPEN` on signoff/demod.toml in 29.6
-minutes of wall time and 207.4 CPU minutes on 8 cores, with the machine
-otherwise idle. The run of commit 0f6c8e4 gave the same tables, and every row
-that the run of commit c8840fb also had reads the same as there. OPEN means that every item that failed stands in
+clone of commit 92347ba (2026-12-26), which ended `SIGNOFF PASS` on the five
+block configurations and `SIGNOFF OPEN` on signoff/demod.toml in 29.96
+minutes of wall time and 209.2 CPU minutes on 8 cores, with the machine
+otherwise idle. The run of commit b32e4d4, before the layout changes of
+92347ba (the space beside wide metal5 and the taps of long nmos), read ten
+rows of the receiver within 0.1 mV, 0.02 deg, 0.01 dB, 0.001 us or 0.001 nA
+of these, and every other row the same. OPEN means that every item that failed stands in
 signoff/pending: here the settling after a supply ramp at ss_cold and ss_hot,
 the centre of the levels on one mismatch sample at tt, and the wake on the
 two streams whose envelope holds its level across release. This is not a
@@ -71,15 +73,15 @@ the delay from envelope edge to dout edge.
 | First correct bit decided after enable | at most 200 | 194.5 | us | tt | 194.5 | 194.5 | met |
 | First correct bit decided after enable (stretch) | at most 100 | 194.5 | us | tt | 194.5 | 194.5 | missed (stretch) |
 | Receive current from vdd | at most 2.5 | 1.1846 | uA | tt | 1.1846 | 1.1846 | met |
-| Power-down current from vdd | at most 100 | 37.82 | nA | ff_hot | 37.82 | 37.82 | met |
+| Power-down current from vdd | at most 100 | 37.819 | nA | ff_hot | 37.819 | 37.819 | met |
 | Baseband amplifier input-referred noise, 1 to 50 kHz, estimate from .noise | at most 60 | 35.201 | uVrms | ss_hot | 35.201 | 35.201 | met |
-| Phase margin of the amplifier loop, amplifying | at least 45 | 82.96 | deg | tt | 82.96 | 91.032 | met |
+| Phase margin of the amplifier loop, amplifying | at least 45 | 82.94 | deg | tt | 82.94 | 91.033 | met |
 | Phase margin of the amplifier loop, fast-settle switch closed | at least 45 | 64.205 | deg | ss_cold | 64.205 | 70.308 | met |
 | Bias reference within 10% of its final current after enable | at most 50 | 16.108 | us | ss_hot | 12.903 | 16.108 | met |
 | Bias reference within 10% of its final current after the supply ramp | at most 50 | 25.568 | us | ss_hot | 22.117 | 25.568 | met |
 | Transfer from test pin to doubler output, nominal 1/3 (-9.54 dB) | at least -10.54, at most -8.54 | -9.6262 | dB | ff_hot | -9.6262 | -9.5479 | met |
 | Model against transistors: amplifier output amplitude for 2% ASK | at least -1.5, at most 1.5 | -0.369 | dB | tt | -0.369 | -0.369 | met |
-| Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 | 21.017 | dB | tt | 21.017 | 21.017 | met (stretch) |
+| Model: SNR at the detector for 0.6% ASK (stretch) | at least 11 | 21.009 | dB | tt | 21.009 | 21.009 | met (stretch) |
 | Self-checking logic bench around the model | at least 0, at most 0 | 0 | failures | tt | 0 | 0 | met |
 | Outputs unknown after reset, Icarus | at least 0, at most 0 | 0 | outputs | tt | 0 | 0 | met |
 | Routed self-test logic: router and antenna violations | at least 0, at most 0 | 0 | violations | tt | 0 | 0 | met |
@@ -88,22 +90,22 @@ the delay from envelope edge to dout edge.
 | Hold slack, slow corner, 5% derate | at least 0 | 0.5223 | ns | tt | 0.5223 | 0.5223 | met |
 | Hold slack, fast corner, 5% derate | at least 0 | 0.1882 | ns | tt | 0.1882 | 0.1882 | met |
 | First correct bit decided after enable, with mismatch of the amplifier and comparator, slow, 85 C | at most 200 | 194.5 | us | ss_hot sample 1 | 194.5 | 194.5 | met |
-| Centre of vamp's two levels against vmid at 2% ASK, with mismatch, slow, 85 C | at least -20, at most 20 | -18.81 | mV | ss_hot sample 6 | -18.81 | 5.373 | met |
-| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 4.462 | us | ss_hot sample 6 | 3.11 | 4.462 | met |
+| Centre of vamp's two levels against vmid at 2% ASK, with mismatch, slow, 85 C | at least -20, at most 20 | -18.71 | mV | ss_hot sample 6 | -18.71 | 5.344 | met |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch, slow, 85 C | at most 8 | 4.461 | us | ss_hot sample 6 | 3.111 | 4.461 | met |
 | Comparator hysteresis, the plan's 10 mV within a half either way | at least 5, at most 15 | 7.4718 | mV | ff_hot | 7.4718 | 9.9962 | met |
 | Amplifier high-pass corner, so that the output recentres after release | at least 0.8, at most 3 | 2.7995 | kHz | ff_hot | 1.6251 | 2.7995 | met |
-| Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 46.003 | us | ss_hot | 34.341 | 46.003 | met |
-| Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 61.043 | us | ss_hot | 45.641 | 61.043 | missed |
+| Bias, vref, vmid and the doubler bias within 0.2% of final after enable, test_en low | at most 50 | 46.003 | us | ss_hot | 34.342 | 46.003 | met |
+| Bias, vref, vmid and the doubler bias within 0.2% of final after the supply ramp, test_en low | at most 50 | 61.043 | us | ss_hot | 45.642 | 61.043 | missed |
 | First correct bit decided after enable, release 5 us after a mid-bit edge and the next bit different, both polarities | at most 200 | 290 | us | tt | 290 | 290 | missed |
 | First correct bit decided after enable, release at a boundary between two different bits, both polarities | at most 200 | 245 | us | tt | 245 | 245 | missed |
 | First correct bit decided after enable, with mismatch of the amplifier and comparator | at most 200 | 194.5 | us | tt sample 1 | 194.5 | 194.5 | met |
 | Steady receive current from vdd against the specification's current budget | at most 1.25 | 1.1846 | uA | tt | 1.1846 | 1.1846 | met |
 | Steady receive current from vdd at every corner | at most 2.5 | 1.5282 | uA | ff_hot | 0.98393 | 1.5282 | met |
-| Centre of vamp's two levels against vmid at 2% ASK | at least -20, at most 20 | -18.39 | mV | ss_cold | -18.39 | -0.6416 | met |
-| Centre of vamp's two levels against vmid at 2% ASK, with mismatch | at least -20, at most 20 | -20.51 | mV | tt sample 6 | -20.51 | 5.3 | missed |
+| Centre of vamp's two levels against vmid at 2% ASK | at least -20, at most 20 | -18.36 | mV | ss_cold | -18.36 | -0.6376 | met |
+| Centre of vamp's two levels against vmid at 2% ASK, with mismatch | at least -20, at most 20 | -20.46 | mV | tt sample 6 | -20.46 | 5.271 | missed |
 | Injection-driven chain at 20% ASK, both polarities: errors in the four payload bits | at least 0, at most 0 | 0 | bits | tt | 0 | 0 | met |
 | Worst delay from an envelope edge after release to the dout edge | at most 8 | 3.912 | us | ss_hot | 2.12 | 3.912 | met |
-| Worst delay from an envelope edge after release to the dout edge, with mismatch | at most 8 | 3.328 | us | tt sample 6 | 2.272 | 3.328 | met |
+| Worst delay from an envelope edge after release to the dout edge, with mismatch | at most 8 | 3.328 | us | tt sample 6 | 2.273 | 3.328 | met |
 
 Each drawn block alone (signoff/bbamp.toml, envdet.toml, inject.toml,
 comparator.toml and bias.toml, each SIGNOFF PASS in the same run: DRC with zero
@@ -133,14 +135,16 @@ the streams whose envelope holds across release the level of a changed bit
 boundary case whatever the circuit, as the design notes show), the
 start-up after a supply ramp, which on the extracted receiver settles in 57.0
 and 61.0 us at ss_cold and ss_hot against the 50 us limit (three attempts in
-the design notes), the centre of the levels at -20.51 mV on mismatch sample 6
+the design notes), the centre of the levels at -20.46 mV on mismatch sample 6
 at tt against the 20 mV limit (not yet traced or mended), the full-carrier
 chain, which stops at the logic's first clock edge on the extracted
 receiver, the
 crossings where rows of the project's own miss, two mismatch draws at ss_cold
 outside the sign-off's samples whose levels centre more than 20 mV below vmid,
-and the carrier stage's holds, which read the step 7.3% high on the slowest
-mismatch sample and 3.2% low at tt since the OTA's cut (see the design notes).
+the carrier stage's holds, which read the step 7.3% high on the slowest
+mismatch sample and 3.2% low at tt since the OTA's cut (see the design notes),
+and two of the kit's layout rules that signoff's drc passed when broken, for
+which `make rules` stands in.
 
 ![Drawn amplifier](doc/bbamp_layout.png)
 
@@ -162,10 +166,9 @@ resistor array along the bottom.
 ![Chain at typical](doc/chain_tt.png)
 
 The plot shows the tt chain case with the rising preamble and a mid-bit edge
-0.5 us before release, from the CI run of commit c8840fb, whose figures the
-run above repeats, with every block extracted (made
-by `python3 -m achtag.plot` from that run's trace, as `make plots` does after
-`make chain`).
+0.5 us before release, from the CI run of commit 92347ba above, with every
+block extracted (made by `python3 -m achtag.plot` from that run's trace, as
+`make plots` does after `make chain`).
 
 
 ## Set-up
